@@ -1,0 +1,37 @@
+# jujgen: `make` builds every cell and then runs signoff once.
+# `make all` only builds; `make signoff` runs `signoff run` once.
+PYTHON3 ?= python3
+PY = $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+CELLS := ptap_ring nwell_ring mos_nfet mos_pfet mirror
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: default all venv gds netlists signoff test check-rings clean
+default: all signoff
+
+all: venv gds netlists
+
+venv: .venv/stamp
+.venv/stamp: pyproject.toml
+	$(PYTHON3) -m venv .venv
+	.venv/bin/python -m pip install --quiet --no-cache-dir -e ".[test]"
+	touch $@
+
+# one run of the builder writes both views of every cell
+gds netlists: build/stamp
+build/stamp: .venv/stamp $(wildcard jujgen/*.py jujgen/*/*.py)
+	$(PY) -m jujgen.build
+	touch $@
+
+signoff:
+	signoff run signoff/neuron.toml
+
+test:
+	$(PY) -m pytest -q tests
+
+# the project's own guard-ring check on every built block (design review R1)
+check-rings:
+	$(PY) -m jujgen.rings $(GDS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Block cells: each function returns a Part (layout cell, Circuit, pins)."""

@@ -1,0 +1,1 @@
+"""Views written from the cells: LEF abstracts, xschem symbols, model parameters (not built yet)."""

@@ -1,0 +1,79 @@
+"""The router: a two-pin route connects its pins and keeps the rule spacing
+(m1.2, m2.2: 0.14 um) from an obstacle of another net."""
+import klayout.db as kdb
+import pytest
+
+from jujgen.route import RouteError, Router
+from jujgen.shapes import box, layer, new_layout
+
+SPACE = 0.14     # um, rules m1.2 and m2.2
+
+
+def setup(wall_net="B"):
+    ly = new_layout()
+    cell = ly.create_cell("route_case")
+    a0 = box(cell, "met1", 0.0, 0.0, 0.5, 0.5)
+    a1 = box(cell, "met1", 4.5, 0.0, 5.0, 0.5)
+    # a met1 wall of another net straight between the two pins
+    wall = box(cell, "met1", 2.3, -1.0, 2.7, 1.5)
+    r = Router(cell, kdb.DBox(-1.0, -1.0, 6.0, 3.0))
+    r.obstacle("met1", wall, wall_net)
+    return ly, cell, r, a0, a1, wall
+
+
+def nets(ly, cell):
+    """Connected groups of met1 - via - met2, as merged regions, from the layout."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    m1 = l2n.make_polygon_layer(layer(ly, "met1"), "met1")
+    v = l2n.make_polygon_layer(layer(ly, "via"), "via")
+    m2 = l2n.make_polygon_layer(layer(ly, "met2"), "met2")
+    for a in (m1, v, m2):
+        l2n.connect(a)
+    l2n.connect(m1, v)
+    l2n.connect(v, m2)
+    l2n.extract_netlist()
+    return l2n, m1
+
+
+def net_at(l2n, m1, x, y):
+    n = l2n.probe_net(m1, kdb.DPoint(x, y))
+    assert n is not None
+    return n.expanded_name()
+
+
+def test_two_pin_route_connects_and_keeps_spacing():
+    ly, cell, r, a0, a1, wall = setup()
+    drawn = r.connect("A", [("met1", a0), ("met1", a1)])
+    assert drawn
+    l2n, m1 = nets(ly, cell)
+    assert net_at(l2n, m1, 0.25, 0.25) == net_at(l2n, m1, 4.75, 0.25)
+    assert net_at(l2n, m1, 0.25, 0.25) != net_at(l2n, m1, 2.5, 0.0)
+    # spacing of the route's met1 from the wall, measured on the drawn layout
+    route = kdb.Region()
+    for metal, b in drawn:
+        if metal == "met1":
+            route.insert(b.to_itype(ly.dbu))
+    wall_r = kdb.Region(wall.to_itype(ly.dbu))
+    assert not route.interacting(wall_r)
+    gap_dbu = int(round(SPACE / ly.dbu))
+    assert route.separation_check(wall_r, gap_dbu).is_empty()
+    # and a check one grid step wider does see the closest approach or stays clear
+    assert (route & wall_r.sized(gap_dbu - 1)).is_empty()
+
+
+def test_route_fails_when_walled_in():
+    ly, cell, r, a0, a1, wall = setup()
+    # close the area round pin a0 on both metals: no path exists
+    for metal in ("met1", "met2"):
+        r.obstacle(metal, kdb.DBox(-1.0, 0.9, 2.0, 3.0), "B")
+        r.obstacle(metal, kdb.DBox(0.9, -1.0, 2.0, 3.0), "B")
+    with pytest.raises(RouteError):
+        r.connect("A", [("met1", a0), ("met1", a1)])
+
+
+def test_same_net_obstacle_is_no_wall():
+    ly, cell, r, a0, a1, wall = setup(wall_net="A")
+    drawn = r.connect("A", [("met1", a0), ("met1", a1)])
+    l2n, m1 = nets(ly, cell)
+    assert net_at(l2n, m1, 0.25, 0.25) == net_at(l2n, m1, 4.75, 0.25)
+    assert drawn

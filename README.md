@@ -1,0 +1,45 @@
+# jujgen
+
+jujgen is a Python 3.11 library that draws the SKY130 thick-oxide devices
+sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 as its own
+primitives, places them in common centroid with dummies, and wires them with
+its own router. From them it builds a spiking read-out tile for sensor nodes:
+a current-starved ring-oscillator neuron fed by a 4-bit binary-weighted pfet
+synapse, on a 3.0 to 5.0 V rail at -40 to 125 C.
+
+The netlist of every cell is written from its circuit description, never
+read from its geometry, so LVS compares two independent things.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | the main job: `make all`, then `make signoff` |
+| `make all` | builds only: the venv, every cell's GDS (`build/gds/`) and netlist (`build/netlist/`) |
+| `make signoff` | one whole `signoff run signoff/neuron.toml` |
+| `make test` | the tests: `pytest -q tests` |
+| `make check-rings` | the project's own guard-ring check on every built cell |
+| `.ci/run` | what CI runs: install, `make all`, `make check-rings`, `make test`, `make signoff`, print `signoff/pending` |
+
+## Needed tools
+
+- `signoff`, the sign-off command of this machine (`signoff help`). It runs
+  DRC, LVS, extraction, the benches over corners and the faults. Only a last
+  line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+  that failed is on the open-items list, `signoff/pending`.
+- Magic, Netgen and ngspice (signoff calls them), and the sky130A kit under
+  `$PDK_ROOT`.
+- Python 3.11; `make venv` installs klayout, numpy, scipy, matplotlib and
+  pytest into `.venv`.
+
+## Cells
+
+| cell | what | ports |
+|---|---|---|
+| `ptap_ring` | p+ tap ring, li1 and met1 over contacts | VSS |
+| `nwell_ring` | n+ tap ring in an n-well | VDD |
+| `mos_nfet`, `mos_pfet` | one device (W 4 um, L 1 um, 2 fingers) in its rings, to check the device drawing on its own | VSS G D S; VDD VSS G D S |
+| `mirror` | ratioed nfet mirror 1:4, unit W 2 um L 4 um, common centroid with shorted dummies, p+ ring | VSS IREF IOUT |
+
+The design review and what covers each finding are in `docs/review.md`.
+What is not met or not built yet is in `signoff/pending`.

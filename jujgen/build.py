@@ -3,6 +3,8 @@
     build/gds/CELL.gds        the layout, ports labelled on metal in the top cell
     build/netlist/CELL.spice  the circuit, written from the circuit description
 
+A cell whose layout is not drawn yet (its Part has no cell) gets its netlist only.
+
 The netlist comes from the Circuit, never from the layout, so LVS compares
 two independent descriptions.  With no arguments every cell in CELLS is built.
 """
@@ -11,6 +13,7 @@ from pathlib import Path
 
 from jujgen import netlist
 from jujgen.cells.mirror import mirror
+from jujgen.cells.neuron import neuron, neuron_open
 from jujgen.cells.single import single
 from jujgen.guard import nwell_ring, ptap_ring
 from jujgen.part import label_ports
@@ -22,15 +25,18 @@ CELLS = {
     "mos_nfet": lambda: single("nfet", 4.0, 1.0, 2),
     "mos_pfet": lambda: single("pfet", 4.0, 1.0, 2),
     "mirror": lambda: mirror(),
+    "neuron": lambda: neuron(),              # circuit only: no layout drawn yet
+    "neuron_open": lambda: neuron_open(),    # circuit only: no layout drawn yet
 }
 
 
 def build(name, out=Path("build")):
     part = CELLS[name]()
-    label_ports(part)
-    (out / "gds").mkdir(parents=True, exist_ok=True)
+    if part.cell is not None:
+        label_ports(part)
+        (out / "gds").mkdir(parents=True, exist_ok=True)
+        part.cell.write(str(out / "gds" / f"{name}.gds"))
     (out / "netlist").mkdir(parents=True, exist_ok=True)
-    part.cell.write(str(out / "gds" / f"{name}.gds"))
     (out / "netlist" / f"{name}.spice").write_text(netlist.spice(part.circuit))
     return part
 
@@ -43,6 +49,9 @@ def main(argv):
         return 2
     for n in names:
         p = build(n)
+        if p.cell is None:
+            print(f"{n}: netlist only, {len(p.circuit.devices)} devices; no layout yet")
+            continue
         b = p.bbox()
         print(f"{n}: {b.width():.2f} x {b.height():.2f} um = {b.width() * b.height():.1f} um2")
     return 0

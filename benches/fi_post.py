@@ -1,0 +1,181 @@
+"""Post script of the fi bench: swing, rising steps, linearity and f at each point.
+
+Run by signoff after benches/fi.sp, from the project's root:
+
+    post = "python3 benches/fi_post.py"
+
+It reads fi_pt<k>.dat (k = 0..17) in $SIGNOFF_DIR, three columns each: time (s),
+v(out) (V), i(vsrc) (A, = -I_in), and VDD (V) from $SIGNOFF_VDD.  It prints, each
+once, `name = value`:
+
+| figure | unit | what |
+|---|---|---|
+| swing_min_pct | % of VDD | least swing over the 18 points (row 1 swing) |
+| rising_steps | steps | of the 15 steps of the 16-point sweep, those where f rises strictly (row 2) |
+| lin_dev_pct | % | largest abs(f - fit) / f of the least-squares line over the 12 points with 1 <= I_in <= 10 uA (row 3) |
+| fmhz_<I> | MHz | f at each point; I as '%.3g' of I_in in uA, '.' as 'p' (fmhz_0p5 .. fmhz_20) |
+
+At each point (design review R8): the rising crossings of OUT through VDD / 2, by
+linear interpolation between samples.  With fewer than 8 of them the ring is taken as
+stopped: swing 0, f undefined.  Otherwise the window is the last 4 measured periods,
+from the 5th-last to the last rising crossing: f = 4 / window length, swing = (max -
+min of OUT over the samples in the window) / VDD * 100.
+
+Undefined f (a stopped ring):
+- rising_steps counts both steps next to that point as not rising;
+- lin_dev_pct is LIN_DEV_STOPPED (1000 %) when any of the 12 points in the linearity
+  range has undefined f: no line can be fitted, and the row must fail; a note goes to
+  stderr;
+- fmhz_<I> prints 0 (no oscillation measured), with a note on stderr.
+
+A missing or garbled point file, a file whose current is not the point's, or a missing
+SIGNOFF_DIR or SIGNOFF_VDD: the reason goes to stderr and the script exits 1, printing
+no figure.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+# The 18 points, in uA, in the order of benches/fi.sp (k = 0..17).
+SWEEP_UA = [0.5 * 40 ** (k / 15) for k in range(16)]
+POINTS_UA = SWEEP_UA + [1.0, 10.0]
+MIN_RISING = 8          # fewer rising crossings: the ring is taken as stopped (R8)
+WINDOW_PERIODS = 4      # the last 4 measured periods
+LIN_RANGE_UA = (1.0, 10.0)
+LIN_DEV_STOPPED = 1000.0
+CURRENT_TOL = 1e-3      # relative; i(vsrc) must be -I_in of the point within this
+
+
+class BenchError(Exception):
+    """The bench's output cannot be measured: a crash, not a figure."""
+
+
+def point_file(k):
+    return f"fi_pt{k}.dat"
+
+
+def fig_name(i_ua):
+    return "fmhz_" + ("%.3g" % i_ua).replace(".", "p")
+
+
+def crossings(t, v, level):
+    """Times where v rises through level (v[i] < level <= v[i+1]), linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def point_figures(t, v, vdd):
+    """(f in Hz or None, swing in % of VDD) of one point."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    c = crossings(t, v, vdd / 2)
+    if len(c) < MIN_RISING:
+        return None, 0.0
+    t0, t1 = c[-1 - WINDOW_PERIODS], c[-1]
+    w = (t >= t0) & (t <= t1)
+    f = WINDOW_PERIODS / (t1 - t0)
+    swing = (v[w].max() - v[w].min()) / vdd * 100
+    return f, swing
+
+
+def rising_steps(f_sweep):
+    """Steps k -> k+1 of the sweep where both f are defined and f rises strictly."""
+    return sum(1 for a, b in zip(f_sweep[:-1], f_sweep[1:])
+               if a is not None and b is not None and b > a)
+
+
+def line_fit_dev(i_ua, f):
+    """Largest abs(f - fit) / f in percent, fit the least-squares line f = a I + b."""
+    i_ua = np.asarray(i_ua, dtype=float)
+    f = np.asarray(f, dtype=float)
+    a, b = np.polyfit(i_ua, f, 1)
+    return float(np.max(np.abs(f - (a * i_ua + b)) / f) * 100)
+
+
+def figures(points, vdd, currents_ua=POINTS_UA):
+    """points: one (t, v) per current, in the order of currents_ua.
+    Returns (dict of figures in print order, list of notes)."""
+    per = [point_figures(t, v, vdd) for t, v in points]
+    f = [p[0] for p in per]
+    notes = []
+    out = {"swing_min_pct": min(p[1] for p in per)}
+    nsweep = len(SWEEP_UA)
+    out["rising_steps"] = rising_steps(f[:nsweep])
+    lo, hi = LIN_RANGE_UA
+    sel = [k for k, i in enumerate(currents_ua) if lo <= i <= hi]
+    if any(f[k] is None for k in sel):
+        out["lin_dev_pct"] = LIN_DEV_STOPPED
+        notes.append(f"lin_dev_pct = {LIN_DEV_STOPPED:g} stands for no fit: the ring stopped "
+                     f"(fewer than {MIN_RISING} rising crossings) at I_in = "
+                     + ", ".join("%.3g uA" % currents_ua[k] for k in sel if f[k] is None))
+    else:
+        out["lin_dev_pct"] = line_fit_dev([currents_ua[k] for k in sel], [f[k] for k in sel])
+    for i, fk in zip(currents_ua, f):
+        if fk is None:
+            notes.append(f"{fig_name(i)} = 0: the ring stopped at I_in = {i:.3g} uA "
+                         f"(fewer than {MIN_RISING} rising crossings)")
+        out[fig_name(i)] = 0.0 if fk is None else fk / 1e6
+    return out, notes
+
+
+def read_point(path, i_ua):
+    """(t, v) of one point file; BenchError if it is missing, garbled or another point's."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing (the deck did not reach this point)")
+    rows = []
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            if not line.strip():
+                continue
+            try:
+                vals = [float(x) for x in line.split()]
+            except ValueError:
+                raise BenchError(f"{path}:{n}: not numbers: {line.strip()[:60]!r}")
+            if len(vals) != 3:
+                raise BenchError(f"{path}:{n}: {len(vals)} columns, expected 3 (time, v(out), i(vsrc))")
+            rows.append(vals)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: {len(rows)} data rows, expected a waveform")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise BenchError(f"{path}: values not finite")
+    if np.any(np.diff(a[:, 0]) < 0):
+        raise BenchError(f"{path}: time goes backwards")
+    i_read = -a[:, 2].mean() * 1e6
+    if abs(i_read - i_ua) > CURRENT_TOL * i_ua:
+        raise BenchError(f"{path}: I_in reads {i_read:.6g} uA, the point is {i_ua:.6g} uA")
+    return a[:, 0], a[:, 1]
+
+
+def main():
+    try:
+        d = os.environ.get("SIGNOFF_DIR")
+        vdd_s = os.environ.get("SIGNOFF_VDD")
+        if not d:
+            raise BenchError("SIGNOFF_DIR is not set")
+        if not vdd_s:
+            raise BenchError("SIGNOFF_VDD is not set")
+        try:
+            vdd = float(vdd_s)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_VDD = {vdd_s!r} is not a number")
+        if not (vdd > 0 and math.isfinite(vdd)):
+            raise BenchError(f"SIGNOFF_VDD = {vdd_s!r} is not a positive voltage")
+        points = [read_point(os.path.join(d, point_file(k)), i) for k, i in enumerate(POINTS_UA)]
+        out, notes = figures(points, vdd)
+    except BenchError as e:
+        print(f"fi_post: {e}", file=sys.stderr)
+        return 1
+    for n in notes:
+        print(f"fi_post: note: {n}", file=sys.stderr)
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

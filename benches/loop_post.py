@@ -1,0 +1,146 @@
+"""Post script of the loop bench: the loop gain where the phase turns 180 degrees.
+
+Row 1 loop (design review R3, R4).  benches/loop.sp writes, in $SIGNOFF_DIR,
+one file a current, loop_<I>ua.txt, with the columns frequency (Hz), mag
+(abs T, V/V) and ph (degrees, -180 to 180) of T = v(fbo)/v(fbi).
+
+For each current:
+- the phase at the lowest frequency must be 180 degrees (mod 360) within
+  DC_TOL_DEG: the chain inverts at DC (R4);
+- the phase is unwrapped from there and set to start near 180 degrees;
+- the crossing is the first point where the unwrapped phase reaches 0
+  degrees, i.e. where the frequency-dependent phase (unwrapped phase less
+  180) first reaches -180 degrees (Oscillators and PLLs slides, "Ring
+  oscillators", Figure 14.8); a phase that rises through 360 first is not
+  taken for it;
+- the figure is abs(T) there, log abs(T) interpolated linearly in log f
+  between the two points that bracket it.
+No crossing in the sweep, a phase step too large to unwrap, a missing or
+garbled file: the script says why and exits 1.  An undecided figure is never
+a pass.
+
+Prints gain_180 (the least over the currents, V/V), and for each current
+gain_180_<I>ua (V/V) and fosc_<I>ua_mhz (the crossing frequency, MHz).
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# (tag in the printed names, I_in in uA, file the deck writes)
+CURRENTS = (("0p5", 0.5, "loop_0.5ua.txt"),
+            ("5", 5.0, "loop_5ua.txt"),
+            ("20", 20.0, "loop_20ua.txt"))
+DC_TOL_DEG = 1.0
+# np.unwrap takes the nearer of +-360; a true step near 180 degrees between
+# two points is ambiguous, so larger steps before the crossing are refused
+MAX_STEP_DEG = 90.0
+HEADER = ["frequency", "mag", "ph"]
+
+
+class LoopError(Exception):
+    """The sweep cannot give a figure: the message says why."""
+
+
+def read_sweep(path):
+    """(f, mag, ph) from one wrdata file; LoopError if missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path.name}: missing")
+    lines = [ln.split() for ln in path.read_text(errors="replace").splitlines()
+             if ln.strip()]
+    if not lines or lines[0] != HEADER:
+        raise LoopError(f"{path.name}: header is not '{' '.join(HEADER)}'")
+    try:
+        rows = np.array([[float(x) for x in ln] for ln in lines[1:]])
+    except ValueError as e:
+        raise LoopError(f"{path.name}: not a number: {e}") from None
+    if rows.ndim != 2 or rows.shape[0] < 3 or rows.shape[1] != 3:
+        raise LoopError(f"{path.name}: want 3 columns and at least 3 rows")
+    f, mag, ph = rows.T
+    if not np.all(np.isfinite(rows)):
+        raise LoopError(f"{path.name}: nan or inf")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise LoopError(f"{path.name}: frequencies not positive and rising")
+    if np.any(mag <= 0):
+        raise LoopError(f"{path.name}: abs(T) not positive")
+    return f, mag, ph
+
+
+def unwrap_from_180(ph):
+    """Phase in degrees unwrapped, starting within DC_TOL_DEG of 180.
+
+    LoopError if the first point is not 180 degrees (mod 360) within
+    DC_TOL_DEG: then the sweep does not start below the lowest pole, or the
+    chain does not invert.
+    """
+    ph = np.asarray(ph, dtype=float)
+    off = ph[0] % 360.0 - 180.0
+    if abs(off) > DC_TOL_DEG:
+        raise LoopError(f"phase at the lowest frequency is {ph[0]:.3f} deg, "
+                        f"{off:+.3f} from 180 (tolerance {DC_TOL_DEG})")
+    u = np.degrees(np.unwrap(np.radians(ph)))
+    return u + 360.0 * round((180.0 - u[0]) / 360.0)
+
+
+def crossing(f, mag, ph):
+    """(frequency, abs T) where the unwrapped phase first reaches 0 degrees.
+
+    The unwrapped phase starts near 180; the crossing is the first point at
+    or below 0, interpolated in log f from the point before it.
+    """
+    f, mag = np.asarray(f, dtype=float), np.asarray(mag, dtype=float)
+    u = unwrap_from_180(ph)
+    out = np.nonzero(u <= 0.0)[0]
+    if out.size == 0:
+        raise LoopError(f"phase never reaches 0 deg from "
+                        f"{f[0]:.3g} to {f[-1]:.3g} Hz: it stays within "
+                        f"{u.min():.1f} to {u.max():.1f} deg")
+    k = int(out[0])
+    steps = np.abs(np.diff(u[:k + 1]))
+    if steps.max() > MAX_STEP_DEG:
+        j = int(np.argmax(steps))
+        raise LoopError(f"phase step {steps[j]:.1f} deg between {f[j]:.4g} "
+                        f"and {f[j + 1]:.4g} Hz: too coarse to unwrap")
+    t = (0.0 - u[k - 1]) / (u[k] - u[k - 1])
+    lf = (1 - t) * math.log(f[k - 1]) + t * math.log(f[k])
+    lm = (1 - t) * math.log(mag[k - 1]) + t * math.log(mag[k])
+    return math.exp(lf), math.exp(lm)
+
+
+def figures(directory):
+    """Every printed figure, from the files in directory, as a dict."""
+    out = {}
+    gains = []
+    for tag, _, name in CURRENTS:
+        try:
+            fx, gx = crossing(*read_sweep(Path(directory) / name))
+        except LoopError as e:
+            msg = str(e)
+            raise LoopError(msg if msg.startswith(name) else f"{name}: {msg}") from None
+        out[f"gain_180_{tag}ua"] = gx
+        out[f"fosc_{tag}ua_mhz"] = fx / 1e6
+        gains.append(gx)
+    out["gain_180"] = min(gains)
+    return out
+
+
+def main(argv=None):
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figs = figures(directory)
+    except LoopError as e:
+        print(f"loop_post: {e}", file=sys.stderr)
+        print(f"loop_post: error: {e}")
+        return 1
+    print(f"gain_180 = {figs['gain_180']:.6g}")
+    for tag, _, _ in CURRENTS:
+        print(f"gain_180_{tag}ua = {figs[f'gain_180_{tag}ua']:.6g}")
+        print(f"fosc_{tag}ua_mhz = {figs[f'fosc_{tag}ua_mhz']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+"""benches/loop_post.py on ideal loop gains whose figures are known by hand
+(design review R4; Oscillators and PLLs slides, "Ring oscillators")."""
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "loop_post.py"
+_spec = importlib.util.spec_from_file_location("loop_post", SCRIPT)
+lp = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(lp)
+
+F0 = 1e6  # Hz, the pole of each ideal stage
+
+
+def chain(a0, n, shift_deg=0.0, per_decade=40):
+    """f, abs T, phase (degrees, -180..180 as ngspice gives it) of
+    T = -(a0/(1+s/w0))^n, turned by shift_deg, from F0/1e4 to F0*1e4."""
+    f = F0 * np.logspace(-4, 4, 8 * per_decade + 1)
+    t = -(a0 / (1 + 1j * f / F0)) ** n * np.exp(1j * math.radians(shift_deg))
+    return f, np.abs(t), np.degrees(np.angle(t))
+
+
+def write(path, f, mag, ph):
+    """As wrdata writes it, with wr_singlescale and wr_vecnames."""
+    rows = "".join(f" {a:.10e}  {b:.10e}  {c:.10e} \n" for a, b, c in zip(f, mag, ph))
+    Path(path).write_text(" frequency         mag               ph               \n" + rows)
+
+
+def write_all(d, gains):
+    """One file a current, three single-pole stages of gain 2 scaled by gains."""
+    for (_, _, name), g in zip(lp.CURRENTS, gains):
+        f, m, p = chain(2.0, 3)
+        write(Path(d) / name, f, m * g, p)
+
+
+def run(d):
+    env = dict(os.environ, SIGNOFF_DIR=str(d))
+    return subprocess.run([sys.executable, str(SCRIPT)], env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_three_stages_of_gain_2_give_1_at_sqrt3_w0():
+    fx, gx = lp.crossing(*chain(2.0, 3))
+    assert gx == pytest.approx(1.0, rel=0.01)
+    assert fx == pytest.approx(math.sqrt(3) * F0, rel=0.01)
+
+
+def test_five_stages_of_gain_1p2_give_0p86_at_tan36_w0():
+    fx, gx = lp.crossing(*chain(1.2, 5))
+    assert gx == pytest.approx(1.2 ** 5 * math.cos(math.radians(36)) ** 5, rel=0.01)
+    assert gx == pytest.approx(0.862, rel=0.01)
+    assert fx == pytest.approx(math.tan(math.radians(36)) * F0, rel=0.01)
+
+
+def test_dc_phase_off_by_1p5_degree_fails():
+    with pytest.raises(lp.LoopError, match="from 180"):
+        lp.crossing(*chain(2.0, 3, shift_deg=1.5))
+
+
+def test_dc_phase_off_by_0p5_degree_passes():
+    _, gx = lp.crossing(*chain(2.0, 3, shift_deg=-0.5))
+    assert gx == pytest.approx(1.0, rel=0.02)
+
+
+@pytest.mark.parametrize("gains", [(1.0, 2.0, 3.0), (3.0, 2.0, 1.0)])
+def test_least_of_the_three_currents(tmp_path, gains):
+    write_all(tmp_path, gains)
+    figs = lp.figures(tmp_path)
+    assert figs["gain_180"] == pytest.approx(1.0, rel=0.01)
+    for (tag, _, _), g in zip(lp.CURRENTS, gains):
+        assert figs[f"gain_180_{tag}ua"] == pytest.approx(g, rel=0.01)
+        assert figs[f"fosc_{tag}ua_mhz"] == pytest.approx(math.sqrt(3), rel=0.01)
+    out = run(tmp_path)
+    assert out.returncode == 0, out.stderr
+    lines = out.stdout.splitlines()
+    assert len(lines) == 7 and sum(ln.startswith("gain_180 = ") for ln in lines) == 1
+    assert float(lines[0].split("=")[1]) == pytest.approx(1.0, rel=0.01)
+
+
+def test_missing_file_exits_nonzero(tmp_path):
+    write_all(tmp_path, (1, 1, 1))
+    (tmp_path / lp.CURRENTS[1][2]).unlink()
+    out = run(tmp_path)
+    assert out.returncode != 0 and "missing" in out.stderr
+
+
+def test_garbled_file_exits_nonzero(tmp_path):
+    write_all(tmp_path, (1, 1, 1))
+    path = tmp_path / lp.CURRENTS[2][2]
+    path.write_text(path.read_text()[:500] + "\n 1.0e6 nan% garbage\n")
+    out = run(tmp_path)
+    assert out.returncode != 0 and lp.CURRENTS[2][2] in out.stderr
+
+
+def test_sweep_that_never_reaches_0_degrees_exits_nonzero(tmp_path):
+    write_all(tmp_path, (1, 1, 1))
+    f, m, p = chain(10.0, 1)  # one pole: 180 down to 90 degrees only
+    write(tmp_path / lp.CURRENTS[0][2], f, m, p)
+    out = run(tmp_path)
+    assert out.returncode != 0 and "never reaches 0" in out.stderr
+
+
+def test_phase_rising_through_360_is_not_the_crossing():
+    # three right-half-plane poles lead the phase through 360 degrees first;
+    # the figure is taken where the phase later falls through 0
+    f = F0 * np.logspace(-6, 4, 401)
+    x = f / F0
+    t = -1e6 / ((1 - 1j * x / 0.01) ** 3 * (1 + 1j * x) ** 6)
+    u = 180 + np.degrees(3 * np.arctan(x / 0.01) - 6 * np.arctan(x))
+    assert u.max() > 360
+    k = int(np.nonzero(u <= 0)[0][0])
+    fx, gx = lp.crossing(f, np.abs(t), np.degrees(np.angle(t)))
+    assert f[k - 1] < fx <= f[k]
+    assert gx == pytest.approx(np.abs(t[k]), rel=0.2)

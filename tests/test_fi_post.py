@@ -1,4 +1,4 @@
-"""benches/fi_post.py on synthetic waveforms whose figures are known by hand."""
+"""benches/fi_post.py on synthetic waveforms whose figures follow in closed form."""
 import importlib.util
 import os
 import subprocess

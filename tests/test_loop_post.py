@@ -1,4 +1,4 @@
-"""benches/loop_post.py on ideal loop gains whose figures are known by hand
+"""benches/loop_post.py on ideal loop gains whose figures follow in closed form
 (design review R4; Oscillators and PLLs slides, "Ring oscillators")."""
 import importlib.util
 import math

@@ -7,11 +7,15 @@ fi: neuron f against I_in, 18 points; benches/fi_post.py measures swing, rising 
 * Stop at 16 predicted periods, max step = predicted period / 200, predicted f = kf * I_in.
 * The ring is kicked by .ic n1 = VDD (R8).  No per-corner logic here.
 
-* kf: predicted f / I_in, Hz per uA, set below the lowest f / I_in over the corners,
-* so every corner runs at least 16 of its own periods.  The lowest measured on the
-* schematic is 0.305 MHz/uA (fs_5v0_hot at 0.5 uA, signoff run of 2026-12-25); kf =
-* 0.2 MHz/uA leaves room for the extracted netlist's added capacitance.
-.param kf_hz_per_ua = 0.2e6
+* kf: predicted f / I_in, Hz per uA.  The large-swing delay is C V / I, so f / I_in
+* falls as 1 / VDD: kf = kv / VDD.  kv is set so that kf lies below the lowest
+* f / I_in at each supply and every corner runs at least 16 of its own periods.
+* Lowest on the schematic (signoff run of 2026-12-25): 0.305 MHz/uA at 5.0 V
+* (fs_5v0_hot, 0.5 uA), 0.514 MHz/uA at 3.0 V (fs_3v0_hot, 0.5 uA).  kv = 1.0
+* MHz V/uA gives 0.2 and 0.33 MHz/uA, with room for the extracted netlist's
+* added capacitance.
+.param kv_hz_v_per_ua = 1.0e6
+.param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
 
 xdut vdd 0 iin out neuron

@@ -6,8 +6,9 @@ startup: the neuron starts and sustains oscillation after ring node n1 is releas
 * measures the swing over the last 4 periods of OUT, 0 with fewer than 8 rising
 * crossings, and prints swing_pct, the least of the two.
 * Stop at 32 predicted periods, max step = predicted period / 200, predicted
-* f = kf * I_in with kf = 0.2 MHz/uA, below the lowest f / I_in over the corners, as in fi.sp.
-.param kf_hz_per_ua = 0.2e6
+* f = kf * I_in with kf = kv / VDD, kv = 1.0 MHz V/uA, as in fi.sp.
+.param kv_hz_v_per_ua = 1.0e6
+.param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
 
 xdut vdd 0 iin out neuron

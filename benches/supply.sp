@@ -11,9 +11,9 @@ cout out 0 50f
 .ic v(xdut.n1)={vdd}
 .control
 set num_threads=1
-* predicted f at 10 uA: 2 MHz (kf = 0.2 MHz/uA, below the lowest f / I_in over the
-* corners, as in fi.sp); stop at 32 predicted periods = 16 us, max step = the
-* predicted period / 200 = 2.5 ns
+* predicted f at 10 uA: 2 MHz (kf = 0.2 MHz/uA, fi.sp's value at 5.0 V, below
+* the lowest f / I_in at either supply); stop at 32 predicted periods = 16 us,
+* max step = the predicted period / 200 = 2.5 ns
 tran 2.5n 16u 0 2.5n
 meas tran t1 when v(out)={vdd/2} rise=8
 meas tran t2 when v(out)={vdd/2} rise=16

@@ -41,6 +41,7 @@ def test_open_loop_cuts_fb_at_stage_1_gate():
     assert "fb" not in c.nets()
     assert dev["MN1"].g == "FBI" and dev["MP1"].g == "FBI"
     assert dev["MN5"].d == "FBO" and dev["MBN1"].g == "FBO"
+    assert dev["MPD"].g == "PBIAS" and dev["MPS3"].g == "PBIAS"
     # the same devices, sizes and the rest of the nets as the closed ring
     closed = {d.name: d for d in neuron(5).circuit.devices}
     assert set(closed) == set(dev)
@@ -62,3 +63,16 @@ def test_netlist_of_neuron():
     text = netlist.spice(neuron().circuit)
     assert ".subckt neuron VDD VSS IIN OUT\n" in text
     assert "XMIN IIN IIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 nf=1 m=1" in text
+
+
+def test_shaper_option_keeps_one_inversion_a_stage():
+    c = neuron(5, shaper=((0.42, 0.84, 1.0), (1.0, 2.0, 0.5))).circuit
+    dev = {d.name: d for d in c.devices}
+    assert dev["MN1"].g == "fb" and dev["MGN5"].d == "fb"
+    for k in range(1, 6):
+        # starved inverter -> a{k} -> c{k} -> n{k}: three inversions, one overall
+        assert dev[f"MN{k}"].d == f"a{k}" and dev[f"MCN{k}"].g == f"a{k}"
+        assert dev[f"MFN{k}"].g == f"a{k}" and dev[f"MFN{k}"].d == f"c{k}"
+        assert dev[f"MGN{k}"].g == f"c{k}"
+        if k > 1:
+            assert dev[f"MN{k}"].g == f"n{k - 1}" == dev[f"MGN{k - 1}"].d

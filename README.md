@@ -40,6 +40,24 @@ read from its geometry, so LVS compares two independent things.
 | `nwell_ring` | n+ tap ring in an n-well | VDD |
 | `mos_nfet`, `mos_pfet` | one device (W 4 um, L 1 um, 2 fingers) in its rings, to check the device drawing on its own | VSS G D S; VDD VSS G D S |
 | `mirror` | ratioed nfet mirror 1:4, unit W 2 um L 4 um, common centroid with shorted dummies, p+ ring | VSS IREF IOUT |
+| `neuron` | current-starved ring oscillator, 5 stages, two-inverter buffer; circuit only, no layout yet | VDD VSS IIN OUT |
+| `neuron_open` | the neuron with its feedback net `fb` cut at stage 1's gate, for the loop bench; circuit only | VDD VSS IIN PBIAS FBI OUT FBO |
 
-The design review and what covers each finding are in `docs/review.md`.
+## Benches
+
+Plain ngspice decks in `benches/`, run by `signoff` at the 20 corners of the
+specification; until the neuron's layout exists they run on its schematic.
+
+| bench | row | figure |
+|---|---|---|
+| `fi.sp`, `fi_post.py` | 1 swing, 2 rising, 3 linearity | `swing_min_pct`, `rising_steps`, `lin_dev_pct`, f at 18 points |
+| `loop.sp`, `loop_post.py` | 1 loop gain, on `neuron_open` | `gain_180` |
+| `startup.sp`, `startup_post.py` | 1 startup | `swing_pct` |
+| `supply.sp` | 4 supply | `idd_ua` |
+| `op.sp` | none: the bias point for `python -m jujgen.sizing` | small-signal values of stage 1 |
+
+`python -m jujgen.sizing --corner tt_5v0_cold` prints the ring-oscillator
+theory's prediction of f against the `fi` bench (Theory of the neuron, `docs/theory.md`).
+
+The findings of the design reviews and what covers each are in the review table (`docs/review.md`).
 What is not met or not built yet is in `signoff/pending`.

@@ -11,6 +11,7 @@ op: the neuron at its bias point; small-signal values of ring stage 1 and the lo
 * | vtrip_v | v(n1): the ring node at its DC point, the stage's trip voltage |
 * | vns_v, vps_v | v(ns1), v(ps1): the starve nodes of stage 1 |
 * | vdd_v | the supply |
+* | vin_v | v(IIN): the input diode's gate, the voltage the synapse's output sees |
 * | id_mn1_ua | current through stage 1 at the trip point |
 * | id_mnm_ua, id_mpd_ua | bias branch: the nfet mirror output and the pfet diode |
 * | gm_mn1_us, gmb_mn1_us, gds_mn1_us, and mp1 | stage 1 inverter devices |
@@ -33,6 +34,7 @@ let vtrip_v = v(xdut.n1)
 let vns_v = v(xdut.ns1)
 let vps_v = v(xdut.ps1)
 let vdd_v = v(vdd)
+let vin_v = v(iin)
 let id_mn1_ua = 1e6*@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 let id_mnm_ua = 1e6*@m.xdut.xmnm.msky130_fd_pr__nfet_g5v0d10v5[id]
 let id_mpd_ua = 1e6*@m.xdut.xmpd.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -53,7 +55,7 @@ let cd_mp1_ff = 1e15*(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[cdd] + @m.xdut.
 let cns_ff = 1e15*(@m.xdut.xmns1.msky130_fd_pr__nfet_g5v0d10v5[cdd] + @m.xdut.xmns1.msky130_fd_pr__nfet_g5v0d10v5[cgdo] + @m.xdut.xmns1.msky130_fd_pr__nfet_g5v0d10v5[capbd] + @m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[css] + @m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[cgso] + @m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[capbs])
 let cps_ff = 1e15*(@m.xdut.xmps1.msky130_fd_pr__pfet_g5v0d10v5[cdd] + @m.xdut.xmps1.msky130_fd_pr__pfet_g5v0d10v5[cgdo] + @m.xdut.xmps1.msky130_fd_pr__pfet_g5v0d10v5[capbd] + @m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[css] + @m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[cgso] + @m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[capbs])
 let cbuf_ff = 1e15*(@m.xdut.xmbn1.msky130_fd_pr__nfet_g5v0d10v5[cgg] + @m.xdut.xmbn1.msky130_fd_pr__nfet_g5v0d10v5[cgso] + @m.xdut.xmbn1.msky130_fd_pr__nfet_g5v0d10v5[cgdo] + @m.xdut.xmbn1.msky130_fd_pr__nfet_g5v0d10v5[cgbo] + @m.xdut.xmbp1.msky130_fd_pr__pfet_g5v0d10v5[cgg] + @m.xdut.xmbp1.msky130_fd_pr__pfet_g5v0d10v5[cgso] + @m.xdut.xmbp1.msky130_fd_pr__pfet_g5v0d10v5[cgdo] + @m.xdut.xmbp1.msky130_fd_pr__pfet_g5v0d10v5[cgbo])
-print vtrip_v vns_v vps_v vdd_v
+print vtrip_v vns_v vps_v vdd_v vin_v
 print id_mn1_ua id_mnm_ua id_mpd_ua
 print gm_mn1_us gmb_mn1_us gds_mn1_us gm_mp1_us gmb_mp1_us gds_mp1_us
 print gm_mns1_us gds_mns1_us gm_mps1_us gds_mps1_us

@@ -39,7 +39,7 @@ FI_POINTS_UA = [0.5 * 40 ** (k / 15) for k in range(16)] + [1.0, 10.0]
 
 # Figures that benches/op.sp prints, each in the unit its name ends with.
 OP_FIGURES = (
-    "vtrip_v", "vns_v", "vps_v", "vdd_v",
+    "vtrip_v", "vns_v", "vps_v", "vdd_v", "vin_v",
     "id_mn1_ua", "id_mnm_ua", "id_mpd_ua",
     "gm_mn1_us", "gmb_mn1_us", "gds_mn1_us", "gm_mp1_us", "gmb_mp1_us", "gds_mp1_us",
     "gm_mns1_us", "gds_mns1_us", "gm_mps1_us", "gds_mps1_us",

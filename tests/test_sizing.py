@@ -7,9 +7,9 @@ import pytest
 
 from jujgen import sizing
 
-# Captured from `signoff sim signoff/try_op.toml op --schematic --corner tt_5v0_cold
+# Captured from `signoff sim signoff/neuron.toml op --schematic --corner tt_5v0_cold
 # --at iin_ua=5` (2026-12-25), one line.
-OP_LINE = ("op tt_5v0_cold iin_ua=5.0: vtrip_v=3.1368, vns_v=1.6227, vps_v=4.5655, vdd_v=5, "
+OP_LINE = ("op tt_5v0_cold iin_ua=5.0: vtrip_v=3.1368, vns_v=1.6227, vps_v=4.5655, vdd_v=5, vin_v=1.0544, "
            "id_mn1_ua=1.1178, id_mnm_ua=1.1389, id_mpd_ua=1.1466, gm_mn1_us=12.981, gmb_mn1_us=2.847, "
            "gds_mn1_us=0.031864, gm_mp1_us=10.015, gmb_mp1_us=2.7694, gds_mp1_us=0.056161, "
            "gm_mns1_us=11.7, gds_mns1_us=0.015107, gm_mps1_us=9.8926, gds_mps1_us=0.055639, "

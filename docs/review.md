@@ -25,5 +25,5 @@ only what has been run here.
 | id | case, in brief | what was done | state |
 |---|---|---|---|
 | S1 | the ring check ran only on copies with a planted fault, so a ring dropped from the real layout would pass CI and still count the faults as caught | `.ci/run` runs `make check-rings` on the unpatched build after `make all` and fails on a miss; each ring fault's `says` names its cell and ring (`mirror: ptap ring missing`), and the check prints the cell name on each miss | fixed |
-| S2 | the synapse is simulated only at tt; at ss, 3.0 V, -40 C the pfet stack over a neuron input near 1.5 V may leave saturation at code 15 | the rule is written into the open rows: the synapse stack is sized at the worst corner; the tile gets a synapse-into-neuron bench at all 20 corners without mismatch, codes 1 and 15 within 2 % | not built yet (`todo:cell:synapse`, `todo:cell:tile`) |
+| S2 | the synapse is simulated only at tt; at ss, 3.0 V, -40 C the pfet stack over a neuron input near 1.5 V may leave saturation at code 15 | the neuron's input side was run: the op bench at 18.75 uA gives v(IIN) = 1.257 V at ss_3v0_cold and 1.233 V at tt_5v0_cold (`signoff sim signoff/neuron.toml op --schematic --corner C --at iin_ua=18.75`, 2026-12-25), so the stack has 1.74 V at the case's corner, not 1.5 V; whether three pfets fit in it waits for the synapse. The rule is written into the open rows: the synapse stack is sized at the worst corner; the tile gets a synapse-into-neuron bench at all 20 corners without mismatch, codes 1 and 15 within 2 % | not built yet (`todo:cell:synapse`, `todo:cell:tile`) |
 | S3 | code 0 leaves the ring starved: OUT undefined, the unstarved buffer drawing crossover current | one run on the neuron's schematic at tt, 5.0 V, with I_in stepped 18.75 to 0 to 1.25 uA (a transient of 2.06 ms; deck not kept, run of 2026-12-25): with I_in = 0 the supply current fell to 1.2 nA at 125 C and 45 pA at -40 C, so no crossover current was seen; OUT rested high (5.0 V) and the ring node fb at 4.6 V (125 C) and 4.9 V (-40 C), so OUT's level at code 0 is set by leakage and is not the defined low; the ring restarted at 1.25 uA. The rule stays written into the open rows: code 0 gives OUT static low, by an enable that holds the buffer input at a rail when all bits are low, and a tile bench steps codes 15-0-1 for OUT level and idle supply current | the undefined level holds; not built yet (`todo:cell:neuron`, `todo:cell:tile`) |

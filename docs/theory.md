@@ -145,6 +145,25 @@ Both terms together give "f starved":
 - The edges are taken as ramps at I / C_L. The overdrive makes them slower near the trip point.
 - At 3.0 V and high currents the starve devices leave saturation at the trip point. The op sweep at tt_3v0_cold (the op bench at tt_3v0_cold, run of 2026-12-25 while the bench stood in a trial configuration with the same deck) reads a stage current of 2.89 uA against 4.52 uA in the bias branch at 20 uA. The slewing current may then fall below the mirrored one.
 
+## Why the plain starved ring is superlinear
+
+Each stage's input slews as slowly as its output.
+While the input is mid-rail both inverter devices conduct, and the two starve sources fight.
+The output moves at the full starve current only once the input is near the far rail.
+That span is VDD less a Vgs that grows with the current, so f / I_in rises with I_in.
+The op bench shows the span shrink: d_n + d_p, the input overdrive past the trip point before each half lets go, is 2.82 V at 0.5 uA and 2.16 V at 20 uA (tt_5v0_cold, the run of "Prediction against simulation").
+The span weighs most at 3.0 V, where it is smallest.
+
+| figure | value | run |
+|---|---|---|
+| simulated f / I_in, tt_5v0_cold | 0.366 MHz/uA at 0.5 uA, 0.405 MHz/uA at 20 uA | `python -m jujgen.sizing --corner tt_5v0_cold`, 2026-12-25 |
+| linearity (row 3, at most 10 %), worst corner | 17.7 % at fs_3v0_hot; 6 of 20 corners outside, all at 3.0 V | signoff run of 2026-12-25 |
+| linearity with the cell's shaper option, worst corner | 5.4 % at sf_3v0_hot | exploration run of the fi measurement at all 20 corners, 2026-12-25 |
+
+The shaper option gives each starved inverter a sharp input edge from two plain inverters.
+Each starved node then ramps from its rail to the shaper's fixed trip voltage, a span the current does not set.
+It is not the default: the open chain then has 3 N high-gain inversions, and the loop bench cannot judge it (the cell's docstring, "The shaper option").
+
 ## Bias point (op bench)
 
 `benches/op.sp` biases the neuron at I_in with every ring node at its DC point.

@@ -18,7 +18,7 @@ only what has been run here.
 | R7 | the linearity range ends are never simulated | not built yet: `fi` with 1.0 and 10.0 uA added | open (`todo:bench:fi`) |
 | R8 | start-up eats the `fi` window | not built yet: `fi` kicked by `.ic`, 16 predicted periods, last 4 periods | open (`todo:bench:fi`) |
 | R9 | CI ran `signoff run` twice | `Makefile`: `all` only builds, `signoff` runs `signoff run` once; the faults' build is `python -m jujgen.build`; `.ci/run` prints each step's time | built |
-| R10 | the signoff budget had no 2-core figure | `.ci/run` prints each step's time; the whole `signoff run` of the first cells took 7.8 s wall on 8 cores (run of 2026-12-25); no 2-core run was made | built for the first cells; unit_w_cut not built yet |
+| R10 | the signoff budget had no 2-core figure | `.ci/run` prints each step's time; on a clean clone with an empty HOME (8 cores, 2026-12-25): venv 20 s, `make all` 1 s, `make check-rings` 0 s, `make test` 4 s, `make signoff` 48 s, whole CI 73 s; no 2-core run was made | built for the cells and benches so far; unit_w_cut not built yet |
 
 ## Second review of the plan (cases read from the plan; nothing was simulated by the reviewer)
 

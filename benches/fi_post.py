@@ -151,20 +151,27 @@ def read_point(path, i_ua):
     return a[:, 0], a[:, 1]
 
 
+def run_env():
+    """(run folder, VDD in V) from $SIGNOFF_DIR and $SIGNOFF_VDD; BenchError if either
+    is missing or VDD is not a positive number."""
+    d = os.environ.get("SIGNOFF_DIR")
+    vdd_s = os.environ.get("SIGNOFF_VDD")
+    if not d:
+        raise BenchError("SIGNOFF_DIR is not set")
+    if not vdd_s:
+        raise BenchError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(vdd_s)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD = {vdd_s!r} is not a number")
+    if not (vdd > 0 and math.isfinite(vdd)):
+        raise BenchError(f"SIGNOFF_VDD = {vdd_s!r} is not a positive voltage")
+    return d, vdd
+
+
 def main():
     try:
-        d = os.environ.get("SIGNOFF_DIR")
-        vdd_s = os.environ.get("SIGNOFF_VDD")
-        if not d:
-            raise BenchError("SIGNOFF_DIR is not set")
-        if not vdd_s:
-            raise BenchError("SIGNOFF_VDD is not set")
-        try:
-            vdd = float(vdd_s)
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD = {vdd_s!r} is not a number")
-        if not (vdd > 0 and math.isfinite(vdd)):
-            raise BenchError(f"SIGNOFF_VDD = {vdd_s!r} is not a positive voltage")
+        d, vdd = run_env()
         points = [read_point(os.path.join(d, point_file(k)), i) for k, i in enumerate(POINTS_UA)]
         out, notes = figures(points, vdd)
     except BenchError as e:

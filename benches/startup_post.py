@@ -14,12 +14,11 @@ rising crossings), and prints once
 A missing or garbled file, or a missing SIGNOFF_DIR or SIGNOFF_VDD, exits 1 with
 the reason and prints no figure.
 """
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from fi_post import BenchError, point_figures, read_point  # noqa: E402
+from fi_post import BenchError, point_figures, read_point, run_env  # noqa: E402
 
 POINTS_UA = [0.5, 20.0]
 
@@ -35,18 +34,7 @@ def swing_pct(points, vdd):
 
 def main():
     try:
-        d = os.environ.get("SIGNOFF_DIR")
-        vdd_s = os.environ.get("SIGNOFF_VDD")
-        if not d:
-            raise BenchError("SIGNOFF_DIR is not set")
-        if not vdd_s:
-            raise BenchError("SIGNOFF_VDD is not set")
-        try:
-            vdd = float(vdd_s)
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD = {vdd_s!r} is not a number")
-        if not (vdd > 0 and math.isfinite(vdd)):
-            raise BenchError(f"SIGNOFF_VDD = {vdd_s!r} is not a positive voltage")
+        d, vdd = run_env()
         points = [read_point(os.path.join(d, point_file(k)), i) for k, i in enumerate(POINTS_UA)]
         value = swing_pct(points, vdd)
     except BenchError as e:

@@ -33,6 +33,8 @@ from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
+from jujgen.cells.neuron import check_n  # the ring rule: odd, >= 3
+
 # The 18 points of the fi bench, in uA, in its order: 16 log-spaced from 0.5 to 20 uA,
 # then 1.0 and 10.0 uA (architecture, Benches and rows, row 1 swing).
 FI_POINTS_UA = [0.5 * 40 ** (k / 15) for k in range(16)] + [1.0, 10.0]
@@ -52,17 +54,6 @@ class SimError(Exception):
 
 
 # ---------------------------------------------------------------- the theory
-
-def check_n(n):
-    """Raise ValueError unless n is an odd whole number >= 3 (a ring that oscillates)."""
-    if int(n) != n:
-        raise ValueError(f"n = {n}: the number of ring stages is a whole number")
-    if n < 3:
-        raise ValueError(f"n = {n} is under 3: a ring needs at least 3 inverting stages")
-    if n % 2 == 0:
-        raise ValueError(f"n = {n} is even: an even ring latches; n must be odd")
-    return int(n)
-
 
 def loop_gain(s, a0, w0, n):
     """Loop gain of n identical inverting stages, each of DC gain a0 and pole w0 (rad/s):

@@ -72,21 +72,22 @@ from jujgen.circuit import Circuit
 from jujgen.part import Part
 
 
-def _check_n(n):
+def check_n(n):
+    """n as an int; ValueError unless it is an odd whole number >= 3."""
     if int(n) != n:
         raise ValueError(f"n = {n}: the number of ring stages is a whole number")
     if n < 3:
         raise ValueError(f"n = {n} is under 3: a ring needs at least 3 inverting stages to oscillate")
     if n % 2 == 0:
         raise ValueError(f"n = {n} is even: an even ring of inverters latches; n must be odd")
+    return int(n)
 
 
 def neuron(n=5, w_in=8.0, w_ns=2.0, w_ps=4.0, l_bias=4.0, w_n=1.0, w_p=2.0, l_inv=2.0,
            shaper=None, cap=(("nfet", 2.0, 4.0), ("pfet", 2.0, 4.0)),
            buf=((0.42, 0.84, 2.0), (2.0, 4.0, 0.5)), open_loop=False, name=None):
     """The neuron's circuit (the layout is not drawn yet: cell is None)."""
-    _check_n(n)
-    n = int(n)
+    n = check_n(n)
     name = name or ("neuron_open" if open_loop else "neuron")
     ports = (["VDD", "VSS", "IIN", "PBIAS", "FBI", "OUT", "FBO"] if open_loop
              else ["VDD", "VSS", "IIN", "OUT"])

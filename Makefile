@@ -3,9 +3,7 @@
 PYTHON3 ?= python3
 PY = $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 CELLS := ptap_ring nwell_ring mos_nfet mos_pfet mirror
-SCHEMATIC_ONLY := neuron neuron_open
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_ONLY:%=build/netlist/%.spice)
 
 .PHONY: default all venv gds netlists signoff test check-rings clean
 default: all signoff

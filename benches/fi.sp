@@ -8,17 +8,16 @@ fi: neuron f against I_in, 18 points; benches/fi_post.py measures swing, rising 
 * The ring is kicked by .ic n1 = VDD (R8).  No per-corner logic here.
 
 * kf: predicted f / I_in, Hz per uA.  The large-swing delay is C V / I, so f / I_in
-* falls as 1 / VDD: kf = kv / VDD.  kv is set so that kf lies below the lowest
-* f / I_in at each supply and every corner runs at least 16 of its own periods.
-* Lowest on the schematic (signoff run of 2026-12-25): 0.305 MHz/uA at 5.0 V
-* (fs_5v0_hot, 0.5 uA), 0.514 MHz/uA at 3.0 V (fs_3v0_hot, 0.5 uA).  kv = 1.0
-* MHz V/uA gives 0.2 and 0.33 MHz/uA, with room for the extracted netlist's
-* added capacitance.
+* falls as 1 / VDD: kf = kv / VDD.  The lowest f / I_in on the schematic is 0.257
+* MHz/uA at 3.0 V (ss_3v0_hot, 20 uA) and 0.155 MHz/uA at 5.0 V (fs_5v0_cold, 1.71 uA)
+* (signoff sim of fi on the schematic at 20 corners, 2026-12-25).  kv = 1.0 MHz V/uA
+* gives 0.33 and 0.2 MHz/uA, so the slowest point runs about 12 of its own periods,
+* which covers the 8 rising crossings and the 4-period window that fi_post.py needs.
 .param kv_hz_v_per_ua = 1.0e6
 .param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
 
-xdut vdd 0 iin out neuron
+xdut vdd 0 iin vdd out neuron
 vdd vdd 0 {vdd}
 * I_in from its own supply node vb, so that it is not counted in VDD's current
 vsrc vb 0 {vdd}

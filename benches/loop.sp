@@ -1,58 +1,198 @@
-loop: loop gain T = v(fbo)/v(fbi) of the neuron's ring, cut at stage 1's gate (design review R2, R3, R4)
-* neuron_open is the neuron with the net fb cut: FBO is stage 5's output,
-* FBI stage 1's input.  LBIG closes the loop for DC only, so the chain sits at
-* the closed ring's own operating point (every ring node at the trip voltage);
-* no bias source is needed, and none could hold it (R3).  CBIG couples the AC
-* source into FBI.  Theory: Oscillators and PLLs slides, "Ring oscillators";
-* Lecture 27, "Negative feedback gain with triple pole".
+loop: loop gain T = v(fbo)/v(fbi) of the neuron's ring, cut at stage 5's output (design review R2, R3, R4)
+* neuron_open is the neuron with fb cut: FBO is stage 5's output and the
+* buffer's input, FBI the return wire to stage 1's gate.  The loop is closed
+* for DC only, so the chain sits at the closed ring's own operating point,
+* and CBIG couples the AC source into FBI.  Theory: Oscillators and PLLs
+* slides, "Ring oscillators"; Lecture 27, "Negative feedback gain with
+* triple pole".
 *
-* Sizes, with the numbers of the trial (schematic, tt_5v0_cold and
-* ss_3v0_cold, I_in 0.5, 5 and 20 uA):
-* - Sweep 1e-7 Hz to 10 GHz.  T's phase first leaves 180 deg by 1 deg at
-*   5.3e-4 Hz (0.5 uA, ss_3v0_cold) or above; at 1e-7 Hz it is within
-*   3e-4 deg of 180.
-* - 40 points a decade: a crossing is bracketed within 6 % in frequency; up to
-*   the crossing the phase moves at most 4.6 deg a point, except near a sharp
-*   resonance of the open chain (20 uA, ss_3v0_cold: 88 to 104 deg a point,
-*   which the post script refuses to unwrap).
-* - LBIG = 1e22 H: 6.3e15 ohm at 1e-7 Hz, more above.  FBO's own impedance
-*   (FBI held, AC current into FBO) is at most 1.1e10 ohm at DC and 3.0e10 ohm
-*   at any frequency (75 Hz, where LBIG is 4.7e24 ohm), so LBIG loads FBO by
-*   under 2e-6 of its own impedance.
-* - CBIG = 1e6 F: 1.6e-3 ohm at 1e-7 Hz.  The current LBIG returns into FBI
-*   moves v(fbi) by at most 6.3e-5 of the source, and T divides by v(fbi)
-*   itself.  LBIG and CBIG resonate at 1.6e-15 Hz, below the sweep.
-* The bias lines IIN and PBIAS feed every stage.  In the open chain the AC
-* amplitude grows by the stage gain at each stage, so the late stages'
-* coupling into the bias lines (through the starve devices' capacitance)
-* would make a loop of its own, with right-half-plane poles, and the phase
-* crossing would not judge the ring.  In the ring's own mode the five stages'
-* contributions are spaced 144 deg and cancel to first order, so the bench
-* holds both lines AC-quiet with CHN and CHP (1e6 F, as CBIG); their DC
-* points stay those of the neuron, set by I_in.
-xdut vdd 0 iin pbias fbi out fbo neuron_open
+* DC point.  The 15 inversions give no easy Newton start, and a stage's
+* gain at the DC point reaches 2.6e5 at 3.0 V (ss_3v0_cold), so the seed
+* must be exact.  At DC the five stages are the same circuit and sit at one
+* point V*, where a stage's output equals its input.  xseed is one open
+* stage: five DC sweeps of vfine about vseed find V* to about 1e-9 V, each
+* sweep starting the seed stage from the seeds of the one before, and every
+* inner node of the stage is interpolated there from the last sweep.  The
+* chain is seeded with them by .nodeset, FBI and FBO included.  During the
+* sweeps the chain is unpowered and takes no current (dutv = 0), so its
+* seeds are 0 and agree with it.  An op of the open stage at V* would not
+* do: ngspice stops once a node moves less than reltol of its voltage
+* (1 mV here), and 1 mV at the slow node is tenths of a volt at the stage
+* output.
+*
+* AC.  T reaches 1e15 at DC at 5.0 V and about 1e26 at 3.0 V; the sweep
+* starts at 1e-3 Hz, w = 6.3e-3 rad/s, below the chain's lowest pole.
+* - LBIG = 1e16 H, 6.3e13 ohm at 1e-3 Hz, does not load FBO (about 1e6 ohm).
+* - CBIG = 1e14 F.  v(fbi) stays the source's while T / (w^2 LBIG CBIG) is
+*   small: 2.5e-11 at 5.0 V; at 3.0 V the ratio exceeds 1 and v(fbi) falls,
+*   which does not change T, since T divides by v(fbi) itself.
+* - CHN, CHP = 1e14 F hold the bias lines IIN and PBIAS.  The late stages
+*   drive current into them through the starve devices' gate-drain
+*   capacitance (about 1 fF), which moves them by about T Cgd / CH of v(fbi):
+*   1e-14 at 5.0 V and about 1e-3 at 3.0 V.
+* Larger values, 1e18 to 1e24, broke the solve at 3.0 V (v(fbi) read exactly
+* 0 at 20 uA, ss_3v0_cold), and an AC source in series between FBO and FBI
+* reads 2^53 with phase 0, since v(fbi) is then the difference of two equal
+* numbers.
+* Sparse keeps the pivot order that it chose at the first frequency; with
+* its default threshold (pivrel = 1e-3) that order went wrong at a few kHz
+* at 5.0 V, so every pivot is taken as the largest entry of its column.  The
+* sweep still fails at several corners (docs/theory.md, "The loop bench on
+* the 15-inversion chain"); loop_post.py refuses such a sweep.
+* Sweep 1e-3 Hz to 10 GHz, 40 points a decade.
+.options pivrel=1
+.param dutv = 0
+.csparam vdd_v = {vdd}
+.param seed_n = 0
+.param seed_n_lo = 0
+.param seed_a = 0
+.param seed_a_lo = 0
+.param seed_c = 0
+.param seed_c_lo = 0
+.param seed_ns = 0
+.param seed_ns_lo = 0
+.param seed_ps = 0
+.param seed_ps_lo = 0
+.param seed_f = 0
+.param seed_f_lo = 0
+.param seed_h = 0
+.param seed_h_lo = 0
+.param seed_iin = 0
+.param seed_iin_lo = 0
+.param seed_pbias = 0
+.param seed_pbias_lo = 0
+
+xdut vdut 0 iin vdut pbias fbi out fbo neuron_open
 vdd vdd 0 {vdd}
-* I_in from its own supply node, so i(vdd) stays the neuron's
+vdut vdut 0 {dutv}
+* I_in from its own supply node, so i(vdut) stays the neuron's
 vsup sup 0 {vdd}
 iin sup iin dc 5u
 cout out 0 50f
-chn iin 0 1e6
-chp pbias vdd 1e6
-lbig fbo fbi 1e22
-cbig inj fbi 1e6
+chn iin 0 1e14
+chp pbias vdut 1e14
+lbig fbo fbi 1e16
+cbig inj fbi 1e14
 vac inj 0 dc 0 ac 1
+
+* the seed: one stage, open, biased alike
+xseed vdd 0 siin vdd spbias sin sout neuron_stage
+vseed sbase 0 0
+vfine sin sbase 0
+iseed sup siin dc 5u
+
+.nodeset v(fbi)={dutv > 0 ? seed_n + seed_n_lo : 0} v(fbo)={dutv > 0 ? seed_n + seed_n_lo : 0} v(iin)={dutv > 0 ? seed_iin + seed_iin_lo : 0} v(pbias)={dutv > 0 ? seed_pbias + seed_pbias_lo : 0}
+.nodeset v(xdut.n1)={dutv > 0 ? seed_n + seed_n_lo : 0} v(xdut.n2)={dutv > 0 ? seed_n + seed_n_lo : 0} v(xdut.n3)={dutv > 0 ? seed_n + seed_n_lo : 0} v(xdut.n4)={dutv > 0 ? seed_n + seed_n_lo : 0}
+.nodeset v(xdut.a1)={dutv > 0 ? seed_a + seed_a_lo : 0} v(xdut.c1)={dutv > 0 ? seed_c + seed_c_lo : 0} v(xdut.ns1)={dutv > 0 ? seed_ns + seed_ns_lo : 0} v(xdut.ps1)={dutv > 0 ? seed_ps + seed_ps_lo : 0} v(xdut.f1)={dutv > 0 ? seed_f + seed_f_lo : 0} v(xdut.h1)={dutv > 0 ? seed_h + seed_h_lo : 0}
+.nodeset v(xdut.a2)={dutv > 0 ? seed_a + seed_a_lo : 0} v(xdut.c2)={dutv > 0 ? seed_c + seed_c_lo : 0} v(xdut.ns2)={dutv > 0 ? seed_ns + seed_ns_lo : 0} v(xdut.ps2)={dutv > 0 ? seed_ps + seed_ps_lo : 0} v(xdut.f2)={dutv > 0 ? seed_f + seed_f_lo : 0} v(xdut.h2)={dutv > 0 ? seed_h + seed_h_lo : 0}
+.nodeset v(xdut.a3)={dutv > 0 ? seed_a + seed_a_lo : 0} v(xdut.c3)={dutv > 0 ? seed_c + seed_c_lo : 0} v(xdut.ns3)={dutv > 0 ? seed_ns + seed_ns_lo : 0} v(xdut.ps3)={dutv > 0 ? seed_ps + seed_ps_lo : 0} v(xdut.f3)={dutv > 0 ? seed_f + seed_f_lo : 0} v(xdut.h3)={dutv > 0 ? seed_h + seed_h_lo : 0}
+.nodeset v(xdut.a4)={dutv > 0 ? seed_a + seed_a_lo : 0} v(xdut.c4)={dutv > 0 ? seed_c + seed_c_lo : 0} v(xdut.ns4)={dutv > 0 ? seed_ns + seed_ns_lo : 0} v(xdut.ps4)={dutv > 0 ? seed_ps + seed_ps_lo : 0} v(xdut.f4)={dutv > 0 ? seed_f + seed_f_lo : 0} v(xdut.h4)={dutv > 0 ? seed_h + seed_h_lo : 0}
+.nodeset v(xdut.a5)={dutv > 0 ? seed_a + seed_a_lo : 0} v(xdut.c5)={dutv > 0 ? seed_c + seed_c_lo : 0} v(xdut.ns5)={dutv > 0 ? seed_ns + seed_ns_lo : 0} v(xdut.ps5)={dutv > 0 ? seed_ps + seed_ps_lo : 0} v(xdut.f5)={dutv > 0 ? seed_f + seed_f_lo : 0} v(xdut.h5)={dutv > 0 ? seed_h + seed_h_lo : 0}
+
+.nodeset v(sout)={seed_n + seed_n_lo} v(xseed.nl)={seed_n + seed_n_lo} v(siin)={seed_iin + seed_iin_lo} v(spbias)={seed_pbias + seed_pbias_lo}
+.nodeset v(xseed.a1)={seed_a + seed_a_lo} v(xseed.c1)={seed_c + seed_c_lo} v(xseed.ns1)={seed_ns + seed_ns_lo} v(xseed.ps1)={seed_ps + seed_ps_lo} v(xseed.f1)={seed_f + seed_f_lo} v(xseed.h1)={seed_h + seed_h_lo}
+.nodeset v(xseed.a2)={seed_a + seed_a_lo} v(xseed.c2)={seed_c + seed_c_lo} v(xseed.ns2)={seed_ns + seed_ns_lo} v(xseed.ps2)={seed_ps + seed_ps_lo} v(xseed.f2)={seed_f + seed_f_lo} v(xseed.h2)={seed_h + seed_h_lo}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach ii 0.5 5 20
+  alterparam dutv = 0
+  reset
+  setplot const
   let iamp = $ii * 1e-6
-  alter iin dc = $&iamp
-  ac dec 40 1e-7 1e10
+  alter iin dc = 0
+  alter iseed dc = iamp
+
+  * find V*
+  let vddv = $&vdd_v
+  let vx = vddv / 2
+  let span = vddv / 2
+  repeat 5
+    alter vseed dc = vx
+    let lo = -span
+    let step = span / 50
+    dc vfine $&lo $&span $&step
+    let d = v(sout) - v(sin)
+    set p = $curplot
+    setplot const
+    let npts = length({$p}.d)
+    let first = npts - vecmax(({$p}.d lt 0) * (npts - vector(npts)))
+    if first < 1
+      echo Error: loop seed: the stage output does not cross its input in the sweep
+      quit
+    end
+    if first > npts - 1
+      echo Error: loop seed: the stage output does not cross its input in the sweep
+      quit
+    end
+    let d0 = {$p}.d[$&first - 1]
+    let d1 = {$p}.d[$&first]
+    let w = d0 / (d0 - d1)
+    let vx = vx + lo + (first - 1 + w) * step
+    let span = span / 50
+
+    let seed_a = (1 - w) * {$p}.v(xseed.a1)[$&first - 1] + w * {$p}.v(xseed.a1)[$&first]
+    let seed_c = (1 - w) * {$p}.v(xseed.c1)[$&first - 1] + w * {$p}.v(xseed.c1)[$&first]
+    let seed_ns = (1 - w) * {$p}.v(xseed.ns1)[$&first - 1] + w * {$p}.v(xseed.ns1)[$&first]
+    let seed_ps = (1 - w) * {$p}.v(xseed.ps1)[$&first - 1] + w * {$p}.v(xseed.ps1)[$&first]
+    let seed_f = (1 - w) * {$p}.v(xseed.f1)[$&first - 1] + w * {$p}.v(xseed.f1)[$&first]
+    let seed_h = (1 - w) * {$p}.v(xseed.h1)[$&first - 1] + w * {$p}.v(xseed.h1)[$&first]
+    let seed_iin = (1 - w) * {$p}.v(siin)[$&first - 1] + w * {$p}.v(siin)[$&first]
+    let seed_pbias = (1 - w) * {$p}.v(spbias)[$&first - 1] + w * {$p}.v(spbias)[$&first]
+    let seed_n = vx
+
+    * seeds as six-digit text plus remainder
+    let rest = seed_n - $&seed_n
+    alterparam seed_n = $&seed_n
+    alterparam seed_n_lo = $&rest
+    let rest = seed_a - $&seed_a
+    alterparam seed_a = $&seed_a
+    alterparam seed_a_lo = $&rest
+    let rest = seed_c - $&seed_c
+    alterparam seed_c = $&seed_c
+    alterparam seed_c_lo = $&rest
+    let rest = seed_ns - $&seed_ns
+    alterparam seed_ns = $&seed_ns
+    alterparam seed_ns_lo = $&rest
+    let rest = seed_ps - $&seed_ps
+    alterparam seed_ps = $&seed_ps
+    alterparam seed_ps_lo = $&rest
+    let rest = seed_f - $&seed_f
+    alterparam seed_f = $&seed_f
+    alterparam seed_f_lo = $&rest
+    let rest = seed_h - $&seed_h
+    alterparam seed_h = $&seed_h
+    alterparam seed_h_lo = $&rest
+    let rest = seed_iin - $&seed_iin
+    alterparam seed_iin = $&seed_iin
+    alterparam seed_iin_lo = $&rest
+    let rest = seed_pbias - $&seed_pbias
+    alterparam seed_pbias = $&seed_pbias
+    alterparam seed_pbias_lo = $&rest
+    reset
+    setplot const
+    alter iin dc = 0
+    alter iseed dc = iamp
+  end
+
+  echo loop seed at $ii uA: V* $&vx V
+
+  alterparam dutv = $&vddv
+  destroy all
+  reset
+  setplot const
+  alter iin dc = iamp
+  alter iseed dc = 0
+  alter vseed dc = 0
+
+  ac dec 40 1e-3 1e10
   let t = v(fbo)/v(fbi)
   let mag = mag(t)
   let ph = 180/pi*ph(t)
   wrdata loop_{$ii}ua.txt mag ph
+  destroy all
 end
 .endc
 .end

@@ -15,8 +15,9 @@ For each current:
   taken for it;
 - the figure is abs(T) there, log abs(T) interpolated linearly in log f
   between the two points that bracket it.
-No crossing in the sweep, a phase step too large to unwrap, a missing or
-garbled file: the script says why and exits 1.  An undecided figure is never
+No crossing in the sweep, a phase step too large to unwrap, a step of
+abs(T) over MAX_STEP_GAIN before the crossing, a missing or garbled file:
+the script says why and exits 1.  An undecided figure is never
 a pass.
 
 Prints gain_180 (the least over the currents, V/V), and for each current
@@ -37,6 +38,10 @@ DC_TOL_DEG = 1.0
 # np.unwrap takes the nearer of +-360; a true step near 180 degrees between
 # two points is ambiguous, so larger steps before the crossing are refused
 MAX_STEP_DEG = 90.0
+# Five poles move abs(T) by at most about 1.3 times between two of the deck's
+# points (40 a decade); a larger step up to the crossing is a solve that went
+# wrong (at 5.0 V, abs(T) read 1.7e14, then exactly 1 with phase 0)
+MAX_STEP_GAIN = 10.0
 HEADER = ["frequency", "mag", "ph"]
 
 
@@ -104,6 +109,11 @@ def crossing(f, mag, ph):
         j = int(np.argmax(steps))
         raise LoopError(f"phase step {steps[j]:.1f} deg between {f[j]:.4g} "
                         f"and {f[j + 1]:.4g} Hz: too coarse to unwrap")
+    jumps = np.abs(np.diff(np.log(mag[:k + 1])))
+    if jumps.max() > math.log(MAX_STEP_GAIN):
+        j = int(np.argmax(jumps))
+        raise LoopError(f"abs(T) changes {math.exp(jumps[j]):.3g} times between {f[j]:.4g} "
+                        f"and {f[j + 1]:.4g} Hz (at most {MAX_STEP_GAIN:g}): the sweep is not solved")
     t = (0.0 - u[k - 1]) / (u[k] - u[k - 1])
     lf = (1 - t) * math.log(f[k - 1]) + t * math.log(f[k])
     lm = (1 - t) * math.log(mag[k - 1]) + t * math.log(mag[k])

@@ -11,7 +11,7 @@ startup: the neuron starts and sustains oscillation after ring node n1 is releas
 .param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
 
-xdut vdd 0 iin out neuron
+xdut vdd 0 iin vdd out neuron
 vdd vdd 0 {vdd}
 vsrc vb 0 {vdd}
 iin vb iin dc 1u

@@ -3,7 +3,7 @@ supply: mean supply current of the neuron at I_in = 10 uA (row 4)
 * The ring is kicked by .ic on n1; the mean is taken over 8 whole periods of
 * OUT, from its 8th to its 16th rising crossing of VDD/2.  Fewer crossings
 * make the measure fail, and the failed measure voids the run.
-xdut vdd 0 iin out neuron
+xdut vdd 0 iin vdd out neuron
 vdd vdd 0 {vdd}
 vsrc vb 0 {vdd}
 iin vb iin dc 10u

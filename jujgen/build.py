@@ -13,7 +13,7 @@ from pathlib import Path
 
 from jujgen import netlist
 from jujgen.cells.mirror import mirror
-from jujgen.cells.neuron import neuron, neuron_open
+from jujgen.cells.neuron import neuron, neuron_open, neuron_stage
 from jujgen.cells.single import single
 from jujgen.guard import nwell_ring, ptap_ring
 from jujgen.part import label_ports
@@ -27,6 +27,7 @@ CELLS = {
     "mirror": lambda: mirror(),
     "neuron": lambda: neuron(),              # circuit only: no layout drawn yet
     "neuron_open": lambda: neuron_open(),    # circuit only: no layout drawn yet
+    "neuron_stage": lambda: neuron_stage(),  # schematic only, for the stage and seed benches
 }
 
 

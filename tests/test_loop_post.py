@@ -118,3 +118,26 @@ def test_phase_rising_through_360_is_not_the_crossing():
     fx, gx = lp.crossing(f, np.abs(t), np.degrees(np.angle(t)))
     assert f[k - 1] < fx <= f[k]
     assert gx == pytest.approx(np.abs(t[k]), rel=0.2)
+
+
+@pytest.mark.parametrize("factor,ok", [(9.0, True), (11.0, False), (1 / 11.0, False)])
+def test_step_of_abs_t_before_the_crossing(factor, ok):
+    """A solve that went wrong shows as a jump of abs(T); past 10 times a point it is refused."""
+    f, m, p = chain(2.0, 3)
+    m = m.copy()
+    m[40:] *= factor                   # one jump, well below the crossing at sqrt(3) F0
+    if ok:
+        fx, _ = lp.crossing(f, m, p)
+        assert fx == pytest.approx(math.sqrt(3) * F0, rel=0.01)
+    else:
+        with pytest.raises(lp.LoopError, match="not solved"):
+            lp.crossing(f, m, p)
+
+
+def test_step_of_abs_t_after_the_crossing_is_not_judged():
+    f, m, p = chain(2.0, 3)
+    m = m.copy()
+    k = int(np.searchsorted(f, 10 * F0))
+    m[k:] *= 1e6
+    fx, gx = lp.crossing(f, m, p)
+    assert gx == pytest.approx(1.0, rel=0.02)

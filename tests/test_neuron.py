@@ -1,8 +1,13 @@
-"""The neuron's circuit: ring size errors, ports, the fb net and its cut."""
+"""The neuron's circuit: ring size errors, ports, the fb net and its cut, the
+enable pattern, and the one-stage view."""
 import pytest
 
 from jujgen import build, netlist
-from jujgen.cells.neuron import neuron, neuron_open
+from jujgen.cells.neuron import neuron, neuron_open, neuron_stage, reset_high
+
+
+def devices(part):
+    return {d.name: d for d in part.circuit.devices}
 
 
 @pytest.mark.parametrize("n,match", [(4, "even"), (6, "even"), (2, "under 3"), (1, "under 3"),
@@ -14,6 +19,11 @@ def test_bad_ring_size_raises(n, match, tmp_path, monkeypatch):
     assert not (tmp_path / "build").exists()
 
 
+def test_unknown_parameter_raises():
+    with pytest.raises(TypeError, match="shapr"):
+        neuron(shapr=((0.42, 0.84, 1.0), (1.0, 2.0, 0.5)))
+
+
 @pytest.mark.parametrize("n", [3, 5, 7])
 def test_odd_rings_build(n):
     c = neuron(n).circuit
@@ -21,33 +31,101 @@ def test_odd_rings_build(n):
 
 
 def test_ports_in_order():
-    assert neuron().circuit.ports == ["VDD", "VSS", "IIN", "OUT"]
-    assert neuron_open().circuit.ports == ["VDD", "VSS", "IIN", "PBIAS", "FBI", "OUT", "FBO"]
+    assert neuron().circuit.ports == ["VDD", "VSS", "IIN", "EN", "OUT"]
+    assert neuron_open().circuit.ports == ["VDD", "VSS", "IIN", "EN", "PBIAS", "FBI", "OUT", "FBO"]
+    assert neuron_stage().circuit.ports == ["VDD", "VSS", "IIN", "EN", "PBIAS", "IN", "OUT"]
 
 
-def test_fb_closes_the_ring():
-    c = neuron(5).circuit
-    dev = {d.name: d for d in c.devices}
-    assert dev["MN1"].g == "fb" and dev["MP1"].g == "fb"
-    assert dev["MN5"].d == "fb" and dev["MP5"].d == "fb"
+def test_three_inversions_a_stage():
+    dev = devices(neuron(5))
+    for k in range(1, 6):
+        a_in = "fb" if k == 1 else f"n{k - 1}"
+        y = "fb" if k == 5 else f"n{k}"
+        assert dev[f"MN{k}"].g == a_in and dev[f"MN{k}"].d == f"a{k}"
+        assert dev[f"MCN{k}"].g == f"a{k}" and dev[f"MCP{k}"].g == f"a{k}"
+        assert dev[f"MFN{k}"].g == f"a{k}" and dev[f"MFN{k}"].d == f"c{k}"
+        assert dev[f"MGN{k}"].g == f"c{k}" and dev[f"MGN{k}"].d == y
     assert dev["MBN1"].g == "fb"
-    for k in range(2, 6):
-        assert dev[f"MN{k}"].g == f"n{k - 1}"
 
 
-def test_open_loop_cuts_fb_at_stage_1_gate():
-    c = neuron_open(5).circuit
-    dev = {d.name: d for d in c.devices}
-    assert "fb" not in c.nets()
+def test_open_loop_cuts_fb_at_stage_n_output():
+    dev = devices(neuron_open(5))
+    assert "fb" not in neuron_open(5).circuit.nets()
     assert dev["MN1"].g == "FBI" and dev["MP1"].g == "FBI"
-    assert dev["MN5"].d == "FBO" and dev["MBN1"].g == "FBO"
+    assert dev["MGN5"].d == "FBO" and dev["MGP5"].d == "FBO" and dev["MBN1"].g == "FBO"
     assert dev["MPD"].g == "PBIAS" and dev["MPS3"].g == "PBIAS"
-    # the same devices, sizes and the rest of the nets as the closed ring
-    closed = {d.name: d for d in neuron(5).circuit.devices}
+    closed = devices(neuron(5))
     assert set(closed) == set(dev)
     for name, d in closed.items():
         assert (d.kind, d.w, d.l, d.nf, d.m) == (dev[name].kind, dev[name].w, dev[name].l,
                                                  dev[name].nf, dev[name].m)
+
+
+def test_every_shaper_receiver_is_gated():
+    """With EN low neither half of the first shaper inverter has a path to its rail."""
+    dev = devices(neuron(5))
+    for k in range(1, 6):
+        assert (dev[f"MEIN{k}"].g, dev[f"MEIN{k}"].d) == ("EN", f"enb{k}")
+        assert (dev[f"MEIP{k}"].g, dev[f"MEIP{k}"].d) == ("EN", f"enb{k}")
+        foot, head = dev[f"MEN{k}"], dev[f"MEP{k}"]
+        assert dev[f"MFN{k}"].s == foot.d and (foot.g, foot.s) == ("EN", "VSS")
+        assert dev[f"MFP{k}"].s == head.d and (head.g, head.s) == (f"enb{k}", "VDD")
+
+
+def test_no_inner_net_is_shared_by_stages():
+    """Only ports, rails and the bias line pbias may reach more than one stage
+    (besides the ring nodes between neighbours): a shared inner net closes a
+    loop around the open chain of the loop bench."""
+    c = neuron_open(5).circuit
+    stage_of = {}
+    for d in c.devices:
+        digits = "".join(ch for ch in d.name if ch.isdigit())
+        if not digits or d.name.startswith("MB"):
+            continue
+        for net in (d.d, d.g, d.s):
+            stage_of.setdefault(net, set()).add(int(digits))
+    allowed = set(c.ports) | {"pbias"} | {f"n{k}" for k in range(1, 5)}
+    shared = sorted(net for net, stages in stage_of.items() if len(stages) > 1 and net not in allowed)
+    assert shared == []
+
+
+@pytest.mark.parametrize("n", [3, 5, 7])
+def test_enable_pattern_has_one_defect(n):
+    """EN low forces each n{k} through its reset device.  Stages 1 to n-1 must be
+    consistent (each the inverse of its input) and stage n the one defect, fb low."""
+    dev = devices(neuron(n))
+    forced = {}
+    for k in range(1, n + 1):
+        rn, rp = dev.get(f"MRN{k}"), dev.get(f"MRP{k}")
+        assert (rn is None) != (rp is None), f"stage {k} needs exactly one reset device"
+        if rn:
+            assert (rn.d, rn.g, rn.s) == (f"c{k}", f"enb{k}", "VSS")
+        else:
+            assert (rp.d, rp.g, rp.s) == (f"c{k}", "EN", "VDD")
+        forced[k] = rn is not None          # c low, so n{k} high
+        assert forced[k] == reset_high(k, n)
+    forced[0] = forced[n]
+    assert forced[n] is False
+    assert [k for k in range(1, n + 1) if forced[k] == forced[k - 1]] == [n]
+
+
+def test_stages_are_the_same_circuit_when_enabled():
+    """Only the reset device (off with EN high) differs from stage to stage."""
+    dev = devices(neuron(5))
+    roles = ["MNS", "MPS", "MN", "MP", "MCN", "MCP", "MEIN", "MEIP", "MFN", "MFP", "MEN", "MEP", "MGN", "MGP"]
+    for role in roles:
+        sizes = {(dev[f"{role}{k}"].kind, dev[f"{role}{k}"].w, dev[f"{role}{k}"].l) for k in range(1, 6)}
+        assert len(sizes) == 1, role
+
+
+def test_stage_view_matches_a_ring_stage():
+    ring, stage = devices(neuron(5)), devices(neuron_stage())
+    for role in ["MNS", "MPS", "MN", "MP", "MCN", "MCP", "MFN", "MFP", "MEN", "MEP", "MGN", "MGP"]:
+        for k in (1, 2):
+            r, s = ring[f"{role}{k}"], stage[f"{role}{k}"]
+            assert (r.kind, r.w, r.l) == (s.kind, s.w, s.l)
+    assert stage["MN1"].g == "IN" and stage["MGN1"].d == "OUT"
+    assert stage["MN2"].g == "OUT" and stage["MGN2"].d == "nl"
 
 
 def test_current_sources_are_long():
@@ -61,18 +139,5 @@ def test_current_sources_are_long():
 
 def test_netlist_of_neuron():
     text = netlist.spice(neuron().circuit)
-    assert ".subckt neuron VDD VSS IIN OUT\n" in text
+    assert ".subckt neuron VDD VSS IIN EN OUT\n" in text
     assert "XMIN IIN IIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 nf=1 m=1" in text
-
-
-def test_shaper_option_keeps_one_inversion_a_stage():
-    c = neuron(5, shaper=((0.42, 0.84, 1.0), (1.0, 2.0, 0.5))).circuit
-    dev = {d.name: d for d in c.devices}
-    assert dev["MN1"].g == "fb" and dev["MGN5"].d == "fb"
-    for k in range(1, 6):
-        # starved inverter -> a{k} -> c{k} -> n{k}: three inversions, one overall
-        assert dev[f"MN{k}"].d == f"a{k}" and dev[f"MCN{k}"].g == f"a{k}"
-        assert dev[f"MFN{k}"].g == f"a{k}" and dev[f"MFN{k}"].d == f"c{k}"
-        assert dev[f"MGN{k}"].g == f"c{k}"
-        if k > 1:
-            assert dev[f"MN{k}"].g == f"n{k - 1}" == dev[f"MGN{k - 1}"].d

@@ -1,75 +1,71 @@
 """The neuron: a current-starved ring oscillator whose frequency IIN sets.
 
-    neuron(n=5, ...)                 -> Part, ports VDD VSS IIN OUT
-    neuron(n=5, ..., open_loop=True) -> Part named neuron_open,
-                                        ports VDD VSS IIN PBIAS FBI OUT FBO
+Each of the n stages (n odd) is a starved inverter that drives only its own
+slow node a{k}, loaded by two MOS capacitors, and a shaper of two inverters
+that passes a sharp edge on to n{k}.  Node a{k} ramps from a rail to the
+shaper's trip point at the starve current over its capacitance, so f follows
+I_in closely.  The plain ring, whose starved inverters drive each other
+directly, is superlinear and missed row 3 (docs/theory.md).
 
-The ring has n stages (n odd).  Stage k is a starved inverter from n{k-1}
-to n{k}, with its own nfet and pfet starve sources.  With the option
-`shaper`, stage k's starved inverter drives only its own node a{k}, with MOS
-load capacitors on it, and two plain inverters pass the edge on to n{k}
-(see "The shaper option" below); by default it is off.
-
-The circuit, one device per line (k = 1 .. n; defaults):
+EN (active high) runs the ring.  The first shaper inverter of each stage is a
+gated inverter: an nfet foot on EN, a pfet head on enb{k}, and one reset
+device that forces c{k} while EN is low.  Each stage inverts EN for itself.
+A single enb net shared by every stage would carry the late stages' signal
+back to stage 1 through the head and reset devices' gate capacitance; in the
+open chain of the loop bench, whose gain reaches 1e22 at 3.0 V, that path
+swamped stage 1 (tt_3v0_cold and ss_3v0_cold, runs of 2026-12-25).  The reset devices are chosen so that the
+forced pattern is consistent in stages 1 to n-1 and stage n is the single
+defect, with fb and OUT low.  With EN low no gate conducts whatever a{k}
+holds, and when EN rises stage n launches one edge.  Because every stage has
+both a foot and a head, the stages are the same circuit while EN is high
+(only the reset device, which is then off, differs), so one stage closed on
+itself gives the DC point of all of them.
 
 | device | kind | d | g | s | W / L (um) | role |
 |---|---|---|---|---|---|---|
-| MIN | nfet | IIN | IIN | VSS | w_in / l_bias = 8 / 4 | input diode: takes IIN; v(IIN) is the nfet bias |
-| MNM | nfet | pbias | IIN | VSS | w_ns / l_bias = 2 / 4 | mirrors IIN x w_ns/w_in into the pfet bias branch |
-| MPD | pfet | pbias | pbias | VDD | w_ps / l_bias = 4 / 4 | pfet diode: sets pbias |
-| MNS{k} | nfet | ns{k} | IIN | VSS | w_ns / l_bias = 2 / 4 | nfet starve source of stage k, about IIN / 4 |
-| MPS{k} | pfet | ps{k} | pbias | VDD | w_ps / l_bias = 4 / 4 | pfet starve source of stage k, about IIN / 4 |
-| MN{k}, MP{k} | nfet, pfet | n{k} | n{k-1} | ns{k}, ps{k} | w_n, w_p / l_inv = 1, 2 / 2 | starved inverter of stage k |
+| MIN | nfet | IIN | IIN | VSS | 8 / 4 | input diode |
+| MNM | nfet | pbias | IIN | VSS | 2 / 4 | mirrors IIN into the pfet bias branch |
+| MPD | pfet | pbias | pbias | VDD | 4 / 4 | pfet diode |
+| MNS{k}, MPS{k} | nfet, pfet | ns{k}, ps{k} | IIN, pbias | VSS, VDD | 2, 4 / 4 | starve sources, about IIN / 4 |
+| MN{k}, MP{k} | nfet, pfet | a{k} | n{k-1} | ns{k}, ps{k} | 1, 2 / 2 | starved inverter |
+| MCN{k}, MCP{k} | nfet, pfet | VSS, VDD | a{k} | VSS, VDD | 2 / 4 | MOS loads on a{k} |
+| MEIN{k}, MEIP{k} | nfet, pfet | enb{k} | EN | VSS, VDD | 1, 2 / 0.5 | the stage's EN inverter |
+| MFN{k}, MFP{k} | nfet, pfet | c{k} | a{k} | f{k}, h{k} | 0.42, 0.84 / 1 | gated shaper inverter |
+| MEN{k}, MEP{k} | nfet, pfet | f{k}, h{k} | EN, enb{k} | VSS, VDD | 1, 2 / 0.5 | its foot and head |
+| MRN{k} or MRP{k} | nfet or pfet | c{k} | enb{k} or EN | VSS or VDD | 0.42 / 0.5 | reset of c{k} |
+| MGN{k}, MGP{k} | nfet, pfet | n{k} | c{k} | VSS, VDD | 1, 2 / 0.5 | second shaper inverter |
 | MBN1, MBP1 | nfet, pfet | b1 | fb | VSS, VDD | 0.42, 0.84 / 2 | buffer stage 1 |
-| MBN2, MBP2 | nfet, pfet | OUT | b1 | VSS, VDD | 2, 4 / 0.5 | buffer stage 2, drives OUT |
+| MBN2, MBP2 | nfet, pfet | OUT | b1 | VSS, VDD | 2, 4 / 0.5 | buffer stage 2 |
 
-With `shaper` = ((Wn1, Wp1, L1), (Wn2, Wp2, L2)) the starved inverter's drains
-go to a{k} instead of n{k}, and stage k adds MCN{k}, MCP{k} (MOS loads on a{k},
-(kind, W, L) from `cap`), MFN{k}, MFP{k} (a{k} -> c{k}) and MGN{k}, MGP{k}
-(c{k} -> n{k}).
-
-Stage 1's input n0 and stage n's output n{n} are one net, `fb`.  In
-`neuron_open` the net is cut at stage 1's gate: stage n's output is FBO (it
-still drives the buffer), stage 1's gate is FBI (design review R2).  Its pfet
-bias net is a port too, PBIAS, so the loop bench can hold both bias lines
-AC-quiet: in the open chain the later stages, whose AC amplitude is larger by
-the stage gain, couple into the shared bias lines and make a second loop that
-the ring's own mode does not have (there the stages' contributions are spaced
-2 x 360/n degrees apart, 144 degrees for n = 5, and cancel to first order).
+Stage 1's input n0 and stage n's output are one net, fb.  `neuron_open` cuts
+fb at stage n's output: FBO is stage n's output and the buffer's input, FBI
+is the return wire to stage 1's gate.  Its pfet bias net is the port PBIAS,
+so the loop bench can hold both bias lines AC-quiet.  `neuron_stage` is one
+stage with the bias branch, loaded by a copy of the next stage, for the
+stage-product check of the loop figure.
 
 | parameter | default | why |
 |---|---|---|
-| n | 5 | starved stages; odd and >= 3, so the ring has no stable state |
-| w_in | 8 um | input diode: W >= 2 um keeps v(IIN) under 1.5 V at 18.75 uA, ss, -40 C (architecture, The neuron) |
-| l_bias | 4 um | the starve sources see drains up to VDD: L >= 4 um (impact ionisation at 5 V) |
-| w_ns, w_ps | 2, 4 um | the starve sources carry about IIN / 4; small starve devices keep the charge parked on ns, ps small |
+| n | 5 | odd and >= 3, so the ring has no stable state |
+| w_in | 8 um | keeps v(IIN) under 1.5 V at 18.75 uA, ss, -40 C |
+| l_bias | 4 um | the starve sources see drains up to VDD (impact ionisation at 5 V) |
+| w_ns, w_ps | 2, 4 um | small starve devices keep the charge parked on ns, ps small |
 | w_n, w_p, l_inv | 1, 2, 2 um | the starved inverter |
-| shaper | None | off; or ((W nfet, W pfet, L) of the two shaper inverters, in um), e.g. ((0.42, 0.84, 1), (1, 2, 0.5)) |
-| cap | (("nfet", 2, 4), ("pfet", 2, 4)) | with the shaper only: (kind, W, L) of each MOS load on a{k}, an nfet gate to VSS and a pfet gate to VDD, so one of them is inverted over the whole swing |
-| buf | ((0.42, 0.84, 2), (2, 4, 0.5)) | (W nfet, W pfet, L) of the two buffer stages, in um: stage 1 long and narrow, stage 2 drives the 50 fF bench load |
-
-Linearity of the plain ring (row 3).  Each stage's input slews as slowly
-as its output.  While the input is mid-rail both inverter devices conduct and
-the two starve sources fight, so the output moves only once the input is
-within about one Vgs of the far rail.  That span is VDD less a Vgs that grows
-with the current, so f / I_in rises with I_in.  On the schematic linearity
-reads 17.9 % at fs_3v0_hot against the limit of 10 % (signoff run of
-2026-12-25); six 3.0 V corners miss.
-
-The shaper option.  With a shaper each starved node ramps from its rail to
-the shaper's fixed trip voltage, and an exploration run of the fi
-measurement at all 20 corners (2026-12-25, shaper ((0.42, 0.84, 1), (1, 2,
-0.5)), cap 2 / 4 um) read linearity 5.4 % at worst (sf_3v0_hot), swing and
-rising steps met, supply 54.7 uA at worst.  It is not the default, because
-the loop bench cannot judge it: the open chain then has 3 n high-gain
-inversions, a DC gain near 1e23 at tt_3v0_cold, and its AC response is
-dominated by the later stages' amplitude coupling back through the devices'
-capacitances; the DC phase check failed or the operating point did not
-converge at 10 of 20 corners (signoff run of 2026-12-25).  The plain ring met
-the loop row at all 20 corners.
+| cap | (nfet, 2, 4), (pfet, 2, 4) | an nfet gate to VSS and a pfet gate to VDD, so one of them is inverted over the whole swing |
+| shaper | ((0.42, 0.84, 1), (1, 2, 0.5)) | (W nfet, W pfet, L) of the two shaper inverters; the first conducts while a{k} crosses its trip point, so it is narrow and long |
+| gate | ((1, 2, 0.5), (0.42, 0.42, 0.5)) | (W foot, W head, L), also the EN inverter's, and (W reset nfet, W reset pfet, L) |
+| buf | ((0.42, 0.84, 2), (2, 4, 0.5)) | the buffer: stage 1 long and narrow, stage 2 drives the 50 fF bench load |
 """
 from jujgen.circuit import Circuit
 from jujgen.part import Part
+
+DEFAULTS = dict(
+    w_in=8.0, w_ns=2.0, w_ps=4.0, l_bias=4.0, w_n=1.0, w_p=2.0, l_inv=2.0,
+    cap=(("nfet", 2.0, 4.0), ("pfet", 2.0, 4.0)),
+    shaper=((0.42, 0.84, 1.0), (1.0, 2.0, 0.5)),
+    gate=((1.0, 2.0, 0.5), (0.42, 0.42, 0.5)),
+    buf=((0.42, 0.84, 2.0), (2.0, 4.0, 0.5)),
+)
 
 
 def check_n(n):
@@ -83,40 +79,72 @@ def check_n(n):
     return int(n)
 
 
-def neuron(n=5, w_in=8.0, w_ns=2.0, w_ps=4.0, l_bias=4.0, w_n=1.0, w_p=2.0, l_inv=2.0,
-           shaper=None, cap=(("nfet", 2.0, 4.0), ("pfet", 2.0, 4.0)),
-           buf=((0.42, 0.84, 2.0), (2.0, 4.0, 0.5)), open_loop=False, name=None):
+def reset_high(k, n):
+    """True where EN low forces n{k} high (reset nfet pulls c{k} low).
+
+    Stages 1 to n-1 alternate from n1 high, each the inverse of its input,
+    and stage n is held low with fb, the one defect that starts the ring."""
+    return k % 2 == 1 and k < n
+
+
+def _bias(c, pb, p):
+    c.add("MIN", "nfet", p["w_in"], p["l_bias"], "IIN", "IIN", "VSS", "VSS")
+    c.add("MNM", "nfet", p["w_ns"], p["l_bias"], pb, "IIN", "VSS", "VSS")
+    c.add("MPD", "pfet", p["w_ps"], p["l_bias"], pb, pb, "VDD", "VDD")
+
+
+def _stage(c, k, a_in, y, pb, high, p):
+    """Stage k from a_in to y; high: EN low forces y high."""
+    c.add(f"MNS{k}", "nfet", p["w_ns"], p["l_bias"], f"ns{k}", "IIN", "VSS", "VSS")
+    c.add(f"MPS{k}", "pfet", p["w_ps"], p["l_bias"], f"ps{k}", pb, "VDD", "VDD")
+    c.add(f"MN{k}", "nfet", p["w_n"], p["l_inv"], f"a{k}", a_in, f"ns{k}", "VSS")
+    c.add(f"MP{k}", "pfet", p["w_p"], p["l_inv"], f"a{k}", a_in, f"ps{k}", "VDD")
+    for kind, cw, cl in p["cap"]:
+        rail = "VSS" if kind == "nfet" else "VDD"
+        c.add(f"MC{kind[0].upper()}{k}", kind, cw, cl, rail, f"a{k}", rail, rail)
+
+    (fwn, fwp, fl), (gwn, gwp, gl) = p["shaper"]
+    (ew_foot, ew_head, el), (rwn, rwp, rl) = p["gate"]
+    enb = f"enb{k}"
+    c.add(f"MEIN{k}", "nfet", ew_foot, el, enb, "EN", "VSS", "VSS")
+    c.add(f"MEIP{k}", "pfet", ew_head, el, enb, "EN", "VDD", "VDD")
+    c.add(f"MFN{k}", "nfet", fwn, fl, f"c{k}", f"a{k}", f"f{k}", "VSS")
+    c.add(f"MFP{k}", "pfet", fwp, fl, f"c{k}", f"a{k}", f"h{k}", "VDD")
+    c.add(f"MEN{k}", "nfet", ew_foot, el, f"f{k}", "EN", "VSS", "VSS")
+    c.add(f"MEP{k}", "pfet", ew_head, el, f"h{k}", enb, "VDD", "VDD")
+    if high:
+        c.add(f"MRN{k}", "nfet", rwn, rl, f"c{k}", enb, "VSS", "VSS")
+    else:
+        c.add(f"MRP{k}", "pfet", rwp, rl, f"c{k}", "EN", "VDD", "VDD")
+    c.add(f"MGN{k}", "nfet", gwn, gl, y, f"c{k}", "VSS", "VSS")
+    c.add(f"MGP{k}", "pfet", gwp, gl, y, f"c{k}", "VDD", "VDD")
+
+
+def _params(kw):
+    unknown = set(kw) - set(DEFAULTS)
+    if unknown:
+        raise TypeError(f"unknown neuron parameter(s): {', '.join(sorted(unknown))}")
+    return {**DEFAULTS, **kw}
+
+
+def neuron(n=5, open_loop=False, name=None, **kw):
     """The neuron's circuit (the layout is not drawn yet: cell is None)."""
     n = check_n(n)
+    p = _params(kw)
     name = name or ("neuron_open" if open_loop else "neuron")
-    ports = (["VDD", "VSS", "IIN", "PBIAS", "FBI", "OUT", "FBO"] if open_loop
-             else ["VDD", "VSS", "IIN", "OUT"])
+    ports = (["VDD", "VSS", "IIN", "EN", "PBIAS", "FBI", "OUT", "FBO"] if open_loop
+             else ["VDD", "VSS", "IIN", "EN", "OUT"])
     pb = "PBIAS" if open_loop else "pbias"
     c = Circuit(name, ports)
-    c.add("MIN", "nfet", w_in, l_bias, "IIN", "IIN", "VSS", "VSS")
-    c.add("MNM", "nfet", w_ns, l_bias, pb, "IIN", "VSS", "VSS")
-    c.add("MPD", "pfet", w_ps, l_bias, pb, pb, "VDD", "VDD")
+    _bias(c, pb, p)
+
     fb_in, fb_out = ("FBI", "FBO") if open_loop else ("fb", "fb")
     for k in range(1, n + 1):
-        a = fb_in if k == 1 else f"n{k - 1}"
+        a_in = fb_in if k == 1 else f"n{k - 1}"
         y = fb_out if k == n else f"n{k}"
-        c.add(f"MNS{k}", "nfet", w_ns, l_bias, f"ns{k}", "IIN", "VSS", "VSS")
-        c.add(f"MPS{k}", "pfet", w_ps, l_bias, f"ps{k}", pb, "VDD", "VDD")
-        if shaper is None:
-            c.add(f"MN{k}", "nfet", w_n, l_inv, y, a, f"ns{k}", "VSS")
-            c.add(f"MP{k}", "pfet", w_p, l_inv, y, a, f"ps{k}", "VDD")
-            continue
-        c.add(f"MN{k}", "nfet", w_n, l_inv, f"a{k}", a, f"ns{k}", "VSS")
-        c.add(f"MP{k}", "pfet", w_p, l_inv, f"a{k}", a, f"ps{k}", "VDD")
-        for kind, cw, cl in cap:
-            rail = "VSS" if kind == "nfet" else "VDD"
-            c.add(f"MC{kind[0].upper()}{k}", kind, cw, cl, rail, f"a{k}", rail, rail)
-        (fwn, fwp, fl), (gwn, gwp, gl) = shaper
-        c.add(f"MFN{k}", "nfet", fwn, fl, f"c{k}", f"a{k}", "VSS", "VSS")
-        c.add(f"MFP{k}", "pfet", fwp, fl, f"c{k}", f"a{k}", "VDD", "VDD")
-        c.add(f"MGN{k}", "nfet", gwn, gl, y, f"c{k}", "VSS", "VSS")
-        c.add(f"MGP{k}", "pfet", gwp, gl, y, f"c{k}", "VDD", "VDD")
-    (wn1, wp1, l1), (wn2, wp2, l2) = buf
+        _stage(c, k, a_in, y, pb, reset_high(k, n), p)
+
+    (wn1, wp1, l1), (wn2, wp2, l2) = p["buf"]
     c.add("MBN1", "nfet", wn1, l1, "b1", fb_out, "VSS", "VSS")
     c.add("MBP1", "pfet", wp1, l1, "b1", fb_out, "VDD", "VDD")
     c.add("MBN2", "nfet", wn2, l2, "OUT", "b1", "VSS", "VSS")
@@ -125,5 +153,20 @@ def neuron(n=5, w_in=8.0, w_ns=2.0, w_ps=4.0, l_bias=4.0, w_n=1.0, w_p=2.0, l_in
 
 
 def neuron_open(n=5, **kw):
-    """The neuron with `fb` cut at stage 1's gate: ports VDD VSS IIN PBIAS FBI OUT FBO."""
+    """The neuron with fb cut at stage n's output: ports VDD VSS IIN EN PBIAS FBI OUT FBO."""
     return neuron(n, open_loop=True, **kw)
+
+
+def neuron_stage(**kw):
+    """One ring stage from IN to OUT with the bias branch, loaded by a copy of
+    the next stage (whose output, nl, is left unloaded).
+
+    Ports VDD VSS IIN EN PBIAS IN OUT.  Schematic only: the stage bench closes
+    it on itself for DC and measures H = v(OUT) / v(IN); the loop and op
+    benches close it to seed the ring's DC point."""
+    p = _params(kw)
+    c = Circuit("neuron_stage", ["VDD", "VSS", "IIN", "EN", "PBIAS", "IN", "OUT"])
+    _bias(c, "PBIAS", p)
+    _stage(c, 1, "IN", "OUT", "PBIAS", reset_high(1, 5), p)
+    _stage(c, 2, "OUT", "nl", "PBIAS", reset_high(2, 5), p)
+    return Part(None, None, c, {})

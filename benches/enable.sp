@@ -1,0 +1,166 @@
+enable: neuron stopped by EN at five ring phases, idle current at I_in = 0, and restart
+* ngspice keeps one max step over a whole transient, so we cut the sequence where the
+* neuron rests with EN low and I_in = 10 uA.  The idle and start runs begin at that
+* operating point, and state_dev_pct, the largest distance of the slow and logic nodes
+* from it at the end of each disabled run (% of VDD), shows that every run ends there.
+* The kick .ic n1 = VDD also holds in those operating points, where EN low forces n1
+* high anyway.
+*
+* Each phase run replays the ring from the kick, and EN falls at OUT's third rising
+* edge plus k/5 of the period (k = 0..4), the period being taken from rising edges 2 to
+* 5.  EN moves in 1 ns and I_in in 10 ns.  OUT is read from 50 ns after each fall for 2
+* predicted periods, and over the whole idle run.  idle_na is the mean current into VDD
+* from 100 to 200 us after I_in stops.  v(IIN) is still discharging through MIN then,
+* so at -40 C the figure holds a residual bias current of about 0.01 nA on top of a
+* floor near 0.02 nA per volt of VDD, which follows ngspice's gmin rather than the
+* devices.  start_periods runs from EN at 50 % to the end of OUT's first full swing
+* (through 90 % of VDD rising, then 10 % falling), in periods of the EN-high ring, and
+* restart_pct is the period after the restart (rising edges 2 to 4) in % of that
+* period.  Several edges in the ring would read far below 100.
+*
+* Max step is the predicted period / 200 in the period, phase and start runs, and 1 us
+* in the idle run, where the ring is stopped.  Predicted f = kf * I_in with kf = kv / VDD
+* and kv = 1.0 MHz V/uA as in fi.sp, which gives 300 ns at 3.0 V and 500 ns at 5.0 V,
+* shorter than the measured periods.  The period run stops at 8 predicted periods, so a
+* ring slower than about 1.6 predicted periods misses rising edge 5 and voids the run.
+.param kv_hz_v_per_ua = 1.0e6
+.param iin_ua = 10
+.csparam tpred = {vdd / (kv_hz_v_per_ua * iin_ua)}
+.csparam iin_a = {iin_ua * 1e-6}
+.csparam vdd_v = {vdd}
+
+xdut vdd 0 iin en out neuron
+vdd vdd 0 {vdd}
+vsrc vb 0 {vdd}
+iin vb iin pwl(0 {iin_ua * 1e-6})
+ven en 0 pwl(0 {vdd})
+cout out 0 50f
+.ic v(xdut.n1)={vdd}
+
+.control
+set num_threads=1
+* rest below holds one entry per node of this list (21)
+set checked = ( xdut.a1 xdut.a2 xdut.a3 xdut.a4 xdut.a5 xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.fb xdut.b1 xdut.enb1 xdut.enb5 out iin xdut.pbias )
+let tmax = tpred / 200
+let vmid = vdd_v / 2
+let vhigh = 0.9 * vdd_v
+let vlow = 0.1 * vdd_v
+let edge = 1e-9
+let settle = 50e-9
+let hold = 2 * tpred
+
+* results, kept in the const plot
+* A result that no run sets reads as a failure: 1 A idle, 1e6 periods to start.
+let out_low_max = -vdd_v
+let state_dev = 0
+let rest = vector(21)
+let period = 0
+let tref = 0
+let idle = 1
+let start = 1e6
+let restart = 0
+
+* rest point with EN low
+alter @ven[pwl] = [ 0 0 ]
+op
+let node_index = 0
+foreach node $checked
+  let const.rest[node_index] = v($node)
+  let node_index = node_index + 1
+end
+destroy all
+
+* period with EN high
+alter @ven[pwl] = [ 0 $&vdd_v ]
+let tstop = 8 * tpred
+tran $&tmax $&tstop 0 $&tmax
+meas tran rise2 when v(out)=$&vmid rise=2
+meas tran rise3 when v(out)=$&vmid rise=3
+meas tran rise5 when v(out)=$&vmid rise=5
+let const.period = (rise5 - rise2) / 3
+let const.tref = rise3
+destroy all
+
+* EN falls at five phases
+let phase = 0
+while phase < 5
+  let tfall = tref + phase * period / 5
+  let tfall_end = tfall + edge
+  let tread = tfall + settle
+  let tstop = tread + hold
+  alter @ven[pwl] = [ 0 $&vdd_v $&tfall $&vdd_v $&tfall_end 0 ]
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran out_max max v(out) from=$&tread to=$&tstop
+  if out_max > out_low_max
+    let const.out_low_max = out_max
+  end
+  let last = length(time) - 1
+  let node_index = 0
+  foreach node $checked
+    let dev = abs(v($node)[last] - rest[node_index])
+    if dev > state_dev
+      let const.state_dev = dev
+    end
+    let node_index = node_index + 1
+  end
+  destroy all
+  let phase = phase + 1
+end
+
+* idle: I_in off for 200 us, then back on
+alter @ven[pwl] = [ 0 0 ]
+let toff = tpred
+let toff_end = toff + 10e-9
+let tidle = toff + 100e-6
+let ton = toff + 200e-6
+let ton_end = ton + 10e-9
+let tstop = ton + 5 * tpred
+alter @iin[pwl] = [ 0 $&iin_a $&toff $&iin_a $&toff_end 0 $&ton 0 $&ton_end $&iin_a ]
+tran 1u $&tstop 0 1u
+meas tran idle_avg avg i(vdd) from=$&tidle to=$&ton
+let const.idle = -idle_avg
+meas tran out_max max v(out)
+if out_max > out_low_max
+  let const.out_low_max = out_max
+end
+let last = length(time) - 1
+let node_index = 0
+foreach node $checked
+  let dev = abs(v($node)[last] - rest[node_index])
+  if dev > state_dev
+    let const.state_dev = dev
+  end
+  let node_index = node_index + 1
+end
+destroy all
+
+* restart from rest
+alter @iin[pwl] = [ 0 $&iin_a ]
+let trise = 10e-9
+let trise_end = trise + edge
+let tstop = trise + 5 * tpred
+alter @ven[pwl] = [ 0 0 $&trise 0 $&trise_end $&vdd_v ]
+tran $&tmax $&tstop 0 $&tmax
+meas tran swing_high when v(out)=$&vhigh rise=1 td=$&trise
+meas tran swing_end when v(out)=$&vlow fall=1 td=$&swing_high
+meas tran again2 when v(out)=$&vmid rise=2 td=$&trise
+meas tran again4 when v(out)=$&vmid rise=4 td=$&trise
+let const.start = (swing_end - trise - edge / 2) / period
+let const.restart = (again4 - again2) / 2 / period
+destroy all
+
+* figures
+let out_low_max_pct = 100 * out_low_max / vdd_v
+let idle_na = idle * 1e9
+let start_periods = start
+let period_ns = period * 1e9
+let restart_pct = 100 * restart
+let state_dev_pct = 100 * state_dev / vdd_v
+print out_low_max_pct
+print idle_na
+print start_periods
+print period_ns
+print restart_pct
+print state_dev_pct
+.endc
+.end

@@ -1,0 +1,77 @@
+"""Post script of the stage bench: the crossing of H^5, five equal stages, from one stage's H."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_post as lp  # noqa: E402
+
+LoopError = lp.LoopError
+STAGES = 5
+# (tag in the printed names, I_in in uA, file the deck writes)
+CURRENTS = (("0p5", 0.5, "stage_0.5ua.txt"),
+            ("5", 5.0, "stage_5ua.txt"),
+            ("20", 20.0, "stage_20ua.txt"))
+
+
+def product(ph):
+    """Phase of H^5 in degrees, unwrapped and starting near 180, from the stage's ph."""
+    u = np.degrees(np.unwrap(np.radians(np.asarray(ph, dtype=float))))
+    u = u + 360.0 * round((180.0 - u[0]) / 360.0)
+    return STAGES * (u - 180.0) + 180.0
+
+
+def crossing5(f, mag, ph):
+    """(frequency, abs H^5) where the phase of H^5 first reaches 0 degrees."""
+    f = np.asarray(f, dtype=float)
+    phase5 = product(ph)
+
+    # np.unwrap inside loop_post would fold a product step over 180 degrees
+    # back into range, so the steps are judged here first
+    below = np.nonzero(phase5 <= 0.0)[0]
+    end = int(below[0]) if below.size else len(phase5) - 1
+    steps = np.abs(np.diff(phase5[:end + 1]))
+    if steps.size and steps.max() > lp.MAX_STEP_DEG:
+        j = int(np.argmax(steps))
+        raise LoopError(f"phase step of H^5 {steps[j]:.1f} deg between {f[j]:.4g} "
+                        f"and {f[j + 1]:.4g} Hz: too coarse to unwrap")
+
+    return lp.crossing(f, np.asarray(mag, dtype=float) ** STAGES, phase5)
+
+
+def figures(directory):
+    """Every printed figure, from the files in directory, as a dict."""
+    out = {}
+    gains = []
+    for tag, _, name in CURRENTS:
+        try:
+            fx, gx = crossing5(*lp.read_sweep(Path(directory) / name))
+        except LoopError as e:
+            msg = str(e)
+            raise LoopError(msg if msg.startswith(name) else f"{name}: {msg}") from None
+        out[f"gain5_180_{tag}ua"] = gx
+        out[f"fosc5_{tag}ua_mhz"] = fx / 1e6
+        gains.append(gx)
+    out["gain5_180"] = min(gains)
+    return out
+
+
+def main(argv=None):
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figs = figures(directory)
+    except LoopError as e:
+        print(f"stage_post: {e}", file=sys.stderr)
+        print(f"stage_post: error: {e}")
+        return 1
+    print(f"gain5_180 = {figs['gain5_180']:.6g}")
+    for tag, _, _ in CURRENTS:
+        print(f"gain5_180_{tag}ua = {figs[f'gain5_180_{tag}ua']:.6g}")
+        print(f"fosc5_{tag}ua_mhz = {figs[f'fosc5_{tag}ua_mhz']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

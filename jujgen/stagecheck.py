@@ -1,0 +1,178 @@
+"""Stage-product check of the loop figure: H^5 of one stage against the loop bench.
+
+    python -m jujgen.stagecheck [--corner C ...] [--config signoff/neuron.toml]
+
+The loop bench solves a chain of five stages whose DC gain reaches 1e26, while
+the stage bench solves one stage of at most a few 1e5.  At each current the
+stage bench's H^5 must give the loop bench's gain at the 180 degree crossing
+within a factor of 1.5 and its frequency within 10 %.
+"""
+import argparse
+import subprocess
+import sys
+from dataclasses import dataclass
+from datetime import date
+from pathlib import Path
+
+from jujgen.sizing import SimError, parse_sim
+
+# (tag in the figure names, I_in in uA), as benches/loop_post.py and stage_post.py print them
+CURRENTS = (("0p5", 0.5), ("5", 5.0), ("20", 20.0))
+GAIN_RATIO = 1.5
+FREQ_TOL = 0.10
+DEFAULT_CORNERS = ("tt_3v0_cold", "tt_5v0_cold")
+
+PASS, FAIL, NOT_JUDGED = "pass", "FAIL", "not judged"
+
+
+@dataclass
+class Row:
+    """One current at one corner: both benches' figures and the verdict."""
+    corner: str
+    tag: str
+    i_ua: float
+    gain_loop: float | None
+    gain_stage: float | None
+    f_loop: float | None
+    f_stage: float | None
+    verdict: str
+    reason: str = ""
+
+
+def compare(corner, loop, stage, loop_note="", stage_note=""):
+    """Rows for every current from the loop and stage figures of one corner.
+
+    loop and stage are dicts of figures as the benches print them; a note is
+    the reason a bench gave none, for the table."""
+    rows = []
+    for tag, i_ua in CURRENTS:
+        gl, fl = loop.get(f"gain_180_{tag}ua"), loop.get(f"fosc_{tag}ua_mhz")
+        gs, fs = stage.get(f"gain5_180_{tag}ua"), stage.get(f"fosc5_{tag}ua_mhz")
+        row = Row(corner, tag, i_ua, gl, gs, fl, fs, PASS)
+
+        if gl is None or fl is None:
+            row.verdict = NOT_JUDGED
+            row.reason = "loop gave no figure" + (f" ({loop_note})" if loop_note else "")
+        elif gs is None or fs is None:
+            row.verdict = FAIL
+            row.reason = "stage gave no figure" + (f" ({stage_note})" if stage_note else "")
+        elif min(gl, fl, gs, fs) <= 0:
+            row.verdict = FAIL
+            row.reason = "a figure is not positive"
+        else:
+            misses = []
+            if not 1 / GAIN_RATIO <= gs / gl <= GAIN_RATIO:
+                misses.append(f"gain ratio {gs / gl:.3g} outside 1/{GAIN_RATIO:g} to {GAIN_RATIO:g}")
+            if abs(fs / fl - 1) > FREQ_TOL:
+                misses.append(f"frequency off by {100 * (fs / fl - 1):+.1f} %")
+            if misses:
+                row.verdict = FAIL
+                row.reason = ", ".join(misses)
+        rows.append(row)
+    return rows
+
+
+def corner_passes(rows):
+    """True when no row failed and at least one current was compared."""
+    return all(r.verdict != FAIL for r in rows) and any(r.verdict == PASS for r in rows)
+
+
+def _num(x, fmt):
+    return "-" if x is None else format(x, fmt)
+
+
+def _ratio(a, b):
+    return "-" if a is None or b is None or b <= 0 else f"{a / b:.3f}"
+
+
+def table(rows):
+    """Markdown table of the rows."""
+    out = ["| corner | I_in (uA) | gain_180 loop | gain5_180 stage | stage / loop "
+           "| fosc loop (MHz) | fosc5 stage (MHz) | stage / loop | verdict |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        reason = r.reason.replace("|", "/")
+        reason = reason if len(reason) <= 160 else reason[:157] + "..."
+        verdict = r.verdict + (f": {reason}" if reason else "")
+        out.append(f"| {r.corner} | {r.i_ua:g} | {_num(r.gain_loop, '.4g')} | {_num(r.gain_stage, '.4g')} "
+                   f"| {_ratio(r.gain_stage, r.gain_loop)} | {_num(r.f_loop, '.4g')} "
+                   f"| {_num(r.f_stage, '.4g')} | {_ratio(r.f_stage, r.f_loop)} | {verdict} |")
+    return "\n".join(out)
+
+
+def run_bench(config, bench, corners, out, jobs):
+    """Run signoff sim for one bench at the corners; (command, stdout).
+
+    A non-zero exit is not raised here, because a failed corner still leaves
+    the others' lines, and parse_sim then reports the failed one."""
+    cmd = ["signoff", "sim", str(config), bench, "--schematic", "--corner", ",".join(corners),
+           "-j", str(jobs), "--out", str(out)]
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimError("signoff is not on PATH")
+    return cmd, p.stdout + p.stderr
+
+
+def figures_at(text, bench, corner):
+    """(figures, note) of one bench at one corner; note says why there are none."""
+    try:
+        runs = parse_sim(text, bench, corner)
+    except SimError as e:
+        return {}, str(e)
+    figs = runs.get(None)
+    if figs is None:
+        return {}, f"{bench} at {corner}: no line without --at"
+    return figs, ""
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(
+        prog="python -m jujgen.stagecheck", description=__doc__.splitlines()[0],
+        epilog="A current where the loop bench gave no figure is reported as 'not judged'. "
+               "The exit is 1 on any miss or missing stage figure, and also unless at least "
+               "one current at every corner was compared.")
+    ap.add_argument("--corner", nargs="+", action="extend",
+                    help=f"signoff corners (default {' '.join(DEFAULT_CORNERS)})")
+    ap.add_argument("--config", default="signoff/neuron.toml",
+                    help="signoff configuration with the loop and stage benches")
+    ap.add_argument("--out", default="build/stagecheck", help="folder for signoff's run folders")
+    ap.add_argument("-j", "--jobs", type=int, default=3, help="cores for each signoff sim (default 3)")
+    a = ap.parse_args(argv)
+    corners = list(dict.fromkeys(a.corner or DEFAULT_CORNERS))
+    jobs = max(1, min(a.jobs, len(corners)))
+
+    try:
+        cmd_loop, text_loop = run_bench(a.config, "loop", corners, Path(a.out) / "loop", jobs)
+        cmd_stage, text_stage = run_bench(a.config, "stage", corners, Path(a.out) / "stage", jobs)
+    except SimError as e:
+        print(f"jujgen.stagecheck: {e}", file=sys.stderr)
+        return 1
+
+    print(f"# jujgen.stagecheck, schematic, {date.today().isoformat()}")
+    print(f"# loop: {' '.join(cmd_loop)}")
+    print(f"# stage: {' '.join(cmd_stage)}")
+    print()
+    rows = []
+    failed = []
+    for corner in corners:
+        loop, loop_note = figures_at(text_loop, "loop", corner)
+        stage, stage_note = figures_at(text_stage, "stage", corner)
+        here = compare(corner, loop, stage, loop_note, stage_note)
+        rows += here
+        if not corner_passes(here):
+            failed.append(corner)
+    print(table(rows))
+    print()
+    for corner in corners:
+        judged = [r for r in rows if r.corner == corner and r.verdict != NOT_JUDGED]
+        state = "fails" if corner in failed else "passes"
+        print(f"{corner}: {state}, {len(judged)} of {len(CURRENTS)} currents compared")
+    if failed:
+        print(f"jujgen.stagecheck: failed at {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,8 +40,9 @@ read from its geometry, so LVS compares two independent things.
 | `nwell_ring` | n+ tap ring in an n-well | VDD |
 | `mos_nfet`, `mos_pfet` | one device (W 4 um, L 1 um, 2 fingers) in its rings, to check the device drawing on its own | VSS G D S; VDD VSS G D S |
 | `mirror` | ratioed nfet mirror 1:4, unit W 2 um L 4 um, common centroid with shorted dummies, p+ ring | VSS IREF IOUT |
-| `neuron` | current-starved ring oscillator, 5 stages, two-inverter buffer; circuit only, no layout yet | VDD VSS IIN OUT |
-| `neuron_open` | the neuron with its feedback net `fb` cut at stage 1's gate, for the loop bench; circuit only | VDD VSS IIN PBIAS FBI OUT FBO |
+| `neuron` | current-starved ring oscillator, 5 stages of a starved inverter and a two-inverter shaper, EN gating, two-inverter buffer; circuit only, no layout yet | VDD VSS IIN EN OUT |
+| `neuron_open` | the neuron with its feedback net `fb` cut at stage 5's output, for the loop bench; circuit only | VDD VSS IIN EN PBIAS FBI OUT FBO |
+| `neuron_stage` | one neuron stage with the bias branch, loaded by a copy of the next stage, for the stage and seed benches; circuit only | VDD VSS IIN EN PBIAS IN OUT |
 
 ## Benches
 
@@ -54,6 +55,8 @@ specification; until the neuron's layout exists they run on its schematic.
 | `loop.sp`, `loop_post.py` | 1 loop gain, on `neuron_open` | `gain_180` |
 | `startup.sp`, `startup_post.py` | 1 startup | `swing_pct` |
 | `supply.sp` | 4 supply | `idd_ua` |
+| `enable.sp` | the project's own enable rows | `out_low_max_pct`, `idle_na`, `start_periods`, `restart_pct`, `state_dev_pct` |
+| `stage.sp`, `stage_post.py` | none: one stage's H, whose fifth power `python -m jujgen.stagecheck` compares with the loop figure | `gain5_180` |
 | `op.sp` | none: the bias point for `python -m jujgen.sizing` | small-signal values of stage 1 |
 
 `python -m jujgen.sizing --corner tt_5v0_cold` prints the ring-oscillator

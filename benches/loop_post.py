@@ -120,35 +120,36 @@ def crossing(f, mag, ph):
     return math.exp(lf), math.exp(lm)
 
 
-def figures(directory):
+def figures(directory, currents=CURRENTS, cross=crossing, gain="gain_180", fosc="fosc"):
     """Every printed figure, from the files in directory, as a dict."""
     out = {}
     gains = []
-    for tag, _, name in CURRENTS:
+    for tag, _, name in currents:
         try:
-            fx, gx = crossing(*read_sweep(Path(directory) / name))
+            fx, gx = cross(*read_sweep(Path(directory) / name))
         except LoopError as e:
             msg = str(e)
             raise LoopError(msg if msg.startswith(name) else f"{name}: {msg}") from None
-        out[f"gain_180_{tag}ua"] = gx
-        out[f"fosc_{tag}ua_mhz"] = fx / 1e6
+        out[f"{gain}_{tag}ua"] = gx
+        out[f"{fosc}_{tag}ua_mhz"] = fx / 1e6
         gains.append(gx)
-    out["gain_180"] = min(gains)
+    out[gain] = min(gains)
     return out
 
 
-def main(argv=None):
+def main(argv=None, script="loop_post", currents=CURRENTS, cross=crossing, gain="gain_180",
+         fosc="fosc"):
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figs = figures(directory)
+        figs = figures(directory, currents, cross, gain, fosc)
     except LoopError as e:
-        print(f"loop_post: {e}", file=sys.stderr)
-        print(f"loop_post: error: {e}")
+        print(f"{script}: {e}", file=sys.stderr)
+        print(f"{script}: error: {e}")
         return 1
-    print(f"gain_180 = {figs['gain_180']:.6g}")
-    for tag, _, _ in CURRENTS:
-        print(f"gain_180_{tag}ua = {figs[f'gain_180_{tag}ua']:.6g}")
-        print(f"fosc_{tag}ua_mhz = {figs[f'fosc_{tag}ua_mhz']:.6g}")
+    print(f"{gain} = {figs[gain]:.6g}")
+    for tag, _, _ in currents:
+        print(f"{gain}_{tag}ua = {figs[f'{gain}_{tag}ua']:.6g}")
+        print(f"{fosc}_{tag}ua_mhz = {figs[f'{fosc}_{tag}ua_mhz']:.6g}")
     return 0
 
 

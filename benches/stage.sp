@@ -5,7 +5,7 @@ stage: gain H = v(out)/v(in) of one ring stage, the check of the loop bench by H
 *
 * DC point.  The seed is found as in loop.sp, by five DC sweeps of an open
 * copy of the stage (xseed), and set by .nodeset in both stages of the
-* bench, which is unpowered during the sweeps (dutv = 0).  Unlike loop.sp,
+* bench, which is unpowered during the sweeps (dutv = 0).  As in loop.sp,
 * xseed itself starts each sweep from the previous sweep's seeds.  From
 * zero the first point of a narrow sweep converged only by source stepping,
 * and then off the crossing (5 uA, tt_3v0_cold).

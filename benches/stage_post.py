@@ -1,5 +1,4 @@
 """Post script of the stage bench: the crossing of H^5, five equal stages, from one stage's H."""
-import os
 import sys
 from pathlib import Path
 
@@ -43,34 +42,11 @@ def crossing5(f, mag, ph):
 
 def figures(directory):
     """Every printed figure, from the files in directory, as a dict."""
-    out = {}
-    gains = []
-    for tag, _, name in CURRENTS:
-        try:
-            fx, gx = crossing5(*lp.read_sweep(Path(directory) / name))
-        except LoopError as e:
-            msg = str(e)
-            raise LoopError(msg if msg.startswith(name) else f"{name}: {msg}") from None
-        out[f"gain5_180_{tag}ua"] = gx
-        out[f"fosc5_{tag}ua_mhz"] = fx / 1e6
-        gains.append(gx)
-    out["gain5_180"] = min(gains)
-    return out
+    return lp.figures(directory, CURRENTS, crossing5, "gain5_180", "fosc5")
 
 
 def main(argv=None):
-    directory = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figs = figures(directory)
-    except LoopError as e:
-        print(f"stage_post: {e}", file=sys.stderr)
-        print(f"stage_post: error: {e}")
-        return 1
-    print(f"gain5_180 = {figs['gain5_180']:.6g}")
-    for tag, _, _ in CURRENTS:
-        print(f"gain5_180_{tag}ua = {figs[f'gain5_180_{tag}ua']:.6g}")
-        print(f"fosc5_{tag}ua_mhz = {figs[f'fosc5_{tag}ua_mhz']:.6g}")
-    return 0
+    return lp.main(argv, "stage_post", CURRENTS, crossing5, "gain5_180", "fosc5")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Ring-oscillator theory of the neuron: start condition, small-swing and large-swing frequency.
+"""Ring-oscillator theory of the neuron: start condition, and the large-swing frequency of the shaper stage.
 
     python -m jujgen.sizing [--corner C] [--config signoff/neuron.toml] [--op-config CONFIG]
 
@@ -16,13 +16,15 @@ pole"; Oscillators and PLLs slides, "Ring Oscillators", Figure 14.8):
 | loop gain of n stages | H(s) = -A0^n / (1 + s/w0)^n | - |
 | least stage gain | A0 >= 1 / cos(pi/n) | - |
 | small-swing frequency | w_osc = tan(pi/n) w0 | rad/s |
-| one large-swing edge | Td = C_L dV / I | s |
-| large swing, equal edges | f = 1 / (2 n Td), Td = C_L V_trip / I | Hz |
-| large swing, both edges | 1/f = n (C_L (VDD - V_trip) / I_n + C_L V_trip / I_p) | Hz |
-| starved, both edges | 1/f = n (t_fall + t_rise), t_fall = C_L d_p / I_p + (C_L (VDD - V_trip) - Q) / I_n, t_rise = C_L d_n / I_n + (C_L V_trip - Q) / I_p | Hz |
+| one large-swing edge | Td = C dV / I | s |
+| large swing, equal edges | f = 1 / (2 n Td), Td = C V_trip / I | Hz |
+| slow node, both edges | 1/f = n (C_a (VDD - V_trip) / I_n + C_a V_trip / I_p) | Hz |
+| shaper stage | 1/f = n (Q_fall / I_n + t_sh,fall + Q_rise / I_p + t_sh,rise) | Hz |
+| shaper delay | t_sh = sqrt(2 C_c dV_c / (G_sh S)), S = I / C_a | s |
 
-d_n, d_p: input overdrive past the trip point before the nfet (pfet) half lets go.
-Q: charge that the starve nodes ns, ps share onto the ring node at each edge.
+Q_fall, Q_rise: charge that the starve source moves on the slow node a from a rail to
+V_trip, with C_a taken as the mean of its values at the rail and at V_trip, and the
+gate-drain charge that the input edge and the shaper's output put onto a.
 """
 import argparse
 import math
@@ -41,11 +43,11 @@ FI_POINTS_UA = [0.5 * 40 ** (k / 15) for k in range(16)] + [1.0, 10.0]
 
 # Figures that benches/op.sp prints, each in the unit its name ends with.
 OP_FIGURES = (
-    "vtrip_v", "vns_v", "vps_v", "vdd_v", "vin_v",
-    "id_mn1_ua", "id_mnm_ua", "id_mpd_ua",
-    "gm_mn1_us", "gmb_mn1_us", "gds_mn1_us", "gm_mp1_us", "gmb_mp1_us", "gds_mp1_us",
-    "gm_mns1_us", "gds_mns1_us", "gm_mps1_us", "gds_mps1_us",
-    "cg_mn2_ff", "cg_mp2_ff", "cd_mn1_ff", "cd_mp1_ff", "cns_ff", "cps_ff", "cbuf_ff",
+    "vstar_v", "vn_v", "vtrip_v", "vc_v", "vdd_v", "vin_v",
+    "id_mnm_ua", "id_mpd_ua", "id_mn1_ua",
+    "cg_mcn1_ff", "cg_mcp1_ff", "cg_mfn1_ff", "cg_mfp1_ff", "cd_mn1_ff", "cd_mp1_ff",
+    "ca_top_ff", "ca_bot_ff", "cgd_in_ff", "cgd_sh_ff",
+    "gm_mfn1_us", "gm_mfp1_us", "cc_ff",
 )
 
 
@@ -90,89 +92,81 @@ def f_large(i, n, c_l, v_trip):
     return 1 / (2 * n * td(c_l, v_trip, i))
 
 
-def f_edges(i_n, i_p, n, c_l, vdd, v_trip, q_share=0.0, d_n=0.0, d_p=0.0):
+def f_edges(i_n, i_p, n, c_l, vdd, v_trip):
     """Large-swing frequency in Hz from both edges of every stage.
 
-    A falling output edge slews c_l (F) from vdd to v_trip (V) with i_n (A); a rising edge
-    from 0 to v_trip with i_p.  Starved stages add two terms (docs/theory.md):
-    - d_n, d_p (V): overdrive.  With both halves starved, the output moves at the full
-      current only once the input has passed the trip point far enough that the other
-      half lets go: d_p for the pfet half (its source node ps reaches VDD), d_n for the
-      nfet half (ns reaches 0).  The input slews that far at i / c_l.
-    - q_share (C): charge that the starve nodes move onto the ring node at each edge,
-      which the starve source need not move.
-    t_fall = c_l d_p / i_p + (c_l (vdd - v_trip) - q_share) / i_n
-    t_rise = c_l d_n / i_n + (c_l v_trip - q_share) / i_p,   1/f = n (t_fall + t_rise).
-    With i_n = i_p and no starve terms this is f_large(i, n, c_l, vdd / 2), whatever
-    v_trip.  ValueError when the shared charge alone carries the node past the trip."""
+    A falling edge slews c_l (F) from vdd to v_trip (V) with i_n (A), a rising edge from 0
+    to v_trip with i_p:  1/f = n (c_l (vdd - v_trip) / i_n + c_l v_trip / i_p).
+    With i_n = i_p this is f_large(i, n, c_l, vdd / 2), whatever v_trip."""
     n = check_n(n)
-    q_fall = c_l * (vdd - v_trip) - q_share
-    q_rise = c_l * v_trip - q_share
-    if q_fall <= 0 or q_rise <= 0:
-        raise ValueError(f"shared charge {q_share:.3g} C carries the ring node past the trip point "
-                         f"alone (edge charges {c_l * (vdd - v_trip):.3g} C, {c_l * v_trip:.3g} C): "
-                         "the starve nodes switch the ring, the large-swing model does not hold")
-    t_fall = td(c_l, d_p, i_p) + td(1.0, q_fall, i_n)
-    t_rise = td(c_l, d_n, i_n) + td(1.0, q_rise, i_p)
-    return 1 / (n * (t_fall + t_rise))
+    return 1 / (n * (td(c_l, vdd - v_trip, i_n) + td(c_l, v_trip, i_p)))
+
+
+def t_shaper(c_c, dv_c, g_sh, slope):
+    """Delay in s of the gated shaper inverter: from its input ramping through the trip
+    point at slope (V/s) to its output c (c_c, F) having moved dv_c (V) to the next
+    inverter's trip.  Past the trip the input drives g_sh (S) times its overdrive into c,
+    so c moves g_sh slope t^2 / (2 c_c):  t_sh = sqrt(2 c_c dv_c / (g_sh slope))."""
+    if g_sh <= 0 or slope <= 0:
+        raise ValueError(f"G = {g_sh} S, slope = {slope} V/s: both must be positive")
+    return math.sqrt(2 * c_c * dv_c / (g_sh * slope))
+
+
+def f_shaper(i_n, i_p, n, q_fall, q_rise, t_sh_fall=0.0, t_sh_rise=0.0):
+    """Frequency in Hz of n shaper stages: the slow node falls with q_fall (C) at i_n (A)
+    and rises with q_rise at i_p, and the shaper adds t_sh_fall, t_sh_rise (s) to each.
+    1/f = n (q_fall / i_n + t_sh_fall + q_rise / i_p + t_sh_rise)."""
+    n = check_n(n)
+    return 1 / (n * (td(1.0, q_fall, i_n) + t_sh_fall + td(1.0, q_rise, i_p) + t_sh_rise))
 
 
 @dataclass
 class Stage:
-    """One ring stage at the bias point of one op run; SI units."""
+    """One ring stage at the DC point of one op run; SI units."""
     i_in: float        # A, input current
     vdd: float         # V
-    v_trip: float      # V, ring node at its DC point
-    i_n: float         # A, nfet starve current (nfet mirror output MNM)
-    i_p: float         # A, pfet starve current (pfet diode MPD, which MPS mirrors)
-    i_stack: float     # A, stage current at the trip point
-    c_l: float         # F, ring node n1: gates of stage 2 and drains of stage 1
-    c_buf: float       # F, buffer input gates, on fb only
-    c_ns: float        # F, starve node ns1
-    c_ps: float        # F, starve node ps1
-    v_ns: float        # V, starve node ns1 at the trip point
-    v_ps: float        # V
-    d_n: float         # V, input overdrive for the nfet half to let go
-    d_p: float         # V, input overdrive for the pfet half to let go
-    gm: float          # S, stage transconductance, starve devices included
-    gds_total: float   # S, stage output conductance, starve devices included
+    v_star: float      # V, stage input and output at the DC point
+    v_trip: float      # V, slow node a1: the gated shaper's trip point
+    v_c: float         # V, node c1: the second shaper inverter's trip point
+    i_n: float         # A, nfet starve current (mirror output MNM, as MNS)
+    i_p: float         # A, pfet starve current (diode MPD, which MPS mirrors)
+    i_stage: float     # A, stage 1's current at the DC point
+    c_a: float         # F, a1 at V_trip: MOS loads, shaper gates, inverter drains
+    c_top: float       # F, a1 at VDD
+    c_bot: float       # F, a1 at 0 V
+    c_gd_in: float     # F, gate-drain overlap of MN1, MP1 (input onto a1)
+    c_gd_sh: float     # F, gate-drain overlap of MFN1, MFP1 (c1 onto a1)
+    g_sh: float        # S, gm of MFN1 + MFP1 at the trip point
+    c_c: float         # F, node c1
 
-    @property
-    def a0(self):
-        """DC gain of one stage: gm / gds_total."""
-        return self.gm / self.gds_total
+    def q_fall(self):
+        """Charge in C that I_n removes from a1 between VDD and V_trip: the mean of C_a at
+        both ends over the swing, the input's kick C_gd_in VDD, and C_gd_sh V_c from c1
+        rising to its trip."""
+        return ((self.vdd - self.v_trip) * (self.c_top + self.c_a) / 2
+                + self.c_gd_in * self.vdd + self.c_gd_sh * self.v_c)
 
-    @property
-    def w0(self):
-        """Pole of one stage in rad/s: 1 / (R_L C_L), R_L = 1 / gds_total."""
-        return self.gds_total / self.c_l
+    def q_rise(self):
+        """Charge in C that I_p brings onto a1 between 0 V and V_trip, as q_fall."""
+        return (self.v_trip * (self.c_bot + self.c_a) / 2
+                + self.c_gd_in * self.vdd + self.c_gd_sh * (self.vdd - self.v_c))
 
-    def c_mean(self, n):
-        """Mean ring-node capacitance in F: n nodes of c_l, one of them also loaded by the buffer."""
-        return self.c_l + self.c_buf / n
+    def t_sh_fall(self):
+        """Shaper delay in s after a1 falls through V_trip (c1 rises from 0 to V_c)."""
+        return t_shaper(self.c_c, self.v_c, self.g_sh, self.i_n / self.c_a)
 
-    def q_shared(self):
-        """Charge in C that the starve nodes move onto the ring node at each edge:
-        ns1 swings between 0 and v_ns, ps1 between v_ps and vdd, once each an edge."""
-        return self.c_ns * self.v_ns + self.c_ps * (self.vdd - self.v_ps)
+    def t_sh_rise(self):
+        """Shaper delay in s after a1 rises through V_trip (c1 falls from VDD to V_c)."""
+        return t_shaper(self.c_c, self.vdd - self.v_c, self.g_sh, self.i_p / self.c_a)
 
-    def f_plain(self, n):
-        """Large-swing f in Hz, both edges, the starved terms left out."""
-        return f_edges(self.i_n, self.i_p, n, self.c_mean(n), self.vdd, self.v_trip)
+    def f_slow(self, n):
+        """Large-swing f in Hz from the slow node alone, C_a at V_trip."""
+        return f_edges(self.i_n, self.i_p, n, self.c_a, self.vdd, self.v_trip)
 
-    def f_starved(self, n):
-        """Large-swing f in Hz, both edges, with the overdrive and the shared charge."""
-        return f_edges(self.i_n, self.i_p, n, self.c_mean(n), self.vdd, self.v_trip,
-                       self.q_shared(), self.d_n, self.d_p)
-
-
-def degenerated(gm, gmb, gds, g_s):
-    """(Gm, Gout) in S of one half of a starved inverter: a device of gm, gmb, gds with a
-    source conductance g_s (the starve device's gds) to AC ground.  DC, output shorted
-    for Gm, input grounded for Gout:  Gm = gm g_s / D,  Gout = gds g_s / D,
-    D = g_s + gm + gmb + gds.  Gm / Gout = gm / gds."""
-    d = g_s + gm + gmb + gds
-    return gm * g_s / d, gds * g_s / d
+    def f_shaper(self, n):
+        """Large-swing f in Hz with C_a over the swing, the gate-drain charge and the shaper delay."""
+        return f_shaper(self.i_n, self.i_p, n, self.q_fall(), self.q_rise(),
+                        self.t_sh_fall(), self.t_sh_rise())
 
 
 def stage_from_op(i_in_ua, fig):
@@ -180,21 +174,17 @@ def stage_from_op(i_in_ua, fig):
     missing = [k for k in OP_FIGURES if k not in fig]
     if missing:
         raise SimError(f"op at I_in = {i_in_ua:.3g} uA: figure(s) {', '.join(missing)} not printed")
+    if abs(fig["vn_v"] - fig["vstar_v"]) > 1e-3:
+        raise SimError(f"op at I_in = {i_in_ua:.3g} uA: v(n1) = {fig['vn_v']} V is not at V* = {fig['vstar_v']} V")
     u, f = 1e-6, 1e-15
-    gm_n, go_n = degenerated(fig["gm_mn1_us"] * u, fig["gmb_mn1_us"] * u, fig["gds_mn1_us"] * u,
-                             fig["gds_mns1_us"] * u)
-    gm_p, go_p = degenerated(fig["gm_mp1_us"] * u, fig["gmb_mp1_us"] * u, fig["gds_mp1_us"] * u,
-                             fig["gds_mps1_us"] * u)
-    # overdrive: the source node follows the gate with gain gm / (gm + gmb) until it reaches its rail
-    d_n = fig["vns_v"] * (fig["gm_mn1_us"] + fig["gmb_mn1_us"]) / fig["gm_mn1_us"]
-    d_p = (fig["vdd_v"] - fig["vps_v"]) * (fig["gm_mp1_us"] + fig["gmb_mp1_us"]) / fig["gm_mp1_us"]
+    c_a = sum(fig[k] for k in ("cg_mcn1_ff", "cg_mcp1_ff", "cg_mfn1_ff", "cg_mfp1_ff",
+                               "cd_mn1_ff", "cd_mp1_ff"))
     return Stage(
-        i_in=i_in_ua * u, vdd=fig["vdd_v"], v_trip=fig["vtrip_v"], d_n=d_n, d_p=d_p,
-        i_n=fig["id_mnm_ua"] * u, i_p=fig["id_mpd_ua"] * u, i_stack=fig["id_mn1_ua"] * u,
-        c_l=(fig["cg_mn2_ff"] + fig["cg_mp2_ff"] + fig["cd_mn1_ff"] + fig["cd_mp1_ff"]) * f,
-        c_buf=fig["cbuf_ff"] * f, c_ns=fig["cns_ff"] * f, c_ps=fig["cps_ff"] * f,
-        v_ns=fig["vns_v"], v_ps=fig["vps_v"],
-        gm=gm_n + gm_p, gds_total=go_n + go_p)
+        i_in=i_in_ua * u, vdd=fig["vdd_v"], v_star=fig["vn_v"], v_trip=fig["vtrip_v"], v_c=fig["vc_v"],
+        i_n=fig["id_mnm_ua"] * u, i_p=fig["id_mpd_ua"] * u, i_stage=fig["id_mn1_ua"] * u,
+        c_a=c_a * f, c_top=fig["ca_top_ff"] * f, c_bot=fig["ca_bot_ff"] * f,
+        c_gd_in=fig["cgd_in_ff"] * f, c_gd_sh=fig["cgd_sh_ff"] * f,
+        g_sh=(fig["gm_mfn1_us"] + fig["gm_mfp1_us"]) * u, c_c=fig["cc_ff"] * f)
 
 
 # ---------------------------------------------------------------- signoff sim's output
@@ -293,40 +283,36 @@ def ring_stages():
     return check_n(len(k))
 
 
-def stage_table(stages, n):
+def stage_table(stages):
     """Markdown table of the stage at each op point."""
-    rows = ["| I_in (uA) | I_n, I_p (uA) | I stage (uA) | V_trip (V) | C_L (fF) | C_buf (fF) "
-            "| C_ns, C_ps (fF) | shared / C_L VDD (%) | d_n, d_p (V) | A0 | A0 min | f0 (kHz) "
-            "| f_osc small (kHz) |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| I_in (uA) | I_n, I_p (uA) | I stage (uA) | V* (V) | V_trip (V) | V_c (V) "
+            "| C_a bottom, trip, top (fF) | C_gd in, shaper (fF) | G_sh (uS) | C_c (fF) "
+            "| t_sh fall, rise (ns) | ramps fall, rise (ns) |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for s in stages:
-        rows.append(f"| {s.i_in * 1e6:.3g} | {s.i_n * 1e6:.3g}, {s.i_p * 1e6:.3g} | {s.i_stack * 1e6:.3g} "
-                    f"| {s.v_trip:.3f} | {s.c_l * 1e15:.2f} | {s.c_buf * 1e15:.2f} "
-                    f"| {s.c_ns * 1e15:.2f}, {s.c_ps * 1e15:.2f} | {100 * s.q_shared() / (s.c_l * s.vdd):.1f} "
-                    f"| {s.d_n:.2f}, {s.d_p:.2f} | {s.a0:.0f} | {a0_min(n):.3f} "
-                    f"| {s.w0 / 2 / math.pi / 1e3:.3g} | {w_osc(n, s.w0) / 2 / math.pi / 1e3:.3g} |")
+        rows.append(f"| {s.i_in * 1e6:.3g} | {s.i_n * 1e6:.3g}, {s.i_p * 1e6:.3g} | {s.i_stage * 1e6:.3g} "
+                    f"| {s.v_star:.3f} | {s.v_trip:.3f} | {s.v_c:.3f} "
+                    f"| {s.c_bot * 1e15:.1f}, {s.c_a * 1e15:.1f}, {s.c_top * 1e15:.1f} "
+                    f"| {s.c_gd_in * 1e15:.2f}, {s.c_gd_sh * 1e15:.2f} | {s.g_sh * 1e6:.1f} | {s.c_c * 1e15:.2f} "
+                    f"| {s.t_sh_fall() * 1e9:.3g}, {s.t_sh_rise() * 1e9:.3g} "
+                    f"| {s.q_fall() / s.i_n * 1e9:.4g}, {s.q_rise() / s.i_p * 1e9:.4g} |")
     return "\n".join(rows)
 
 
 def _ratio(a, b):
-    return "-" if not (a and b) else f"{a / b:.2f}"
+    return "-" if not (a and b) else f"{a / b:.3f}"
 
 
 def f_table(points_ua, stages, n, f_sim_mhz=None):
     """Markdown table of predicted f (and simulated f, when given) at each point."""
-    rows = ["| I_in (uA) | f large swing (MHz) | f starved (MHz) | f simulated (MHz) "
-            "| sim / large swing | sim / starved |",
+    rows = ["| I_in (uA) | f slow node (MHz) | f shaper stage (MHz) | f simulated (MHz) "
+            "| sim / slow node | sim / shaper stage |",
             "|---|---|---|---|---|---|"]
     for k, (i, s) in enumerate(zip(points_ua, stages)):
-        fp = s.f_plain(n) / 1e6
-        try:
-            fs = s.f_starved(n) / 1e6
-        except ValueError:
-            fs = None
+        fs, fh = s.f_slow(n) / 1e6, s.f_shaper(n) / 1e6
         sim = None if f_sim_mhz is None else f_sim_mhz[k]
         sim_s = "-" if sim is None else ("stopped" if sim == 0 else f"{sim:.4g}")
-        rows.append(f"| {i:.3g} | {fp:.4g} | {'-' if fs is None else f'{fs:.4g}'} | {sim_s} "
-                    f"| {_ratio(sim, fp)} | {_ratio(sim, fs)} |")
+        rows.append(f"| {i:.3g} | {fs:.4g} | {fh:.4g} | {sim_s} | {_ratio(sim, fs)} | {_ratio(sim, fh)} |")
     return "\n".join(rows)
 
 
@@ -347,11 +333,11 @@ def main(argv=None):
         print(f"# jujgen.sizing, corner {a.corner}, {n} stages, schematic, {date.today().isoformat()}")
         print(f"# op: signoff sim {op_config} op --schematic --corner {a.corner} --at iin_ua=<the 18 fi points>")
         print()
-        print(stage_table(stages, n))
+        print(stage_table(stages))
         print()
-        kf = min(s.f_plain(n) / s.i_in for s in stages) / 1e12
-        kfs = min(s.f_starved(n) / s.i_in for s in stages) / 1e12
-        print(f"least predicted f / I_in: {kf:.4g} MHz/uA large swing, {kfs:.4g} MHz/uA starved")
+        kf = min(s.f_slow(n) / s.i_in for s in stages) / 1e12
+        kfs = min(s.f_shaper(n) / s.i_in for s in stages) / 1e12
+        print(f"least predicted f / I_in: {kf:.4g} MHz/uA slow node, {kfs:.4g} MHz/uA shaper stage")
         print()
         try:
             fi = parse_sim(signoff_sim(a.config, "fi", a.corner, out / "fi"), "fi", a.corner)

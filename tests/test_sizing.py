@@ -8,13 +8,12 @@ import pytest
 from jujgen import sizing
 
 # Captured from `signoff sim signoff/neuron.toml op --schematic --corner tt_5v0_cold
-# --at iin_ua=5` (2026-12-25), one line.
-OP_LINE = ("op tt_5v0_cold iin_ua=5.0: vtrip_v=3.1368, vns_v=1.6227, vps_v=4.5655, vdd_v=5, vin_v=1.0544, "
-           "id_mn1_ua=1.1178, id_mnm_ua=1.1389, id_mpd_ua=1.1466, gm_mn1_us=12.981, gmb_mn1_us=2.847, "
-           "gds_mn1_us=0.031864, gm_mp1_us=10.015, gmb_mp1_us=2.7694, gds_mp1_us=0.056161, "
-           "gm_mns1_us=11.7, gds_mns1_us=0.015107, gm_mps1_us=9.8926, gds_mps1_us=0.055639, "
-           "cg_mn2_ff=4.6215, cg_mp2_ff=7.6428, cd_mn1_ff=0.32771, cd_mp1_ff=0.62986, "
-           "cns_ff=3.5378, cps_ff=6.5255, cbuf_ff=6.3555")
+# --at iin_ua=5` (2026-12-25), one line, the op bench of the shaper stage.
+OP_LINE = ("op tt_5v0_cold iin_ua=5.0: vstar_v=3.5323, vn_v=3.5323, vtrip_v=2.2411, vc_v=2.265, vdd_v=5, "
+           "vin_v=1.0544, id_mnm_ua=1.1389, id_mpd_ua=1.1466, id_mn1_ua=1.1222, cg_mcn1_ff=23.563, "
+           "cg_mcp1_ff=23.005, cg_mfn1_ff=1.1201, cg_mfp1_ff=2.0597, cd_mn1_ff=1.3999, cd_mp1_ff=0.59328, "
+           "ca_top_ff=44.853, ca_bot_ff=41.753, cgd_in_ff=0.7392, cgd_sh_ff=0.31258, gm_mfn1_us=51.139, "
+           "gm_mfp1_us=42.804, cc_ff=4.7279")
 
 # The fi line in the form signoff sim prints (as the op line above), figures as
 # benches/fi_post.py names them; the values are made up for the test.
@@ -49,13 +48,9 @@ def test_f_large_hand_calculation():
 
 
 def test_f_edges_hand_calculation():
-    # VDD 5 V, V_trip 3 V, C_L 20 fF, 5 uA both edges: fall 20f*2/5u = 8 ns, rise 20f*3/5u = 12 ns,
+    # VDD 5 V, V_trip 3 V, C 20 fF, 5 uA both edges: fall 20f*2/5u = 8 ns, rise 20f*3/5u = 12 ns,
     # period 5 * 20 ns = 100 ns: 10 MHz, the same as two 2.5 V edges.
     assert sizing.f_edges(5e-6, 5e-6, 5, 20e-15, 5.0, 3.0) == pytest.approx(10e6, rel=1e-12)
-    # 10 fC shared at each edge: fall 30 fC, 6 ns; rise 50 fC, 10 ns; period 80 ns
-    assert sizing.f_edges(5e-6, 5e-6, 5, 20e-15, 5.0, 3.0, q_share=10e-15) == pytest.approx(12.5e6, rel=1e-12)
-    # overdrive d_n 1 V, d_p 0.5 V: fall 20f*0.5/5u + 8 = 10 ns, rise 20f*1/5u + 12 = 16 ns; period 130 ns
-    assert sizing.f_edges(5e-6, 5e-6, 5, 20e-15, 5.0, 3.0, d_n=1.0, d_p=0.5) == pytest.approx(1 / 130e-9, rel=1e-12)
     # unequal currents in both orders: the slower edge is the one with the smaller current
     a = sizing.f_edges(4e-6, 5e-6, 5, 20e-15, 5.0, 3.0)     # fall 10 ns + rise 12 ns
     b = sizing.f_edges(5e-6, 4e-6, 5, 20e-15, 5.0, 3.0)     # fall 8 ns + rise 15 ns
@@ -63,14 +58,16 @@ def test_f_edges_hand_calculation():
     assert b == pytest.approx(1 / 115e-9, rel=1e-12)
 
 
-def test_f_edges_shared_charge_past_the_trip_raises():
-    # the fall holds C_L (VDD - V_trip) = 40 fC; 40.1 fC shared carries the node past the trip alone
-    sizing.f_edges(5e-6, 5e-6, 5, 20e-15, 5.0, 3.0, q_share=39.9e-15)
-    with pytest.raises(ValueError, match="does not hold"):
-        sizing.f_edges(5e-6, 5e-6, 5, 20e-15, 5.0, 3.0, q_share=40.1e-15)
-    # and the rise, below the trip: V_trip 1.5 V holds 30 fC
-    with pytest.raises(ValueError, match="does not hold"):
-        sizing.f_edges(5e-6, 5e-6, 5, 20e-15, 5.0, 1.5, q_share=30.1e-15)
+def test_shaper_hand_calculation():
+    # C_c 5 fF, dV 2 V, G 100 uS, slope 20 V/us: t = sqrt(2 * 5f * 2 / (100u * 2e7)) = sqrt(1e-17) s
+    assert sizing.t_shaper(5e-15, 2.0, 100e-6, 2e7) == pytest.approx(3.16228e-9, rel=1e-5)
+    # 100 fC at 1 uA falling, 50 fC at 2 uA rising, 3 ns and 2 ns of shaper: 100 + 3 + 25 + 2 = 130 ns
+    # a stage, 650 ns for 5
+    assert sizing.f_shaper(1e-6, 2e-6, 5, 100e-15, 50e-15, 3e-9, 2e-9) == pytest.approx(1 / 650e-9, rel=1e-12)
+    with pytest.raises(ValueError):
+        sizing.t_shaper(5e-15, 2.0, 0.0, 2e7)
+    with pytest.raises(ValueError):
+        sizing.f_shaper(0.0, 2e-6, 5, 100e-15, 50e-15)
 
 
 @pytest.mark.parametrize("n", [4, 2, 1, 0, -3, 3.5])
@@ -84,20 +81,32 @@ def test_bad_n_raises(n):
 def test_stage_from_captured_op_line():
     runs = sizing.parse_sim(OP_LINE + "\n" + FOOT, "op", "tt_5v0_cold")
     (s,) = sizing.op_stages(runs, [5.0])
-    # C_L = 4.6215 + 7.6428 + 0.32771 + 0.62986 fF = 13.22187 fF
-    assert s.c_l == pytest.approx(13.22187e-15, rel=1e-9)
-    # hand: mean C = 13.22187 + 6.3555 / 5 = 14.49297 fF; I_n 1.1389 uA, I_p 1.1466 uA;
-    # fall 14.49297f * (5 - 3.1368) / 1.1389u = 23.7099 ns, rise 14.49297f * 3.1368 / 1.1466u
-    # = 39.6492 ns; period 5 * 63.3591 ns = 316.80 ns: 3.1566 MHz
-    assert s.f_plain(5) == pytest.approx(3.1566e6, rel=1e-4)
-    # starved: d_n = 1.6227 (12.981 + 2.847) / 12.981 = 1.97859 V, d_p = 0.4345 (10.015 + 2.7694)
-    # / 10.015 = 0.55465 V, shared 3.5378 * 1.6227 + 6.5255 * 0.4345 = 8.57612 fC;
-    # fall 14.49297 * 0.55465 / 1.1466 + (14.49297 * 1.8632 - 8.57612) / 1.1389 = 23.1906 ns,
-    # rise 14.49297 * 1.97859 / 1.1389 + (14.49297 * 3.1368 - 8.57612) / 1.1466 = 57.3478 ns;
-    # period 5 * 80.5384 ns = 402.69 ns: 2.4833 MHz
-    assert s.f_starved(5) == pytest.approx(2.4833e6, rel=1e-4)
-    # DC gain: each half has Gm / Gout = gm / gds; n 407.4, p 178.3; the sum weighted by g_s
-    assert sizing.a0_min(5) < s.a0 < 12.981 / 0.031864
+    # C_a = 23.563 + 23.005 + 1.1201 + 2.0597 + 1.3999 + 0.59328 fF = 51.74098 fF
+    assert s.c_a == pytest.approx(51.74098e-15, rel=1e-9)
+    # slow node: fall 51.74098f * (5 - 2.2411) / 1.1389u = 125.339 ns, rise 51.74098f * 2.2411
+    # / 1.1466u = 101.131 ns; period 5 * 226.470 ns = 1132.35 ns: 0.88312 MHz
+    assert s.f_slow(5) == pytest.approx(0.88312e6, rel=1e-4)
+    # charges: fall 2.7589 * (44.853 + 51.74098) / 2 + 0.7392 * 5 + 0.31258 * 2.265 = 137.651 fC,
+    # 120.863 ns at 1.1389 uA; rise 2.2411 * (41.753 + 51.74098) / 2 + 3.696 + 0.31258 * 2.735
+    # = 109.316 fC, 95.339 ns at 1.1466 uA
+    assert s.q_fall() / s.i_n == pytest.approx(120.863e-9, rel=1e-4)
+    assert s.q_rise() / s.i_p == pytest.approx(95.339e-9, rel=1e-4)
+    # shaper: G = 93.943 uS, slopes 1.1389u / 51.74098f = 22.0116 V/us and 22.1604 V/us;
+    # fall sqrt(2 * 4.7279f * 2.265 / (93.943u * 22.0116e6)) = 3.2183 ns,
+    # rise sqrt(2 * 4.7279f * 2.735 / (93.943u * 22.1604e6)) = 3.5246 ns
+    assert s.t_sh_fall() == pytest.approx(3.2183e-9, rel=1e-4)
+    assert s.t_sh_rise() == pytest.approx(3.5246e-9, rel=1e-4)
+    # period 5 * (120.863 + 3.2183 + 95.339 + 3.5246) ns = 1114.72 ns: 0.89708 MHz
+    assert s.f_shaper(5) == pytest.approx(0.89708e6, rel=1e-4)
+    table = sizing.stage_table([s])
+    assert "| 5 | 1.14, 1.15 | 1.12 | 3.532 | 2.241 | 2.265 | 41.8, 51.7, 44.9 |" in table
+    assert "| 3.22, 3.52 | 120.9, 95.34 |" in table
+
+
+def test_op_line_off_v_star_fails():
+    line = OP_LINE.replace("vn_v=3.5323", "vn_v=3.5423")
+    with pytest.raises(sizing.SimError, match="V\\*"):
+        sizing.op_stages(sizing.parse_sim(line, "op", "tt_5v0_cold"), [5.0])
 
 
 def test_parser_good_sample():
@@ -114,8 +123,8 @@ def test_parser_missing_figure_fails():
     runs = sizing.parse_sim(line, "fi", "tt_5v0_cold")
     with pytest.raises(sizing.SimError, match="fmhz_0p639"):
         sizing.fi_frequencies(runs[None])
-    with pytest.raises(sizing.SimError, match="cbuf_ff"):
-        sizing.op_stages(sizing.parse_sim(OP_LINE.replace(", cbuf_ff=6.3555", ""), "op", "tt_5v0_cold"), [5.0])
+    with pytest.raises(sizing.SimError, match="cc_ff"):
+        sizing.op_stages(sizing.parse_sim(OP_LINE.replace(", cc_ff=4.7279", ""), "op", "tt_5v0_cold"), [5.0])
 
 
 @pytest.mark.parametrize("text", [
@@ -149,8 +158,9 @@ def test_main_prints_the_table(monkeypatch, capsys):
     monkeypatch.setattr(sizing, "signoff_sim", _fake_sim(FI_LINE + "\n" + FOOT))
     assert sizing.main(["--corner", "tt_5v0_cold"]) == 0
     out = capsys.readouterr().out
-    # I_in 0.5 uA: f large 3.157 MHz (the captured op values at every point), sim 0.4 MHz
-    assert "| 0.5 | 3.157 |" in out and "| 0.4 | 0.13 |" in out
+    # I_in 0.5 uA: f slow node 0.8831 MHz, shaper stage 0.8971 MHz (the captured op values at
+    # every point), sim 0.4 MHz: 0.453 and 0.446
+    assert "| 0.5 | 0.8831 | 0.8971 | 0.4 | 0.453 | 0.446 |" in out
 
 
 @pytest.mark.parametrize("fi_text", [FI_LINE.replace(", fmhz_20=12.4", ""), FOOT,

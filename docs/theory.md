@@ -1,9 +1,9 @@
 # Theory of the neuron
 
-The neuron is a ring of N = 5 current-starved inverters (architecture, The neuron).
+The neuron is a ring of N = 5 stages (jujgen/cells/neuron.py).
+Each stage is a starved inverter that drives only its slow node a, loaded by two MOS capacitors, and a shaper of two inverters that passes a sharp edge on to the next stage.
 `jujgen/sizing.py` holds the formulas below as functions.
-`python -m jujgen.sizing` evaluates them from the bias point of the `op` bench (`benches/op.sp`).
-It then prints the prediction against the `fi` bench.
+`python -m jujgen.sizing` evaluates them from the DC point of the `op` bench (`benches/op.sp`) and prints the prediction against the `fi` bench.
 All simulation goes through `signoff sim`.
 
 ## The ring as a feedback loop (small swing)
@@ -46,7 +46,7 @@ For A0 well above A0_min the growing wave runs near A0 w0 sin(pi/N).
 That is sqrt(3) A0 w0 / 2 for N = 3 (slides, "Ring Oscillators", Figure 14.14).
 The ring then runs into large swing.
 
-## The starved stage in small swing
+## The starved inverter in small swing
 
 Each half of a starved inverter is a device (gm, gmb, gds) with the starve device in its source.
 The starve device's gds, g_s, ties the source node to AC ground.
@@ -55,165 +55,188 @@ At DC, with D = g_s + gm + gmb + gds:
     Gm   = gm  g_s / D      (output shorted)
     Gout = gds g_s / D      (input grounded)
 
-Each half keeps the gain gm / gds.
-Its output conductance falls by the factor g_s / D.
-`sizing` takes A0 = (Gm_n + Gm_p) / (Gout_n + Gout_p) and w0 = (Gout_n + Gout_p) / C_L.
+Each half keeps the gain gm / gds, and its output conductance falls by g_s / D.
+The loop bench's seed reads a whole stage's DC gain of 702 to 1229 over 0.5 to 20 uA at tt_5v0_cold (`signoff sim signoff/neuron.toml loop --schematic --corner tt_5v0_cold`, 2026-12-25), far above A0_min = 1.236.
+The op bench does not print small-signal values, and the `loop` bench measures the start condition on the circuit (row 1 loop).
+The small-swing theory serves as the start condition only, because the ring runs in large swing.
 
-At tt_5v0_cold (run of the last section) A0 is 139 to 243 over 0.5 to 20 uA.
-That is over 100 times A0_min = 1.236.
-The start condition holds with that margin at every point of the run.
-The small-swing w_osc of this DC model is 0.28 to 16 kHz.
-That is not where the ring runs: above about g_s / C_ns the starve-node capacitance
-bypasses the degeneration, and the ring runs in large swing.
-The small-swing theory serves here as the start condition only.
-The `loop` bench measures that condition on the circuit (row 1 loop).
+## Large swing: the shaper stage
 
-## Large swing
+In large swing the input of each starved inverter is a sharp edge from the previous shaper.
+One device of the starved inverter turns fully on at once and passes its starve current, MNS (I_n) or MPS (I_p).
+The slow node a then ramps from a rail to the shaper's trip point V_trip at I / C_a, the shaper flips, and the next stage starts.
+One stage's two edges slew a from VDD down to V_trip and from 0 V up to V_trip:
 
-In large swing each stage is a delay.
-The stage's current I slews its output node C_L by dV in
+    1/f = N ( C_a (VDD - V_trip) / I_n + C_a V_trip / I_p )
 
-    Td = C_L dV / I
+With I_n = I_p = I the span is VDD whatever V_trip, and f = I / (N C_a VDD).
+The starve sources mirror I_in by w_ns / w_in = 0.25, so f / I_in is set by C_a and VDD alone.
+`sizing` prints this as "f slow node", with C_a taken at V_trip.
 
-A ring of N stages has the period 2 N Td.
-With both edges equal and dV = V_trip:
+At DC every stage sits at V*, where its output equals its input.
+The shaper's gain is high, so a sits at the trip point of the gated shaper inverter, and the op bench reads V_trip as v(a1).
+V_trip is a property of the shaper (MFN, MFP with foot and head), not of the current.
+It stays at 2.240 to 2.242 V over 0.5 to 20 uA at tt_5v0_cold, and at 1.347 V at tt_3v0_cold (tables below).
+That is what makes f follow I_in, where the plain ring's span shrank as the current grew (last section).
 
-    f = 1 / (2 N Td) = I / (2 N C_L V_trip)
+"f shaper stage" adds three terms to each edge:
 
-(Lecture 26 notes, limited-swing and ring oscillators, "Large-swing Ring Osc.": f = 1 / (6 t_d) for 3 stages;
-slides, "Ring Oscillators", Figure 14.14: period 6 T_D.)
+- **C_a over the swing.** The MOS loads are an nfet gate to VSS and a pfet gate to VDD. Both are inverted at V_trip, and near each rail one of them is depleted. The op bench reads C_a at V_trip and, on its seed stage, at both rails (at tt_5v0_cold 50.7 to 52.9 fF at V_trip, 44.9 fF at VDD and 41.8 fF at 0 V). Each edge takes the mean of its rail's value and the value at V_trip.
+- **Gate-drain charge.** The input edge couples VDD through the overlap of MN and MP (C_gd,in) onto a, and c swinging to the next inverter's trip point V_c couples through the overlap of MFN and MFP (C_gd,sh). Each adds C_gd dV to the charge the starve source must move.
+- **Shaper delay.** Past V_trip the shaper inverter drives G_sh (gm of MFN and MFP) times the overdrive into node c (C_c), and the overdrive grows at the slope S = I / C_a. Node c has moved dV_c after t_sh = sqrt(2 C_c dV_c / (G_sh S)). dV_c is V_c when a falls and VDD - V_c when a rises.
 
-A falling output slews from VDD to V_trip; a rising one from 0 to V_trip.
-One stage's two edges therefore slew VDD in all:
+Together:
 
-    1/f = N ( C_L (VDD - V_trip) / I_n + C_L V_trip / I_p )
+    Q_fall = (VDD - V_trip) (C_a,top + C_a) / 2 + C_gd,in VDD + C_gd,sh V_c
+    Q_rise = V_trip (C_a,bottom + C_a) / 2 + C_gd,in VDD + C_gd,sh (VDD - V_c)
+    1/f    = N ( Q_fall / I_n + t_sh,fall + Q_rise / I_p + t_sh,rise )
 
-With I_n = I_p = I this is f = I / (N C_L VDD), whatever V_trip.
-It equals the equal-edge formula with V_trip = VDD / 2.
-`sizing` prints this as "f large swing".
-C_L is the mean ring-node capacitance: the buffer's input gates load one of the N nodes.
-
-## What the starved inverter changes
-
-**The starve sources set the slewing current.**
-MNS and MPS mirror IIN by w_ns / w_in.
-The op bench at tt_5v0_cold, 5 uA (`signoff sim signoff/neuron.toml op --schematic --corner tt_5v0_cold --at iin_ua=5`, as run by `python -m jujgen.sizing --corner tt_5v0_cold`, 2026-12-25) reads 1.14 uA in the bias branch (MNM, MPD): 0.228 of I_in.
-So f grows in proportion to I_in, and f / I_in is set by C_L and VDD.
-
-**Both halves are starved, so the output waits for an overdrive.**
-At the trip point both halves carry the same current.
-The output moves at the full current only once one half lets go.
-The pfet half lets go when its source node ps reaches VDD.
-Its source follows the gate with the gain gm / (gm + gmb).
-So the input must rise past V_trip by
-
-    d_p = (VDD - v_ps) (gm_p + gmb_p) / gm_p
-
-The nfet half lets go when ns reaches 0 V; the input must fall past V_trip by
-
-    d_n = v_ns (gm_n + gmb_n) / gm_n
-
-The input slews that far at I / C_L.
-In the same op run d_n is 1.98 V and d_p is 0.55 V.
-This adds C_L (d_n + d_p) / I to each stage: it slows the ring.
-An exploration transient at tt_5v0_cold, 5 uA (run of 2026-12-25 through `signoff sim` with a temporary deck, not kept) shows the asymmetry.
-There, a stage's output rose 59.9 ns after its input fell through 3.14 V.
-It fell 39.4 ns after its input rose through 3.14 V.
-Its rising edge moved at 20 to 51 V/us, its falling edge at 73 to 94 V/us.
-
-**The charge on the starve nodes shares onto the ring node.**
-ns swings between 0 and v_ns; ps between v_ps and VDD.
-At each edge both move once, and their charge Q = C_ns v_ns + C_ps (VDD - v_ps) reaches the ring node.
-The starve source need not move that charge.
-This speeds each edge by Q / I.
-At tt_5v0_cold (run of the last section) the shared charge is 11.8 to 15.0 % of C_L VDD.
-It grows with the starve devices: C_ns and C_ps are their drain and the inverter devices' source capacitances.
-When Q is not small against C_L (VDD - V_trip) or C_L V_trip, the shared charge alone flips the node.
-Then f no longer follows I.
-The neuron cell's parameter table records such a case: with w_ns = w_ps = 8 um, f jumped from 16 to 167 MHz between 2 and 5 uA (its exploration run, not kept).
-`sizing.f_edges` raises when Q alone carries the node past the trip point.
-
-Both terms together give "f starved":
-
-    t_fall = C_L d_p / I_p + (C_L (VDD - V_trip) - Q) / I_n
-    t_rise = C_L d_n / I_n + (C_L V_trip - Q) / I_p
-    1/f    = N (t_fall + t_rise)
-
-**What the theory leaves out.**
-- C_L is taken at the trip point. There the gates of stage 2 are in weak or moderate inversion. At the rails one of them is strongly inverted. The op run reads C_L 11.4 fF at 0.5 uA and 14.3 fF at 20 uA (tt_5v0_cold); the large-swing charge does not follow the bias current so.
-- The gate-drain capacitances between neighbouring ring nodes see both nodes move in opposite directions (Miller). Only the diagonal of the capacitance matrix is counted.
-- The edges are taken as ramps at I / C_L. The overdrive makes them slower near the trip point.
-- At 3.0 V and high currents the starve devices leave saturation at the trip point. The op sweep at tt_3v0_cold (the op bench at tt_3v0_cold, run of 2026-12-25 while the bench stood in a trial configuration with the same deck) reads a stage current of 2.89 uA against 4.52 uA in the bias branch at 20 uA. The slewing current may then fall below the mirrored one.
-
-## Why the plain starved ring is superlinear
-
-Each stage's input slews as slowly as its output.
-While the input is mid-rail both inverter devices conduct, and the two starve sources fight.
-The output moves at the full starve current only once the input is near the far rail.
-That span is VDD less a Vgs that grows with the current, so f / I_in rises with I_in.
-The op bench shows the span shrink: d_n + d_p, the input overdrive past the trip point before each half lets go, is 2.82 V at 0.5 uA and 2.16 V at 20 uA (tt_5v0_cold, the run of "Prediction against simulation").
-The span weighs most at 3.0 V, where it is smallest.
-
-| figure | value | run |
-|---|---|---|
-| simulated f / I_in, tt_5v0_cold | 0.366 MHz/uA at 0.5 uA, 0.405 MHz/uA at 20 uA | `python -m jujgen.sizing --corner tt_5v0_cold`, 2026-12-25 |
-| linearity (row 3, at most 10 %), worst corner | 17.7 % at fs_3v0_hot; 6 of 20 corners outside, all at 3.0 V | signoff run of 2026-12-25 |
-| linearity with the cell's shaper option, worst corner | 5.4 % at sf_3v0_hot | exploration run of the fi measurement at all 20 corners, 2026-12-25 |
-
-The shaper option gives each starved inverter a sharp input edge from two plain inverters.
-Each starved node then ramps from its rail to the shaper's fixed trip voltage, a span the current does not set.
-It is not the default: the open chain then has 3 N high-gain inversions, and the loop bench cannot judge it (the cell's docstring, "The shaper option").
+The second shaper inverter (W/L 1/0.5 and 2/0.5) and the next stage's input edge are left out.
+We estimate each at a few tenths of a nanosecond (about 12 fF on n, driven by the 1/0.5 nfet or the 2/0.5 pfet), against ramps of 14 ns and more; this was not simulated on its own.
+C_a,top and C_a,bottom are read on the seed stage with its input held at a rail, while in the ring the input has just switched to the other rail; only the inverter's drain capacitance (about 2 fF) differs between the two.
 
 ## Bias point (op bench)
 
-`benches/op.sp` biases the neuron at I_in with every ring node at its DC point.
-In .op an odd ring has one DC solution: every node at the stage's trip point.
-It prints BSIM4 operating-point values of stage 1, its starve devices and the load on n1.
-Values at tt_5v0_cold, 5 of the 18 points, from the run of the next section (`python -m jujgen.sizing --corner tt_5v0_cold`, 2026-12-25):
+`benches/op.sp` brings the ring to its DC point, every stage at V*, and prints stage 1's slow node, its shaper and the starve currents.
+The DC point has no easy Newton start, so the bench seeds it from one open stage as the `loop` bench does (the deck's comments give the method).
+Values at 5 of the 18 points, from the op runs of the next section.
 
-| I_in (uA) | I_n, I_p (uA) | I stage (uA) | V_trip (V) | C_L (fF) | C_buf (fF) | C_ns, C_ps (fF) | shared / C_L VDD (%) | d_n, d_p (V) | A0 | A0 min | f0 (kHz) | f_osc small (kHz) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 0.114, 0.115 | 0.111 | 3.381 | 11.40 | 6.29 | 3.46, 4.89 | 15.0 | 2.34, 0.48 | 237 | 1.236 | 0.384 | 0.279 |
-| 1 | 0.227, 0.229 | 0.222 | 3.339 | 11.88 | 6.30 | 3.48, 5.33 | 14.4 | 2.27, 0.49 | 243 | 1.236 | 0.666 | 0.484 |
-| 4.57 | 1.04, 1.05 | 1.02 | 3.154 | 13.14 | 6.35 | 3.53, 6.46 | 13.0 | 2.00, 0.55 | 208 | 1.236 | 2.96 | 2.15 |
-| 10 | 2.29, 2.3 | 2.25 | 2.980 | 13.81 | 6.37 | 3.59, 7.02 | 12.4 | 1.76, 0.62 | 171 | 1.236 | 7.77 | 5.64 |
-| 20 | 4.6, 4.61 | 4.5 | 2.774 | 14.25 | 6.38 | 3.68, 7.44 | 11.8 | 1.47, 0.69 | 139 | 1.236 | 22.5 | 16.3 |
+tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/helper_op/sizing`, 2026-12-25):
 
-C_L: gates of MN2, MP2 (cgg + overlaps) and drains of MN1, MP1 (cdd + cgdo + capbd) on n1.
-C_buf: gates of MBN1, MBP1 on fb.
-The schematic gives no junction areas (ad = as = 0), so capbd and capbs are near 0; extraction will add them.
+| I_in (uA) | I_n, I_p (uA) | I stage (uA) | V* (V) | V_trip (V) | V_c (V) | C_a bottom, trip, top (fF) | C_gd in, shaper (fF) | G_sh (uS) | C_c (fF) | t_sh fall, rise (ns) | ramps fall, rise (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 0.114, 0.115 | 0.112 | 3.822 | 2.242 | 2.223 | 41.8, 52.9, 44.9 | 0.74, 0.31 | 94.0 | 4.75 | 10.2, 11.4 | 1223, 960.7 |
+| 4.57 | 1.04, 1.05 | 1.03 | 3.551 | 2.241 | 2.263 | 41.8, 51.9, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 3.37, 3.69 | 132.4, 104.4 |
+| 20 | 4.6, 4.61 | 4.51 | 3.009 | 2.240 | 2.310 | 41.8, 50.7, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 1.6, 1.73 | 29.63, 23.44 |
+| 1 | 0.227, 0.229 | 0.223 | 3.764 | 2.242 | 2.233 | 41.8, 52.9, 44.9 | 0.74, 0.31 | 94.0 | 4.74 | 7.25, 8.03 | 614, 482.9 |
+| 10 | 2.29, 2.3 | 2.25 | 3.338 | 2.240 | 2.284 | 41.8, 50.9, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 2.26, 2.46 | 59.62, 47.09 |
+
+tt_3v0_cold (`python -m jujgen.sizing --corner tt_3v0_cold --out build/helper_op/sizing`, 2026-12-25):
+
+| I_in (uA) | I_n, I_p (uA) | I stage (uA) | V* (V) | V_trip (V) | V_c (V) | C_a bottom, trip, top (fF) | C_gd in, shaper (fF) | G_sh (uS) | C_c (fF) | t_sh fall, rise (ns) | ramps fall, rise (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 0.111, 0.111 | 0.107 | 1.471 | 1.347 | 1.351 | 41.5, 49.4, 44.6 | 0.75, 0.31 | 49.1 | 4.69 | 10.7, 11.8 | 722.6, 575.4 |
+| 4.57 | 1.02, 1.02 | 0.969 | 1.432 | 1.347 | 1.353 | 41.5, 49.4, 44.6 | 0.75, 0.31 | 49.1 | 4.69 | 3.54, 3.9 | 78.57, 62.56 |
+| 20 | 4.52, 4.52 | 2.89 | 1.354 | 1.347 | 1.357 | 41.5, 49.4, 44.6 | 0.74, 0.31 | 49.1 | 4.69 | 1.68, 1.85 | 17.78, 14.16 |
+| 1 | 0.222, 0.222 | 0.213 | 1.478 | 1.347 | 1.351 | 41.5, 49.4, 44.6 | 0.75, 0.31 | 49.1 | 4.69 | 7.58, 8.38 | 362.3, 288.5 |
+| 10 | 2.25, 2.25 | 1.94 | 1.373 | 1.347 | 1.356 | 41.5, 49.4, 44.6 | 0.74, 0.31 | 49.1 | 4.69 | 2.39, 2.63 | 35.7, 28.43 |
+
+C_a: gates of MCN1, MCP1, MFN1, MFP1 (cgg + overlaps) and drains of MN1, MP1 (cdd + cgdo + capbd) on a1.
+The bottom and top values are the same sum on the seed stage with a1 at 0 V and at VDD.
+C_c: gates of MGN1, MGP1 and drains of MFN1, MFP1, MRN1 on c1.
+"ramps" are Q_fall / I_n and Q_rise / I_p.
+The schematic gives no junction areas (ad = as = 0), so capbd is near 0; extraction will add it.
+At 3.0 V and high currents the stage current at the DC point (2.89 uA at 20 uA) falls below the bias branch's 4.52 uA, because the starve devices leave saturation there.
+During a ramp one inverter device is fully on and the starve device's drain sits far from its rail, so the prediction uses the bias branch's current.
+
+Across all 20 corners at 0.5, 5 and 20 uA the seeded DC point solved in every run (`signoff sim signoff/neuron.toml op --schematic --at iin_ua=0.5,5,20 -j 3`, 2026-12-25).
+At ff_3v0_cold and 0.5 uA the seed search stopped after four of its five sweeps, where the crossing no longer stood out of the solver's tolerance.
 
 ## Prediction against simulation
 
-Command: `python -m jujgen.sizing --corner tt_5v0_cold`, run of 2026-12-25, schematic netlist.
-It ran `signoff sim signoff/neuron.toml op --schematic --corner tt_5v0_cold --at iin_ua=...` at the 18 points,
-then `signoff sim signoff/neuron.toml fi --schematic --corner tt_5v0_cold`.
+Each table comes from one run of `python -m jujgen.sizing` on the schematic netlist.
+It ran `signoff sim signoff/neuron.toml op --schematic --corner C --at iin_ua=...` at the 18 points, then `signoff sim signoff/neuron.toml fi --schematic --corner C`.
 "f simulated" is the fi bench's `fmhz_<I>`: 4 divided by the time of the last 4 measured periods of OUT.
 
-| I_in (uA) | f large swing (MHz) | f starved (MHz) | f simulated (MHz) | sim / large swing | sim / starved |
-|---|---|---|---|---|---|
-| 0.5 | 0.3628 | 0.2796 | 0.1832 | 0.50 | 0.66 |
-| 0.639 | 0.4568 | 0.3524 | 0.2349 | 0.51 | 0.67 |
-| 0.818 | 0.5753 | 0.4443 | 0.3009 | 0.52 | 0.68 |
-| 1.05 | 0.7246 | 0.5603 | 0.3859 | 0.53 | 0.69 |
-| 1.34 | 0.9129 | 0.7069 | 0.4953 | 0.54 | 0.70 |
-| 1.71 | 1.15 | 0.8923 | 0.6369 | 0.55 | 0.71 |
-| 2.19 | 1.449 | 1.127 | 0.8189 | 0.57 | 0.73 |
-| 2.8 | 1.826 | 1.424 | 1.054 | 0.58 | 0.74 |
-| 3.58 | 2.302 | 1.801 | 1.355 | 0.59 | 0.75 |
-| 4.57 | 2.902 | 2.279 | 1.745 | 0.60 | 0.77 |
-| 5.85 | 3.66 | 2.888 | 2.25 | 0.61 | 0.78 |
-| 7.48 | 4.619 | 3.667 | 2.898 | 0.63 | 0.79 |
-| 9.56 | 5.835 | 4.664 | 3.745 | 0.64 | 0.80 |
-| 12.2 | 7.381 | 5.949 | 4.838 | 0.66 | 0.81 |
-| 15.6 | 9.35 | 7.61 | 6.258 | 0.67 | 0.82 |
-| 20 | 11.86 | 9.765 | 8.099 | 0.68 | 0.83 |
-| 1 | 0.6949 | 0.5372 | 0.3688 | 0.53 | 0.69 |
-| 10 | 6.089 | 4.874 | 3.923 | 0.64 | 0.80 |
+tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/helper_op/sizing`, 2026-12-25):
 
-Reading of this run:
-- The large-swing formula predicts 1.5 to 2.0 times the simulated f (sim / large swing 0.50 to 0.68).
-- With the overdrive and the shared charge the prediction is 1.2 to 1.5 times the simulated f (sim / starved 0.66 to 0.83).
-- Both ratios rise with I_in. C_L at the trip point rises with I_in too (11.4 fF at 0.5 uA, 14.3 fF at 20 uA), while the large-swing gate charge does not follow the bias so. That is a likely cause; it is not tested.
-- Simulated f / I_in is 0.366 MHz/uA at 0.5 uA and 0.405 MHz/uA at 20 uA.
-- Both predictions are upper bounds on f in this run at every point. The fi bench's stop time (16 periods at kf I_in) wants a lower bound on f / I_in, so it cannot take kf from these predictions without a margin.
+| I_in (uA) | f slow node (MHz) | f shaper stage (MHz) | f simulated (MHz) | sim / slow node | sim / shaper stage |
+|---|---|---|---|---|---|
+| 0.5 | 0.0865 | 0.0907 | 0.08838 | 1.022 | 0.974 |
+| 0.639 | 0.1104 | 0.1156 | 0.1108 | 1.004 | 0.959 |
+| 0.818 | 0.141 | 0.1473 | 0.1414 | 1.003 | 0.959 |
+| 1.05 | 0.1802 | 0.188 | 0.1807 | 1.003 | 0.962 |
+| 1.34 | 0.2306 | 0.2399 | 0.231 | 1.002 | 0.963 |
+| 1.71 | 0.2953 | 0.3064 | 0.2948 | 0.998 | 0.962 |
+| 2.19 | 0.3787 | 0.3916 | 0.3733 | 0.986 | 0.953 |
+| 2.8 | 0.4863 | 0.5008 | 0.4795 | 0.986 | 0.957 |
+| 3.58 | 0.6254 | 0.6407 | 0.6076 | 0.972 | 0.948 |
+| 4.57 | 0.8054 | 0.8201 | 0.7691 | 0.955 | 0.938 |
+| 5.85 | 1.038 | 1.05 | 0.9846 | 0.948 | 0.938 |
+| 7.48 | 1.339 | 1.344 | 1.256 | 0.938 | 0.935 |
+| 9.56 | 1.723 | 1.717 | 1.605 | 0.931 | 0.934 |
+| 12.2 | 2.213 | 2.19 | 2.029 | 0.917 | 0.926 |
+| 15.6 | 2.836 | 2.788 | 2.583 | 0.911 | 0.926 |
+| 20 | 3.633 | 3.546 | 3.328 | 0.916 | 0.939 |
+| 1 | 0.1723 | 0.1798 | 0.1737 | 1.008 | 0.966 |
+| 10 | 1.804 | 1.795 | 1.679 | 0.931 | 0.935 |
+
+tt_3v0_cold (`python -m jujgen.sizing --corner tt_3v0_cold --out build/helper_op/sizing`, 2026-12-25):
+
+| I_in (uA) | f slow node (MHz) | f shaper stage (MHz) | f simulated (MHz) | sim / slow node | sim / shaper stage |
+|---|---|---|---|---|---|
+| 0.5 | 0.15 | 0.1514 | 0.1511 | 1.007 | 0.998 |
+| 0.639 | 0.1916 | 0.193 | 0.1918 | 1.001 | 0.994 |
+| 0.818 | 0.2448 | 0.2459 | 0.2445 | 0.999 | 0.994 |
+| 1.05 | 0.3129 | 0.3135 | 0.3106 | 0.992 | 0.991 |
+| 1.34 | 0.4003 | 0.3998 | 0.3967 | 0.991 | 0.992 |
+| 1.71 | 0.5124 | 0.5098 | 0.5086 | 0.993 | 0.998 |
+| 2.19 | 0.6561 | 0.6502 | 0.6507 | 0.992 | 1.001 |
+| 2.8 | 0.8404 | 0.829 | 0.8253 | 0.982 | 0.995 |
+| 3.58 | 1.077 | 1.057 | 1.053 | 0.978 | 0.997 |
+| 4.57 | 1.38 | 1.346 | 1.342 | 0.973 | 0.997 |
+| 5.85 | 1.768 | 1.714 | 1.703 | 0.963 | 0.994 |
+| 7.48 | 2.266 | 2.18 | 2.165 | 0.955 | 0.993 |
+| 9.56 | 2.903 | 2.77 | 2.747 | 0.946 | 0.992 |
+| 12.2 | 3.719 | 3.515 | 3.475 | 0.934 | 0.988 |
+| 15.6 | 4.763 | 4.455 | 4.396 | 0.923 | 0.987 |
+| 20 | 6.098 | 5.638 | 5.546 | 0.909 | 0.984 |
+| 1 | 0.2993 | 0.3 | 0.2968 | 0.992 | 0.989 |
+| 10 | 3.037 | 2.892 | 2.864 | 0.943 | 0.990 |
+
+Reading of these runs:
+- At tt_3v0_cold "f shaper stage" is within 1.6 % of the simulated f at every point (sim / shaper stage 0.984 to 1.001).
+- At tt_5v0_cold it predicts 2.7 to 8.0 % too high (sim / shaper stage 0.926 to 0.974), the largest miss at 12.2 and 15.6 uA. A likely cause is C_a over the swing. The MOS loads stay inverted to within about 1 V of a rail, so the mean of the rail and trip values undercounts the charge over a 2.2 to 2.8 V swing more than over the 1.35 to 1.65 V swing at 3.0 V. We have not tested this.
+- "f slow node" (C_a at V_trip, no shaper delay) is within 2.2 % at 0.5 uA and 9 to 10 % too high at 15.6 and 20 uA at both corners (sim / slow node 0.909 to 1.022), because it has no term that grows against the ramp as the current rises.
+- Simulated f / I_in falls slightly with the current: 0.177 MHz/uA at 0.5 uA and 0.166 MHz/uA at 20 uA at tt_5v0_cold, 0.302 and 0.277 MHz/uA at tt_3v0_cold. The shaper delay grows from 1.7 % to 10 % of a stage's time over that range at 3.0 V (1.0 % to 5.9 % at 5.0 V), and it accounts for most of the fall at 3.0 V.
+- The fi bench stops at 16 periods at kf I_in with kf = 1.0 MHz V/uA / VDD (0.2 MHz/uA at 5.0 V, 0.333 MHz/uA at 3.0 V). Both lie above the simulated f / I_in here, so fi simulates about 13 to 15 of the ring's own periods rather than 16.
+
+## The plain starved ring (history)
+
+Before the shaper was added, each starved inverter drove the next one directly.
+Each stage's input then slewed as slowly as its output, both starve sources fought while the input was mid-rail, and the output moved at the full current only once the input was near the far rail.
+That span is VDD less a Vgs that grows with the current, so f / I_in rose with I_in (0.366 MHz/uA at 0.5 uA and 0.405 MHz/uA at 20 uA, tt_5v0_cold, `python -m jujgen.sizing --corner tt_5v0_cold`, 2026-12-25).
+The plain ring missed row 3 (linearity, at most 10 %) with 17.7 % at fs_3v0_hot in the signoff run of 2026-12-25, with 6 of 20 corners outside, all at 3.0 V.
+
+## The loop bench on the 15-inversion chain
+
+The loop bench measures T = v(FBO)/v(FBI) of `neuron_open` with the loop closed for DC by LBIG and the AC injected at FBI through CBIG. With the shaper the chain has 15 high-gain inversions, and its DC gain sets every numerical choice of the bench.
+
+| corner | stage gain at V* | chain DC gain (A^5) |
+|---|---|---|
+| tt_5v0_cold, 5 uA | 1.0e3 | 1.2e15 |
+| tt_3v0_cold, 0.5 uA | 5.2e4 | 3.8e23 |
+| ss_3v0_cold, 5 uA | 2.6e5 | about 1e27 (estimated from the stage gain) |
+
+The stage gains come from the stage bench's H at 1 mHz and the loop bench's seed sweeps, the chain gains from the loop bench's sweep at 1 mHz (signoff sim of the loop bench on the schematic, 2026-12-25). At 5.0 V the starved inverter's input sits near 3.5 V at the ring's DC point, where its pfet starve source is in triode and the starved inverter gains only 3.6. At 3.0 V the DC point is mid-rail and every inverter of the stage is at its high-gain point.
+
+We found four traps in turn, each in runs of 2026-12-25 on the schematic.
+
+**The DC point.** ngspice cannot find the DC point of the closed chain from scratch. It gives up after gmin and source stepping and returns a snapshot of its transient op, in which FBI and FBO differ and T is meaningless (about 1e-13 at tt_5v0_cold, 0.5 uA). The stages are the same circuit at DC, so the bench seeds every node of the chain from one open stage at V*, the input where its output equals its input. A stage's gain reaches 1e5 at 3.0 V, so V* must be known to about 1e-9 V. An op of the stage at a fixed input is not good enough: ngspice stops once a node moves less than reltol of its voltage, about 1 mV at the slow node, and at ss_3v0_cold an op at the V* found by the sweeps put the stage output at 0.224 V instead of 1.409 V. The bench therefore finds V* by five DC sweeps of a small series source about a full-precision one, and interpolates every inner node from the last sweep. The seeds pass through `alterparam`, which takes six digits, as text plus remainder. With FBI seeded too, the op then converges at once and stage 5 sits where stage 1 does (c1 = c5 = 2.22255 V at tt_5v0_cold, 0.5 uA).
+
+**A shared inner net.** With one EN inverter driving the heads and reset devices of all five stages, the late stages (1e12 V of AC and more at 3.0 V) drove the shared enb net through the devices' gate capacitance, and stage 1's shaper output c1 collapsed at low frequency (c1/a1 fell from 62 at DC to 2.5e-4 at 1 Hz at ss_3v0_cold, 5 uA). Grounding n2 for AC restored stage 1's own gain. The neuron now gives every stage its own EN inverter, and `tests/test_neuron.py` checks that no inner net is shared by two stages. In the ring the five contributions are spaced by 144 degrees and cancel to first order, so this was a hazard of the open chain, not of the oscillator.
+
+**The holding elements.** CBIG, CHN and CHP must be large against T times the coupling capacitance, but values of 1e18 F to 1e24 F broke the AC solve: v(fbi) read exactly 0 at every frequency at ss_3v0_cold, 20 uA. The deck now uses 1e14 F for all three and LBIG = 1e16 H, and states the margins in its comments. An AC source in series between FBO and FBI, which needs no large elements, does not work at this gain: v(fbi) is then the difference of two nearly equal numbers, and T read 2^53 with phase 0.
+
+**The AC solve.** Even with a good DC point the sweep goes wrong at many corners, mostly between 1 kHz and 12 kHz. There T turns 180 degrees from one point to the next, or jumps by up to 1e24 times, or reads exactly 1. Sparse keeps the pivot order that it chose at the first frequency, and pivoting on the largest entry (`pivrel = 1`) cleared some corners and not others. An `ac` of one point at a time was still noisy between 300 Hz and 3.5 kHz at tt_5v0_cold, so the order is not the only cause. Holding OUT for AC with 1 kohm let tt_5v0_cold through, so the buffer's output, which carries about 1e17 V of AC, takes part, but most 5.0 V corners still failed with it. Each variant of the deck that we ran (holding elements fixed or sized from the gain, with and without `pivrel = 1`, two seed searches) solved a different set of 7 to 11 corners, and none solved both tt_3v0_cold and tt_5v0_cold. We have not found the cause.
+
+A sweep that went wrong once read abs(T) = 1 at 0.56 Hz (fs_5v0_cold, 0.5 uA), which would have passed the row. `loop_post.py` therefore also refuses a sweep in which abs(T) changes more than 10 times between two points before the crossing. Five poles change it by at most about 1.3 times a point; the largest step in the sweeps it accepted was 1.87 times (ff_3v0_hot, 5 uA), and the false one was 3.8e10 times. The loop row stands open at the corners where the bench fails (`neuron:spec:loop_gain/schematic`), and the stage product below is the second simulation of the figure.
+
+## Stage product against the loop bench
+
+The loop bench solves the five stages in one matrix, so we check its figure against a bench that solves one stage. `benches/stage.sp` closes `neuron_stage` on itself for DC and measures H = v(OUT)/v(IN) at the ring's DC point, with the bias lines held AC-quiet as in the loop bench. At DC the five stages are the same circuit, so the loop gain is close to H^5. `benches/stage_post.py` forms abs(H)^5 and the phase 5 (u - 180) + 180, where u is the unwrapped phase of H, and finds the crossing by the rules of `loop_post.py`. `python -m jujgen.stagecheck` runs both benches and compares them at each current: the stage product must give the loop's gain_180 within a factor of 1.5 and its fosc within 10 %. A current where the loop bench gives no figure is not judged, and a corner with no current compared fails.
+
+The stage's gain at 1 mHz is 180 to 2.6e5 over the 20 corners, and the stage bench solves at every corner (`signoff sim` of the stage bench on the schematic at 20 corners, 2026-12-25).
+
+The comparison below was made by `python -m jujgen.stagecheck` on 2026-12-25 with two exploration copies of the loop deck, because no single version solved both corners. At tt_3v0_cold the loop deck had its holding elements sized from the chain's gain and no `pivrel` setting. At tt_5v0_cold it had the same sizing plus `pivrel = 1`. Neither copy is the committed deck.
+
+| corner | I_in (uA) | gain_180 loop | gain5_180 stage | stage / loop | fosc loop (MHz) | fosc5 stage (MHz) | stage / loop |
+|---|---|---|---|---|---|---|---|
+| tt_3v0_cold | 0.5 | 1.303e23 | 1.303e23 | 1.000 | 0.0004559 | 0.0004559 | 1.000 |
+| tt_3v0_cold | 5 | 3.463e25 | 3.463e25 | 1.000 | 0.008487 | 0.008486 | 1.000 |
+| tt_3v0_cold | 20 | 9.574e25 | 9.558e25 | 0.998 | 0.1329 | 0.1327 | 0.999 |
+| tt_5v0_cold | 0.5 | 9.849e14 | 9.849e14 | 1.000 | 0.1118 | 0.1118 | 1.000 |
+| tt_5v0_cold | 5 | 4.249e14 | 4.248e14 | 1.000 | 0.8219 | 0.8217 | 1.000 |
+| tt_5v0_cold | 20 | 6.443e13 | 6.44e13 | 1.000 | 1.144 | 1.144 | 1.000 |
+
+Where the loop bench solves, it agrees with the stage product within 0.2 %, at ss_3v0_cold too (same comparison, 0.998 to 1.000). This is the theory's loop gain -A0^N/(1+s/w0)^N measured stage by stage, with the stage's own poles in place of the single pole. The figures are far above 1 because the five slow nodes put five poles close together under a DC gain of about 1e12 to 1e27: the extra phase reaches 180 degrees at 0.73 of that pole, where abs(T) is still about 0.35 of the DC gain. With the committed loop deck, `python -m jujgen.stagecheck --corner tt_3v0_cold tt_5v0_cold` exits 1, because the loop bench gives no figure at either corner (run of 2026-12-25); that is listed as `miss:stagecheck`.

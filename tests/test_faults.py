@@ -32,7 +32,7 @@ def test_patch_says_it_is_a_test_bug(patch):
 def test_patch_applies_to_the_tree(patch):
     tool = shutil.which("patch")
     assert tool, "the patch tool is not installed"
-    run = subprocess.run([tool, "-p1", "--dry-run", "-s", "-d", str(ROOT), "-i", str(patch)],
+    run = subprocess.run([tool, "-p1", "--dry-run", "-d", str(ROOT), "-i", str(patch)],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "offset" not in run.stdout and "fuzz" not in run.stdout.lower(), run.stdout

@@ -141,3 +141,13 @@ def test_step_of_abs_t_after_the_crossing_is_not_judged():
     m[k:] *= 1e6
     fx, gx = lp.crossing(f, m, p)
     assert gx == pytest.approx(1.0, rel=0.02)
+
+
+def test_fifteen_stages_cross_at_tan12_w0():
+    """The shaper ring's 15 inversions as 15 ideal poles: each turns 12 degrees
+    at tan(12 deg) w0, where abs(T) = (a0 cos 12 deg)^15 (11.1 for a0 = 1.2)."""
+    f, m, p = chain(1.2, 15)
+    fx, gx = lp.crossing(f, m, p)
+    assert fx == pytest.approx(math.tan(math.radians(12)) * F0, rel=0.01)
+    assert gx == pytest.approx((1.2 * math.cos(math.radians(12))) ** 15, rel=0.01)
+    assert gx == pytest.approx(11.07, rel=0.01)

@@ -6,6 +6,57 @@ Each stage is a starved inverter that drives only its slow node a, loaded by two
 `python -m jujgen.sizing` evaluates them from the DC point of the `op` bench (`benches/op.sp`) and prints the prediction against the `fi` bench.
 All simulation goes through `signoff sim`.
 
+## The circuit
+
+Each of the N stages (N odd) is a starved inverter that drives only its own slow node a, loaded by two MOS capacitors, and a shaper of two inverters that passes a sharp edge on to n.
+Node a ramps from a rail to the shaper's trip point at the starve current over its capacitance, so f follows I_in closely.
+Stage 1's input and stage N's output are one net, fb, which also drives the two-inverter buffer to OUT.
+
+EN (active high) runs the ring.
+The first shaper inverter of each stage is gated: an nfet foot on EN, a pfet head on the stage's own inverted EN (enb{k}), and one reset device that forces c while EN is low.
+The reset devices are chosen so that, with EN low, stages 1 to N-1 hold a consistent pattern and stage N is the single defect, with fb and OUT low (`reset_high` in the cell).
+No gate then conducts, whatever the slow nodes hold, and when EN rises stage N launches exactly one edge.
+Every stage has both a foot and a head, so the stages are the same circuit while EN is high (only the reset device, then off, differs), and one stage gives the DC point of all of them.
+Each stage inverts EN for itself, because one enb net shared by all stages carried the late stages' signal back to stage 1 in the open chain of the loop bench (see "The loop bench on the 15-inversion chain").
+
+| device | kind | d | g | s | W / L (um) | role |
+|---|---|---|---|---|---|---|
+| MIN | nfet | IIN | IIN | VSS | 8 / 4 | input diode |
+| MNM | nfet | pbias | IIN | VSS | 2 / 4 | mirrors IIN into the pfet bias branch |
+| MPD | pfet | pbias | pbias | VDD | 4 / 4 | pfet diode |
+| MNS{k}, MPS{k} | nfet, pfet | ns{k}, ps{k} | IIN, pbias | VSS, VDD | 2, 4 / 4 | starve sources, about IIN / 4 |
+| MN{k}, MP{k} | nfet, pfet | a{k} | n{k-1} | ns{k}, ps{k} | 1, 2 / 2 | starved inverter |
+| MCN{k}, MCP{k} | nfet, pfet | VSS, VDD | a{k} | VSS, VDD | 2 / 4 | MOS loads on a{k} |
+| MEIN{k}, MEIP{k} | nfet, pfet | enb{k} | EN | VSS, VDD | 1, 2 / 0.5 | the stage's EN inverter |
+| MFN{k}, MFP{k} | nfet, pfet | c{k} | a{k} | f{k}, h{k} | 0.42, 0.84 / 1 | gated shaper inverter |
+| MEN{k}, MEP{k} | nfet, pfet | f{k}, h{k} | EN, enb{k} | VSS, VDD | 1, 2 / 0.5 | its foot and head |
+| MRN{k} or MRP{k} | nfet or pfet | c{k} | enb{k} or EN | VSS or VDD | 0.42 / 0.5 | reset of c{k} |
+| MGN{k}, MGP{k} | nfet, pfet | n{k} | c{k} | VSS, VDD | 1, 2 / 0.5 | second shaper inverter |
+| MBN1, MBP1 | nfet, pfet | b1 | fb | VSS, VDD | 0.42, 0.84 / 2 | buffer stage 1 |
+| MBN2, MBP2 | nfet, pfet | OUT | b1 | VSS, VDD | 2, 4 / 0.5 | buffer stage 2 |
+
+`neuron_open` cuts fb at stage N's output: FBO holds stage N's output and the buffer's input, and FBI is the return wire to stage 1's gate.
+Its pfet bias net is the port PBIAS, so that the loop bench can hold both bias lines AC-quiet.
+`neuron_stage` is one stage with the bias branch, loaded by a copy of the next stage, for the stage and seed benches.
+
+| cell | ports |
+|---|---|
+| `neuron` | VDD VSS IIN EN OUT |
+| `neuron_open` | VDD VSS IIN EN PBIAS FBI OUT FBO |
+| `neuron_stage` | VDD VSS IIN EN PBIAS IN OUT |
+
+| parameter | default | why |
+|---|---|---|
+| n | 5 | odd and >= 3, so the ring has no stable state |
+| w_in | 8 um | keeps v(IIN) under 1.5 V at 18.75 uA, ss, -40 C |
+| l_bias | 4 um | the starve sources see drains up to VDD (impact ionisation at 5 V) |
+| w_ns, w_ps | 2, 4 um | small starve devices keep the charge parked on ns, ps small |
+| w_n, w_p, l_inv | 1, 2, 2 um | the starved inverter |
+| cap | (nfet, 2, 4), (pfet, 2, 4) | an nfet gate to VSS and a pfet gate to VDD, so one of them is inverted over the whole swing |
+| shaper | ((0.42, 0.84, 1), (1, 2, 0.5)) | (W nfet, W pfet, L) of the two shaper inverters; the first conducts while a{k} crosses its trip point, so it is narrow and long |
+| gate | ((1, 2, 0.5), (0.42, 0.42, 0.5)) | (W foot, W head, L), also the EN inverter's, and (W reset nfet, W reset pfet, L) |
+| buf | ((0.42, 0.84, 2), (2, 4, 0.5)) | the buffer: stage 1 long and narrow, stage 2 drives the 50 fF bench load |
+
 ## The ring as a feedback loop (small swing)
 
 One stage is an inverting amplifier.

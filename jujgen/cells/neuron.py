@@ -38,16 +38,19 @@ def _bias(c, pb, p):
 
 def _stage(c, k, a_in, y, pb, high, p):
     """Stage k from a_in to y; high: EN low forces y high."""
+    # starved inverter onto a
     c.add(f"MNS{k}", "nfet", p["w_ns"], p["l_bias"], f"ns{k}", "IIN", "VSS", "VSS")
     c.add(f"MPS{k}", "pfet", p["w_ps"], p["l_bias"], f"ps{k}", pb, "VDD", "VDD")
     c.add(f"MN{k}", "nfet", p["w_n"], p["l_inv"], f"a{k}", a_in, f"ns{k}", "VSS")
     c.add(f"MP{k}", "pfet", p["w_p"], p["l_inv"], f"a{k}", a_in, f"ps{k}", "VDD")
+    # MOS loads on a
     for kind, cw, cl in p["cap"]:
         rail = "VSS" if kind == "nfet" else "VDD"
         c.add(f"MC{kind[0].upper()}{k}", kind, cw, cl, rail, f"a{k}", rail, rail)
 
     (fwn, fwp, fl), (gwn, gwp, gl) = p["shaper"]
     (ew_foot, ew_head, el), (rwn, rwp, rl) = p["gate"]
+    # gated shaper inverter, its own EN inverter
     enb = f"enb{k}"
     c.add(f"MEIN{k}", "nfet", ew_foot, el, enb, "EN", "VSS", "VSS")
     c.add(f"MEIP{k}", "pfet", ew_head, el, enb, "EN", "VDD", "VDD")
@@ -59,6 +62,7 @@ def _stage(c, k, a_in, y, pb, high, p):
         c.add(f"MRN{k}", "nfet", rwn, rl, f"c{k}", enb, "VSS", "VSS")
     else:
         c.add(f"MRP{k}", "pfet", rwp, rl, f"c{k}", "EN", "VDD", "VDD")
+    # second shaper inverter
     c.add(f"MGN{k}", "nfet", gwn, gl, y, f"c{k}", "VSS", "VSS")
     c.add(f"MGP{k}", "pfet", gwp, gl, y, f"c{k}", "VDD", "VDD")
 
@@ -105,8 +109,8 @@ def neuron_stage(**kw):
     the next stage (whose output, nl, is left unloaded).
 
     Ports VDD VSS IIN EN PBIAS IN OUT.  Schematic only: the stage bench closes
-    it on itself for DC and measures H = v(OUT) / v(IN); the loop and op
-    benches close it to seed the ring's DC point."""
+    it on itself for DC and measures H = v(OUT) / v(IN); the loop, op and
+    stage benches sweep an open copy of it to find the ring's DC point."""
     p = _params(kw)
     c = Circuit("neuron_stage", ["VDD", "VSS", "IIN", "EN", "PBIAS", "IN", "OUT"])
     _bias(c, "PBIAS", p)

@@ -11,7 +11,7 @@ with the part that will cover it. A row says only what has been run here.
 |---|---|---|---|
 | R1 | LVS cannot see a missing guard ring | `jujgen/rings.py`, run by `make check-rings` on every built cell in `.ci/run`; fault `ring_removed_mirror_ptap` (caught by `signoff run`, faults 1 of 1); `tests/test_rings.py`: closed rings pass, a ring with a gap, a missing p+ ring, a missing n-well ring, a ring on the wrong net, a missing, garbled or non-GDS file fail | built for the mirror; ring faults of the neuron, synapse and tile not built yet (`todo:fault:ring_removed:*`) |
 | R2 | the loop cannot be broken at `fb` in the extracted neuron | cell `neuron_open` from the neuron's cell function, `fb` cut at stage 5's output (FBO, FBI), PBIAS brought out; `tests/test_neuron.py` checks the cut and that the devices equal the closed ring's | circuit built; its layout and extraction are not built yet (`todo:cell:neuron_open`) |
-| R3 | biasing the open chain from a source saturates it | `benches/loop.sp`: DC closed by LBIG, AC through CBIG, bias lines held by CHN and CHP, all three sized in each run from the chain's DC gain | built; solves at 9 of 20 corners on the schematic (`neuron:spec:loop_gain/schematic`) |
+| R3 | biasing the open chain from a source saturates it | `benches/loop.sp`: DC closed by LBIG, AC through CBIG, bias lines held by CHN and CHP, the ring seeded from one stage at V* | built; gives a figure at 10 of 20 corners on the schematic, each within 0.25 % of the stage bench's H^5 (`neuron:spec:loop_gain/schematic`) |
 | R4 | the phase reads 180 degrees already at DC | `benches/loop_post.py` and `tests/test_loop_post.py`: DC phase checked to 1 degree, figure where the unwrapped phase first reaches 0 | built |
 | R5 | systematic ratio error of the synapse mirror | not built yet: the synapse's cascode and replica switch, `mc` rows | open (`todo:cell:synapse`) |
 | R6 | the ratio judged at one output voltage | not built yet: `mc` into the neuron's input | open (`todo:bench:mc`) |

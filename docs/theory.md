@@ -269,9 +269,9 @@ We found four traps in turn, each in runs of 2026-12-25 on the schematic.
 
 **The holding elements.** CBIG, CHN and CHP must be large against T times the coupling capacitance, but values of 1e18 F to 1e24 F broke the AC solve: v(fbi) read exactly 0 at every frequency at ss_3v0_cold, 20 uA. The deck now uses 1e14 F for all three and LBIG = 1e16 H, and states the margins in its comments. An AC source in series between FBO and FBI, which needs no large elements, does not work at this gain: v(fbi) is then the difference of two nearly equal numbers, and T read 2^53 with phase 0.
 
-**The AC solve.** Even with a good DC point the sweep goes wrong at many corners, mostly between 1 kHz and 12 kHz. There T turns 180 degrees from one point to the next, or jumps by up to 1e24 times, or reads exactly 1. Sparse keeps the pivot order that it chose at the first frequency, and pivoting on the largest entry (`pivrel = 1`) cleared some corners and not others. An `ac` of one point at a time was still noisy between 300 Hz and 3.5 kHz at tt_5v0_cold, so the order is not the only cause. Holding OUT for AC with 1 kohm let tt_5v0_cold through, so the buffer's output, which carries about 1e17 V of AC, takes part, but most 5.0 V corners still failed with it. Each variant of the deck that we ran (holding elements fixed or sized from the gain, with and without `pivrel = 1`, two seed searches) solved a different set of 7 to 11 corners, and none solved both tt_3v0_cold and tt_5v0_cold. We have not found the cause.
+**The AC solve.** Even with a good DC point the sweep goes wrong at many corners, mostly between 1 kHz and 12 kHz. There T turns 180 degrees from one point to the next, or jumps by up to 1e24 times, or reads exactly 1. Sparse keeps the pivot order that it chose at the first frequency, and pivoting on the largest entry (`pivrel = 1`) cleared some corners and not others. An `ac` of one point at a time was still noisy between 300 Hz and 3.5 kHz at tt_5v0_cold, so the order is not the only cause. Holding OUT for AC with 1 kohm let tt_5v0_cold through, so the buffer's output, which carries about 1e17 V of AC, takes part, but most 5.0 V corners still failed with it. Each variant of the deck that we ran (holding elements fixed or sized from the gain, with and without `pivrel = 1`, two seed searches, KLU in place of Sparse) solved a different set of 7 to 11 corners, and none solved both tt_3v0_cold and tt_5v0_cold. A likely cause, which we have not tested: the AC solution spans 1 V at FBI to 1e15 V (5.0 V) or 1e26 V (3.0 V) at the late stages, and the rounding errors of the LU factors scale with the largest values, so the early nodes are lost unless the pivot order happens to keep the chain triangular. One stage spans at most 2.6e5, and the stage bench solves at every corner.
 
-A sweep that went wrong once read abs(T) = 1 at 0.56 Hz (fs_5v0_cold, 0.5 uA), which would have passed the row. `loop_post.py` therefore also refuses a sweep in which abs(T) changes more than 10 times between two points before the crossing. Five poles change it by at most about 1.3 times a point; the largest step in the sweeps it accepted was 1.87 times (ff_3v0_hot, 5 uA), and the false one was 3.8e10 times. The loop row stands open at the corners where the bench fails (`neuron:spec:loop_gain/schematic`), and the stage product below is the second simulation of the figure.
+A sweep that went wrong once read abs(T) = 1 at 0.56 Hz (fs_5v0_cold, 0.5 uA), which would have passed the row. `loop_post.py` therefore also refuses a sweep in which abs(T) changes more than 10 times between two points before the crossing. Five poles change it by at most about 1.3 times a point; the largest step in the sweeps it accepted was 1.87 times (ff_3v0_hot, 5 uA), and the false one was 3.8e10 times. In the committed deck the loop bench gives a figure at 10 corners, and at every one of them it equals the stage bench's H^5 within 0.25 % (signoff run and stage bench runs of 2026-12-25; for example 5.444e22 against 5.442e22 at tt_3v0_hot). KLU let a false figure through the guard (1.84 at ff_3v0_hot, where H^5 gives 6.7e20), which is one more reason it is not used. The loop row stands open at the corners where the bench fails (`neuron:spec:loop_gain/schematic`), and the stage product below is the second simulation of the figure.
 
 ## Stage product against the loop bench
 

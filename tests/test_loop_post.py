@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from wrdata import write
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "loop_post.py"
 _spec = importlib.util.spec_from_file_location("loop_post", SCRIPT)
@@ -24,12 +25,6 @@ def chain(a0, n, shift_deg=0.0, per_decade=40):
     f = F0 * np.logspace(-4, 4, 8 * per_decade + 1)
     t = -(a0 / (1 + 1j * f / F0)) ** n * np.exp(1j * math.radians(shift_deg))
     return f, np.abs(t), np.degrees(np.angle(t))
-
-
-def write(path, f, mag, ph):
-    """As wrdata writes it, with wr_singlescale and wr_vecnames."""
-    rows = "".join(f" {a:.10e}  {b:.10e}  {c:.10e} \n" for a, b, c in zip(f, mag, ph))
-    Path(path).write_text(" frequency         mag               ph               \n" + rows)
 
 
 def write_all(d, gains):

@@ -1,4 +1,4 @@
-"""benches/stage_post.py on ideal single-pole stages, whose H^5 crossing follows by hand."""
+"""benches/stage_post.py on ideal single-pole stages, whose H^5 crossing follows in closed form."""
 import importlib.util
 import math
 import os
@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from wrdata import write
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "stage_post.py"
 _spec = importlib.util.spec_from_file_location("stage_post", SCRIPT)
@@ -26,12 +27,6 @@ def stage(a0, shift_deg=0.0, per_decade=40, top=F0 * 1e4):
     f = (F0 / 1e4) * np.logspace(0, decades, int(round(decades * per_decade)) + 1)
     h = -a0 / (1 + 1j * f / F0) * np.exp(1j * math.radians(shift_deg))
     return f, np.abs(h), np.degrees(np.angle(h))
-
-
-def write(path, f, mag, ph):
-    """As wrdata writes it, with wr_singlescale and wr_vecnames."""
-    rows = "".join(f" {a:.10e}  {b:.10e}  {c:.10e} \n" for a, b, c in zip(f, mag, ph))
-    Path(path).write_text(" frequency         mag               ph               \n" + rows)
 
 
 def write_all(d, gains):

@@ -6,22 +6,17 @@ from jujgen import stagecheck as sc
 TAGS = [tag for tag, _ in sc.CURRENTS]
 
 
+def figs(gain_name, fosc_name, gain, f, skip):
+    return {name: value for tag in TAGS if tag not in skip
+            for name, value in ((f"{gain_name}_{tag}ua", gain), (f"{fosc_name}_{tag}ua_mhz", f))}
+
+
 def loop_figs(gain=1e20, f=0.01, skip=()):
-    out = {}
-    for tag in TAGS:
-        if tag not in skip:
-            out[f"gain_180_{tag}ua"] = gain
-            out[f"fosc_{tag}ua_mhz"] = f
-    return out
+    return figs("gain_180", "fosc", gain, f, skip)
 
 
 def stage_figs(gain=1e20, f=0.01, skip=()):
-    out = {}
-    for tag in TAGS:
-        if tag not in skip:
-            out[f"gain5_180_{tag}ua"] = gain
-            out[f"fosc5_{tag}ua_mhz"] = f
-    return out
+    return figs("gain5_180", "fosc5", gain, f, skip)
 
 
 def verdicts(rows):

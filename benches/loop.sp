@@ -25,20 +25,27 @@ loop: loop gain T = v(fbo)/v(fbi) of the neuron's ring, cut at stage 5's output 
 * - LBIG = 1e16 H, 6.3e13 ohm at 1e-3 Hz, does not load FBO (about 1e6 ohm).
 * - CBIG = 1e14 F.  v(fbi) stays the source's while T / (w^2 LBIG CBIG) is
 *   small: 2.5e-11 at 5.0 V; at 3.0 V the ratio exceeds 1 and v(fbi) falls,
-*   which does not change T, since T divides by v(fbi) itself.
-* - CHN, CHP = 1e14 F hold the bias lines IIN and PBIAS.  The late stages
-*   drive current into them through the starve devices' gate-drain
-*   capacitance (about 1 fF), which moves them by about T Cgd / CH of v(fbi):
-*   1e-14 at 5.0 V and about 1e-3 at 3.0 V.
-* Larger values, 1e18 to 1e24, broke the solve at 3.0 V (v(fbi) read exactly
-* 0 at 20 uA, ss_3v0_cold), and an AC source in series between FBO and FBI
-* reads 2^53 with phase 0, since v(fbi) is then the difference of two equal
-* numbers.
+*   which does not change T, since T divides by v(fbi) itself.  Values of
+*   1e18 to 1e24 broke the solve at 3.0 V (v(fbi) read exactly 0).
+* - VHN, VHP hold the bias lines IIN and PBIAS for AC.  The late stages
+*   drive up to about 1e9 A into them through the starve devices'
+*   gate-drain capacitance (about 1 fF).  By the estimate T Cgd / CH,
+*   capacitors of 1e14 F still let IIN move by about 1e-3 of v(fbi) at
+*   3.0 V, for stage 1 to amplify, and larger ones (1e18 to 1e24) broke the
+*   solve.  A source holds its node exactly and adds no large entry.  Each
+*   is set by alter (full precision) to the seed stage's own bias voltage at
+*   the same I_in, so it carries under 1 pA and the op point stays the one
+*   I_in sets.  Adding the sources with .if after a first op is not
+*   possible, because any .if in the deck breaks the PDK's parameters.
+* An AC source in series between FBO and FBI reads 2^53 with phase 0, since
+* v(fbi) is then the difference of two equal numbers.
 * Sparse keeps the pivot order that it chose at the first frequency; with
 * its default threshold (pivrel = 1e-3) that order went wrong at a few kHz
 * at 5.0 V, so every pivot is taken as the largest entry of its column.  The
 * sweep still fails at several corners (docs/theory.md, "The loop bench on
-* the 15-inversion chain"); loop_post.py refuses such a sweep.
+* the 15-inversion chain"); loop_post.py refuses such a sweep.  OUT is
+* not held, because a source there changed which corners fail and solved
+* fewer of them.
 * Sweep 1e-3 Hz to 10 GHz, 40 points a decade.
 .options pivrel=1
 .param dutv = 0
@@ -69,8 +76,8 @@ vdut vdut 0 {dutv}
 vsup sup 0 {vdd}
 iin sup iin dc 5u
 cout out 0 50f
-chn iin 0 1e14
-chp pbias vdut 1e14
+vhn iin 0 0
+vhp pbias 0 0
 lbig fbo fbi 1e16
 cbig inj fbi 1e14
 vac inj 0 dc 0 ac 1
@@ -186,6 +193,23 @@ foreach ii 0.5 5 20
   alter iin dc = iamp
   alter iseed dc = 0
   alter vseed dc = 0
+  alter vhn dc = seed_iin
+  alter vhp dc = seed_pbias
+
+  * DC point and holding currents
+  op
+  set p = $curplot
+  setplot const
+  let fbi_dc = {$p}.v(fbi)
+  let fbo_dc = {$p}.v(fbo)
+  let fb_gap = fbo_dc - fbi_dc
+  let i_vhn = {$p}.i(vhn)
+  let i_vhp = {$p}.i(vhp)
+  echo loop op at $ii uA: fbi $&fbi_dc V, fbo $&fbo_dc V, fbo - fbi $&fb_gap V
+  echo loop holds at $ii uA: iin $&seed_iin V with $&i_vhn A
+  echo loop holds at $ii uA: pbias $&seed_pbias V with $&i_vhp A
+  destroy $p
+  setplot const
 
   ac dec 40 1e-3 1e10
   let t = v(fbo)/v(fbi)

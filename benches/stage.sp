@@ -19,7 +19,7 @@ stage: gain H = v(out)/v(in) of one ring stage, the check of the loop bench by H
 * - CBIG = 1 F.  The current that LBIG returns into IN moves v(in) by
 *   A / (w^2 LBIG CBIG) of the source, 2.5e-4 with A = 1e6, and H divides
 *   by v(in) itself.  LBIG and CBIG resonate at 1.6e-8 Hz.
-* - CHN, CHP = 1 F hold IIN and PBIAS AC-quiet, as in the loop bench.  The
+* - CHN, CHP = 1 F hold IIN and PBIAS AC-quiet.  The
 *   starve devices' gate-drain capacitance (about 1 fF) moves them by
 *   Cgd / CH of the drain swing, which comes back at OUT about 1e-9 of H
 *   with A = 1e6.

@@ -267,15 +267,28 @@ We found four traps in turn, each in runs of 2026-12-25 on the schematic.
 
 **A shared inner net.** With one EN inverter driving the heads and reset devices of all five stages, the late stages (1e12 V of AC and more at 3.0 V) drove the shared enb net through the devices' gate capacitance, and stage 1's shaper output c1 collapsed at low frequency (c1/a1 fell from 62 at DC to 2.5e-4 at 1 Hz at ss_3v0_cold, 5 uA). Grounding n2 for AC restored stage 1's own gain. The neuron now gives every stage its own EN inverter, and `tests/test_neuron.py` checks that no inner net is shared by two stages. In the ring the five contributions are spaced by 144 degrees and cancel to first order, so this was a hazard of the open chain, not of the oscillator.
 
-**The holding elements.** CBIG, CHN and CHP must be large against T times the coupling capacitance, but values of 1e18 F to 1e24 F broke the AC solve: v(fbi) read exactly 0 at every frequency at ss_3v0_cold, 20 uA. The deck now uses 1e14 F for all three and LBIG = 1e16 H, and states the margins in its comments. An AC source in series between FBO and FBI, which needs no large elements, does not work at this gain: v(fbi) is then the difference of two nearly equal numbers, and T read 2^53 with phase 0.
+**The holding elements.** CBIG and the bias-line capacitors CHN and CHP (since replaced, see below) must be large against T times the coupling capacitance, but values of 1e18 F to 1e24 F broke the AC solve: v(fbi) read exactly 0 at every frequency at ss_3v0_cold, 20 uA. CBIG stays at 1e14 F and LBIG at 1e16 H, and the deck states the margins in its comments. An AC source in series between FBO and FBI, which needs no large elements, does not work at this gain: v(fbi) is then the difference of two nearly equal numbers, and T read 2^53 with phase 0.
 
 **The AC solve.** Even with a good DC point the sweep goes wrong at many corners, mostly between 1 kHz and 12 kHz. There T turns 180 degrees from one point to the next, or jumps by up to 1e24 times, or reads exactly 1. Sparse keeps the pivot order that it chose at the first frequency, and pivoting on the largest entry (`pivrel = 1`) cleared some corners and not others. An `ac` of one point at a time was still noisy between 300 Hz and 3.5 kHz at tt_5v0_cold, so the order is not the only cause. Holding OUT for AC with 1 kohm let tt_5v0_cold through, so the buffer's output, which carries about 1e17 V of AC, takes part, but most 5.0 V corners still failed with it. Each variant of the deck that we ran (holding elements fixed or sized from the gain, with and without `pivrel = 1`, two seed searches, KLU in place of Sparse) solved a different set of 7 to 11 corners, and none solved both tt_3v0_cold and tt_5v0_cold. A likely cause, which we have not tested: the AC solution spans 1 V at FBI to 1e15 V (5.0 V) or 1e26 V (3.0 V) at the late stages, and the rounding errors of the LU factors scale with the largest values, so the early nodes are lost unless the pivot order happens to keep the chain triangular. One stage spans at most 2.6e5, and the stage bench solves at every corner.
 
-A sweep that went wrong once read abs(T) = 1 at 0.56 Hz (fs_5v0_cold, 0.5 uA), which would have passed the row. `loop_post.py` therefore also refuses a sweep in which abs(T) changes more than 10 times between two points before the crossing. Five poles change it by at most about 1.3 times a point; the largest step in the sweeps it accepted was 1.87 times (ff_3v0_hot, 5 uA), and the false one was 3.8e10 times. In the committed deck the loop bench gives a figure at 10 corners, and at every one of them it equals the stage bench's H^5 within 0.25 % (signoff run and stage bench runs of 2026-12-25; for example 5.444e22 against 5.442e22 at tt_3v0_hot). KLU let a false figure through the guard (1.84 at ff_3v0_hot, where H^5 gives 6.7e20), which is one more reason it is not used. The loop row stands open at the corners where the bench fails (`neuron:spec:loop_gain/schematic`), and the stage product below is the second simulation of the figure.
+A sweep that went wrong once read abs(T) = 1 at 0.56 Hz (fs_5v0_cold, 0.5 uA), which would have passed the row. `loop_post.py` therefore also refuses a sweep in which abs(T) changes more than 10 times between two points before the crossing. Five poles change it by at most about 1.3 times a point; the largest step in the sweeps it accepted was 1.87 times (ff_3v0_hot, 5 uA), and the false one was 3.8e10 times. With CHN and CHP the loop bench gave a figure at 10 corners, and at every one of them it equalled the stage bench's H^5 within 0.25 % (signoff run and stage bench runs of 2026-12-25; for example 5.444e22 against 5.442e22 at tt_3v0_hot). KLU let a false figure through the guard (1.84 at ff_3v0_hot, where H^5 gives 6.7e20), which is one more reason it is not used. The loop row stands open at the corners where the bench fails (`neuron:spec:loop_gain/schematic`), and the stage product below is the second simulation of the figure.
+
+**Bias lines held by sources.** At 1 mHz the late stages carry up to 1e26 V of AC, and through the starve devices' gate-drain capacitance (about 1 fF) they push up to about 1e9 A into IIN and PBIAS. With 1e14 F that moves IIN by about 1e-3 V, which stage 1 then amplifies through the whole chain, so the bench held a parasitic loop of its own. The deck now holds IIN and PBIAS with voltage sources (VHN, VHP) in place of CHN and CHP, because a source holds its node exactly and adds no large entry to the matrix. We wanted to add the sources only after a first op with the current source alone, but any `.if` in the deck breaks the PDK's parameters (undefined parameters in the resistor and capacitor models), and a series resistor set to 0 becomes 1e-12 ohm, which is a large entry again. Each source is therefore set, by `alter` at full precision, to the bias voltage that the seed stage's own bias branch reads at the same I_in. The op before the sweep shows that this keeps I_in's meaning: the sources carry at most 0.26 pA over the 60 runs, and FBO equals FBI at DC to the last digit printed in all 60.
+
+`signoff sim signoff/neuron.toml loop --schematic -j 3` (2026-12-25) gave a figure at 14 of the 20 corners, and 52 of the 60 sweeps passed `loop_post.py`. Its guards are unchanged.
+
+| outcome | corners |
+|---|---|
+| figure | tt_3v0_cold, tt_3v0_hot, tt_5v0_hot, ss_3v0_cold, ss_3v0_hot, ss_5v0_cold, ss_5v0_hot, ff_3v0_hot, ff_5v0_cold, sf_3v0_hot, sf_5v0_hot, fs_3v0_hot, fs_5v0_cold, fs_5v0_hot |
+| refused | tt_5v0_cold (5 uA), ff_3v0_cold (20 uA), ff_5v0_hot (0.5 uA), sf_3v0_cold (20 uA), sf_5v0_cold (0.5 and 5 uA), fs_3v0_cold (20 uA) |
+
+The least gain_180 is 1.2008e11 at fs_5v0_hot (0.5 uA, 0.0638 MHz). Against the stage bench's H^5 at all 20 corners (`signoff sim signoff/neuron.toml stage --schematic -j 3`, same day), 49 of the 52 accepted figures agree within 0.25 % in gain and frequency. The exceptions are ss_3v0_hot at 5 uA (1.4 % in gain) and ff_3v0_cold at 5 uA, where the loop read 1.208e24 against 9.464e23 (0.78 in gain, 0.45 % in frequency). That value is wrong, because a run with OUT also held read 9.4644e23 there, and it passes both the guards and the 1.5x check. It publishes no corner figure only because the same corner's 20 uA sweep was refused.
+
+The failures are still of the kind described under "The AC solve", and the set moves with details that should not matter. At ff_5v0_hot the 5 uA sweep solved when it ran alone and failed when it followed the 0.5 uA run, whose seeds serve as the next search's start. A first run with the seed values passed through `alterparam` instead of `alter` failed at tt_5v0_cold, ff_5v0_hot, sf_3v0_cold, sf_5v0_cold and fs_3v0_cold (15 corners with a figure), and read 1.389e24 at ff_3v0_cold, 5 uA. Holding OUT as well, with a source set where it carries no current, let tt_5v0_cold, sf_3v0_cold and sf_5v0_cold through. The same run failed at tt_5v0_hot, ss_3v0_cold, ss_3v0_hot, ss_5v0_hot, ff_5v0_cold, ff_5v0_hot and sf_5v0_cold (13 corners), so the deck does not hold OUT. None of these variants solved all 20 corners. The bias-line parasitic loop was real but was not the main cause, which remains the rounding of a solution that spans 1 V to 1e26 V.
 
 ## Stage product against the loop bench
 
-The loop bench solves the five stages in one matrix, so we check its figure against a bench that solves one stage. `benches/stage.sp` closes `neuron_stage` on itself for DC and measures H = v(OUT)/v(IN) at the ring's DC point, with the bias lines held AC-quiet as in the loop bench. At DC the five stages are the same circuit, so the loop gain is close to H^5. `benches/stage_post.py` forms abs(H)^5 and the phase 5 (u - 180) + 180, where u is the unwrapped phase of H, and finds the crossing by the rules of `loop_post.py`. `python -m jujgen.stagecheck` runs both benches and compares them at each current: the stage product must give the loop's gain_180 within a factor of 1.5 and its fosc within 10 %. A current where the loop bench gives no figure is not judged, and a corner with no current compared fails.
+The loop bench solves the five stages in one matrix, so we check its figure against a bench that solves one stage. `benches/stage.sp` closes `neuron_stage` on itself for DC and measures H = v(OUT)/v(IN) at the ring's DC point, with the bias lines held AC-quiet by 1 F capacitors (one stage's gain is small enough for them). At DC the five stages are the same circuit, so the loop gain is close to H^5. `benches/stage_post.py` forms abs(H)^5 and the phase 5 (u - 180) + 180, where u is the unwrapped phase of H, and finds the crossing by the rules of `loop_post.py`. `python -m jujgen.stagecheck` runs both benches and compares them at each current: the stage product must give the loop's gain_180 within a factor of 1.5 and its fosc within 10 %. A current where the loop bench gives no figure is not judged, and a corner with no current compared fails.
 
 The stage's gain at 1 mHz is 180 to 2.6e5 over the 20 corners, and the stage bench solves at every corner (`signoff sim` of the stage bench on the schematic at 20 corners, 2026-12-25).
 
@@ -290,4 +303,4 @@ The comparison below was made by `python -m jujgen.stagecheck` on 2026-12-25 wit
 | tt_5v0_cold | 5 | 4.249e14 | 4.248e14 | 1.000 | 0.8219 | 0.8217 | 1.000 |
 | tt_5v0_cold | 20 | 6.443e13 | 6.44e13 | 1.000 | 1.144 | 1.144 | 1.000 |
 
-Where the loop bench solves, it agrees with the stage product within 0.2 %, at ss_3v0_cold too (same comparison, 0.998 to 1.000). This is the theory's loop gain -A0^N/(1+s/w0)^N measured stage by stage, with the stage's own poles in place of the single pole. The figures are far above 1 because the five slow nodes put five poles close together under a DC gain of about 1e12 to 1e27: the extra phase reaches 180 degrees at 0.73 of that pole, where abs(T) is still about 0.35 of the DC gain. With the committed loop deck, `python -m jujgen.stagecheck --corner tt_3v0_cold tt_5v0_cold` exits 1, because the loop bench gives no figure at either corner (run of 2026-12-25); that is listed as `miss:stagecheck`.
+Where the loop bench solves, it agrees with the stage product within 0.2 %, at ss_3v0_cold too (same comparison, 0.998 to 1.000). This is the theory's loop gain -A0^N/(1+s/w0)^N measured stage by stage, with the stage's own poles in place of the single pole. The figures are far above 1 because the five slow nodes put five poles close together under a DC gain of about 1e12 to 1e27: the extra phase reaches 180 degrees at 0.73 of that pole, where abs(T) is still about 0.35 of the DC gain. With the sources on the bias lines, `python -m jujgen.stagecheck --corner tt_3v0_cold tt_5v0_cold` (run of 2026-12-25) passes tt_3v0_cold at all three currents (stage / loop 0.998 to 1.000 in gain, 0.999 to 1.000 in frequency). It exits 1 because the loop bench gives no figure at tt_5v0_cold, where the 5 uA sweep is refused, so `miss:stagecheck` stays listed.

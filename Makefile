@@ -2,10 +2,10 @@
 # `make all` only builds; `make signoff` runs `signoff run` once.
 PYTHON3 ?= python3
 PY = $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
-CELLS := ptap_ring nwell_ring mos_nfet mos_pfet mirror
+CELLS := ptap_ring nwell_ring mos_nfet mos_pfet mirror neuron neuron_open
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: default all venv gds netlists signoff test check-rings clean
+.PHONY: default all venv gds netlists signoff test check-rings check-coupling clean
 default: all signoff
 
 all: venv gds netlists
@@ -31,6 +31,11 @@ test:
 # the project's own guard-ring check on every built block (design review R1)
 check-rings:
 	$(PY) -m jujgen.rings $(GDS)
+
+# couplings that would close a loop inside the extracted open chain (design review N1)
+check-coupling:
+	signoff extract signoff/neuron.toml neuron_open
+	$(PY) -m jujgen.coupling build/extracted/neuron_open.spice
 
 clean:
 	rm -rf build

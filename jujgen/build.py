@@ -25,8 +25,8 @@ CELLS = {
     "mos_nfet": lambda: single("nfet", 4.0, 1.0, 2),
     "mos_pfet": lambda: single("pfet", 4.0, 1.0, 2),
     "mirror": lambda: mirror(),
-    "neuron": lambda: neuron(),              # circuit only: no layout drawn yet
-    "neuron_open": lambda: neuron_open(),    # circuit only: no layout drawn yet
+    "neuron": lambda: neuron(),
+    "neuron_open": lambda: neuron_open(),
     "neuron_stage": lambda: neuron_stage(),  # schematic only, for the stage and seed benches
 }
 

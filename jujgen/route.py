@@ -4,6 +4,8 @@ track grid, via1 where a route changes layer, obstacles from placed shapes.
     r = Router(cell, area)            # area: the DBox the routes stay inside
     r.obstacle("met1", box, net)      # shapes already drawn, with their nets
     r.connect(net, pins)              # pins: [(metal, DBox)], joined in order
+    r.connect(net, pins, area=box)    # this net's routes stay inside box
+    r.slow("met1", box, 8.0)          # runs inside box cost 8 times their length
 
 Tracks are a lattice of `pitch` um plus the centre lines of every pin, so a
 route can land on a narrow device column.  A track point is free on a layer
@@ -15,12 +17,16 @@ that finds no path raises RouteError.  Every wire and via drawn becomes an
 obstacle for the nets that follow, so routes keep the spacing by construction.
 """
 import heapq
+from bisect import bisect_left, bisect_right
+
+from scipy.spatial import cKDTree
 
 from klayout.db import DBox
 
 from jujgen.shapes import box, snap
 from jujgen.tech import rule
 
+BUCKET = 2.0      # um, side of the squares that index the obstacles
 WIRE = 0.26       # via 0.15 + 2 x 0.055 (via.4a, m2.4)
 PAD = 0.32        # via 0.15 + 2 x 0.085 (via.5a, m2.5)
 VIA = 0.15        # via.1a
@@ -55,11 +61,41 @@ class Router:
         self.pitch = pitch
         self.space = {"met1": rule("m1.2 (spacing)"), "met2": rule("m2.2 (spacing)")}
         self.shapes = {m: [] for m in METALS}      # (DBox, net)
-        self.xs, self.ys = set(), set()
+        self.index = {m: {} for m in METALS}       # bucket -> [(DBox, net)]
+        self.slow_boxes = {m: [] for m in METALS}  # (DBox, cost factor)
+
+    def slow(self, metal, b, factor):
+        """Runs on metal whose middle lies in box b cost factor times their
+        length, so that routes keep to the channels and leave device rows open."""
+        self.slow_boxes[metal].append((b, factor))
+
+    def _factor(self, metal, x, y):
+        f = 1.0
+        for b, k in self.slow_boxes[metal]:
+            if b.left <= x <= b.right and b.bottom <= y <= b.top:
+                f = max(f, k)
+        return f
+
+    @staticmethod
+    def _buckets(b):
+        i0, i1 = int(b.left // BUCKET), int(b.right // BUCKET)
+        j0, j1 = int(b.bottom // BUCKET), int(b.top // BUCKET)
+        return [(i, j) for i in range(i0, i1 + 1) for j in range(j0, j1 + 1)]
 
     def obstacle(self, metal, b, net):
         if metal in self.shapes:
             self.shapes[metal].append((b, net))
+            for key in self._buckets(b):
+                self.index[metal].setdefault(key, []).append((b, net))
+
+    def _near(self, metal, b):
+        seen, out = set(), []
+        for key in self._buckets(b):
+            for item in self.index[metal].get(key, ()):
+                if id(item) not in seen:
+                    seen.add(id(item))
+                    out.append(item)
+        return out
 
     def obstacles_from(self, pins_by_net):
         """Every pin box of every net is an obstacle for the other nets."""
@@ -68,24 +104,35 @@ class Router:
                 self.obstacle(metal, b, net)
 
     # -- the track grid -------------------------------------------------
-    def _tracks(self, pins):
-        a, p = self.area, self.pitch
-        fixed_x = {snap(b.center().x) for _, b in pins}
-        fixed_y = {snap(b.center().y) for _, b in pins}
+    def _tracks(self, pins, area):
+        """Track lines: the centre lines of the narrowest pins first, then
+        the other pins' lines, then the lattice.  Two lines closer than a via and its spacing
+        would let two vias of one net break via.2, so the later one is dropped."""
+        a, p = area, self.pitch
+        apart = VIA + rule("via.2 (spacing)")
+        # (line, slack): a pin no wider than a pad must be met on its centre line
+        fixed_x = [(snap(b.center().x), b.width() - PAD) for _, b in pins]
+        fixed_y = [(snap(b.center().y), b.height() - PAD) for _, b in pins]
         for _, b in pins:          # pins wider than a pad: a point at each end too
             if b.width() > PAD + p:
-                fixed_x |= {snap(b.left + PAD / 2), snap(b.right - PAD / 2)}
+                fixed_x += [(snap(b.left + PAD / 2), p), (snap(b.right - PAD / 2), p)]
             if b.height() > PAD + p:
-                fixed_y |= {snap(b.bottom + PAD / 2), snap(b.top - PAD / 2)}
+                fixed_y += [(snap(b.bottom + PAD / 2), p), (snap(b.top - PAD / 2), p)]
 
         def axis(lo, hi, fixed):
-            out = set(fixed)
+            inside = [f for f, _ in sorted(fixed, key=lambda t: max(t[1], 0.0))
+                      if lo + PAD / 2 - 1e-9 <= f <= hi - PAD / 2 + 1e-9]
+            kept = []
+            for f in inside:
+                if all(f == k or abs(f - k) >= apart - 1e-9 for k in kept):
+                    kept.append(f)
+            out = set(kept)
             v = lo + PAD / 2
             while v <= hi - PAD / 2 + 1e-9:
-                if all(abs(v - f) >= p / 2 for f in fixed):
+                if all(abs(v - f) >= apart - 1e-9 for f in kept):
                     out.add(snap(v))
                 v += p
-            return sorted(x for x in out if lo + PAD / 2 - 1e-9 <= x <= hi - PAD / 2 + 1e-9)
+            return sorted(out)
         return axis(a.left, a.right, fixed_x), axis(a.bottom, a.top, fixed_y)
 
     def _clear(self, metal, shape, net):
@@ -93,7 +140,7 @@ class Router:
         another net must stay `space` away; one of the same net must either
         touch it or stay as far (the rule knows no nets)."""
         halo = _grow(shape, self.space[metal])
-        for b, n in self.shapes[metal]:
+        for b, n in self._near(metal, halo):
             if _hits(halo, b) and (n != net or not _touch(shape, b)):
                 return False
         return True
@@ -103,36 +150,58 @@ class Router:
         return self._clear(metal, pad, net)
 
     def _free_wire(self, metal, x0, y0, x1, y1, net):
+        """A wire piece between two track points.  A shape of its own net
+        just beyond either end is allowed: the run goes on into it, since
+        every point where a run stops (pin, via) is checked as a pad."""
         w = DBox(min(x0, x1) - WIRE / 2, min(y0, y1) - WIRE / 2,
                  max(x0, x1) + WIRE / 2, max(y0, y1) + WIRE / 2)
-        return self._clear(metal, w, net)
+        sp = self.space[metal]
+        if x0 == x1:
+            ahead = DBox(w.left, w.bottom - sp, w.right, w.top + sp)
+        else:
+            ahead = DBox(w.left - sp, w.bottom, w.right + sp, w.top)
+        halo = _grow(w, sp)
+        for b, n in self._near(metal, halo):
+            if not _hits(halo, b) or (n == net and _touch(w, b)):
+                continue
+            if n == net and _hits(ahead, b):
+                continue
+            return False
+        return True
 
     # -- one connection ---------------------------------------------------
-    def _inside(self, metal, x, y, pins):
-        for m, b in pins:
-            if m == metal and b.left + PAD / 2 - 1e-9 <= x <= b.right - PAD / 2 + 1e-9 \
-                    and b.bottom + PAD / 2 - 1e-9 <= y <= b.top - PAD / 2 + 1e-9:
-                return True
-        # a narrow pin: the point on its centre line is enough when a wire lands along it
-        for m, b in pins:
-            if m == metal and abs(x - b.center().x) < 1e-6 and b.bottom - 1e-9 <= y <= b.top + 1e-9 \
-                    and b.width() >= WIRE - 1e-9:
-                return True
-        return False
+    def _points(self, pins, xs, ys, net):
+        """The free track points (metal, i, j) where a route may land on pins."""
+        out = set()
 
-    def _search(self, net, src, dst):
-        xs, ys = self._tracks(src + dst)
-        starts = [(m, i, j) for m in METALS for i, x in enumerate(xs) for j, y in enumerate(ys)
-                  if self._inside(m, x, y, src) and self._free_point(m, x, y, net)]
-        goals = {(m, i, j) for m in METALS for i, x in enumerate(xs) for j, y in enumerate(ys)
-                 if self._inside(m, x, y, dst) and self._free_point(m, x, y, net)}
+        def span(axis, lo, hi):
+            return range(bisect_left(axis, lo - 1e-9), bisect_right(axis, hi + 1e-9))
+        for m, b in pins:
+            if m not in METALS:
+                continue
+            cand = {(i, j) for i in span(xs, b.left + PAD / 2, b.right - PAD / 2)
+                    for j in span(ys, b.bottom + PAD / 2, b.top - PAD / 2)}
+            if b.width() >= WIRE - 1e-9:
+                cx = b.center().x
+                cand |= {(i, j) for i in span(xs, cx - 1e-6, cx + 1e-6)
+                         for j in span(ys, b.bottom, b.top)}
+            if b.height() >= WIRE - 1e-9:
+                cy = b.center().y
+                cand |= {(i, j) for i in span(xs, b.left, b.right)
+                         for j in span(ys, cy - 1e-6, cy + 1e-6)}
+            out |= {(m, i, j) for i, j in cand if self._free_point(m, xs[i], ys[j], net)}
+        return out
+
+    def _search(self, net, src, dst, area):
+        xs, ys = self._tracks(src + dst, area)
+        starts = sorted(self._points(src, xs, ys, net))
+        goals = self._points(dst, xs, ys, net)
         if not starts or not goals:
             raise RouteError(f"net {net}: a pin has no free track point")
-        gx = [xs[i] for _, i, _ in goals]
-        gy = [ys[j] for _, _, j in goals]
+        near = cKDTree([(xs[i], ys[j]) for _, i, j in goals])
 
         def h(i, j):
-            return min(abs(xs[i] - a) + abs(ys[j] - b) for a, b in zip(gx, gy))
+            return near.query((xs[i], ys[j]), p=1)[0]
         free = {}
 
         def ok(node):
@@ -163,13 +232,14 @@ class Router:
             other = "met2" if m == "met1" else "met1"
             nbrs.append((other, i, j))
             for nb in nbrs:
-                if not ok(nb):
-                    continue
                 nm, ni, nj = nb
+                if nm != m and not (ok(node) and ok(nb)):
+                    continue
                 if nm == m:
                     if not self._free_wire(m, xs[i], ys[j], xs[ni], ys[nj], net):
                         continue
                     step = abs(xs[ni] - xs[i]) + abs(ys[nj] - ys[j])
+                    step *= self._factor(m, (xs[ni] + xs[i]) / 2, (ys[nj] + ys[j]) / 2)
                 else:
                     step = via_cost
                 nc = c + step
@@ -177,7 +247,7 @@ class Router:
                     cost[nb] = nc
                     came[nb] = node
                     heapq.heappush(heap, (nc + h(ni, nj), nc, nb))
-        raise RouteError(f"net {net}: no path between its pins inside {self.area}")
+        raise RouteError(f"net {net}: no path between its pins inside {area}")
 
     def _draw(self, net, xs, ys, path):
         drawn = []
@@ -207,17 +277,18 @@ class Router:
         # a lone point: a pad, so the route end meets the area rules
         return drawn
 
-    def connect(self, net, pins):
+    def connect(self, net, pins, area=None):
         """Join all pins of one net; pins that already touch count as one.
         Groups are joined in the order of their first pin; returns the
-        shapes drawn."""
+        shapes drawn.  area (a DBox) keeps this net's routes inside it."""
+        area = area or self.area
         groups = _groups(pins)
         if len(groups) < 2:
             return []
         tree = list(groups[0])
         out = []
         for g in groups[1:]:
-            xs, ys, path = self._search(net, g, tree)
+            xs, ys, path = self._search(net, g, tree, area)
             shapes = self._draw(net, xs, ys, path)
             out += shapes
             tree += g + shapes

@@ -277,7 +277,7 @@ def signoff_sim(config, bench, corner, out, at=None):
 def ring_stages():
     """Number of ring stages of the neuron as its cell function builds it by default."""
     from jujgen.cells.neuron import neuron
-    k = [d.name for d in neuron().circuit.devices if re.fullmatch(r"MN\d+", d.name)]
+    k = [d.name for d in neuron(drawn=False).circuit.devices if re.fullmatch(r"MN\d+", d.name)]
     if not k:
         raise SimError("the neuron's circuit has no device MN<k>: cannot count ring stages")
     return check_n(len(k))

@@ -26,18 +26,18 @@ def test_unknown_parameter_raises():
 
 @pytest.mark.parametrize("n", [3, 5, 7])
 def test_odd_rings_build(n):
-    c = neuron(n).circuit
+    c = neuron(n, drawn=False).circuit
     assert sum(d.name.startswith("MN") and d.name[2:].isdigit() for d in c.devices) == n
 
 
 def test_ports_in_order():
-    assert neuron().circuit.ports == ["VDD", "VSS", "IIN", "EN", "OUT"]
-    assert neuron_open().circuit.ports == ["VDD", "VSS", "IIN", "EN", "PBIAS", "FBI", "OUT", "FBO"]
+    assert neuron(drawn=False).circuit.ports == ["VDD", "VSS", "IIN", "EN", "OUT"]
+    assert neuron_open(drawn=False).circuit.ports == ["VDD", "VSS", "IIN", "EN", "PBIAS", "FBI", "OUT", "FBO"]
     assert neuron_stage().circuit.ports == ["VDD", "VSS", "IIN", "EN", "PBIAS", "IN", "OUT"]
 
 
 def test_three_inversions_a_stage():
-    dev = devices(neuron(5))
+    dev = devices(neuron(5, drawn=False))
     for k in range(1, 6):
         a_in = "fb" if k == 1 else f"n{k - 1}"
         y = "fb" if k == 5 else f"n{k}"
@@ -49,12 +49,12 @@ def test_three_inversions_a_stage():
 
 
 def test_open_loop_cuts_fb_at_stage_n_output():
-    dev = devices(neuron_open(5))
-    assert "fb" not in neuron_open(5).circuit.nets()
+    dev = devices(neuron_open(5, drawn=False))
+    assert "fb" not in neuron_open(5, drawn=False).circuit.nets()
     assert dev["MN1"].g == "FBI" and dev["MP1"].g == "FBI"
     assert dev["MGN5"].d == "FBO" and dev["MGP5"].d == "FBO" and dev["MBN1"].g == "FBO"
     assert dev["MPD"].g == "PBIAS" and dev["MPS3"].g == "PBIAS"
-    closed = devices(neuron(5))
+    closed = devices(neuron(5, drawn=False))
     assert set(closed) == set(dev)
     for name, d in closed.items():
         assert (d.kind, d.w, d.l, d.nf, d.m) == (dev[name].kind, dev[name].w, dev[name].l,
@@ -63,7 +63,7 @@ def test_open_loop_cuts_fb_at_stage_n_output():
 
 def test_every_shaper_receiver_is_gated():
     """With EN low neither half of the first shaper inverter has a path to its rail."""
-    dev = devices(neuron(5))
+    dev = devices(neuron(5, drawn=False))
     for k in range(1, 6):
         assert (dev[f"MEIN{k}"].g, dev[f"MEIN{k}"].d) == ("EN", f"enb{k}")
         assert (dev[f"MEIP{k}"].g, dev[f"MEIP{k}"].d) == ("EN", f"enb{k}")
@@ -76,7 +76,7 @@ def test_no_inner_net_is_shared_by_stages():
     """Only ports, rails and the bias line pbias may reach more than one stage
     (besides the ring nodes between neighbours): a shared inner net closes a
     loop around the open chain of the loop bench."""
-    c = neuron_open(5).circuit
+    c = neuron_open(5, drawn=False).circuit
     stage_of = {}
     for d in c.devices:
         digits = "".join(ch for ch in d.name if ch.isdigit())
@@ -93,7 +93,7 @@ def test_no_inner_net_is_shared_by_stages():
 def test_enable_pattern_has_one_defect(n):
     """EN low forces each n{k} through its reset device.  Stages 1 to n-1 must be
     consistent (each the inverse of its input) and stage n the one defect, fb low."""
-    dev = devices(neuron(n))
+    dev = devices(neuron(n, drawn=False))
     forced = {}
     for k in range(1, n + 1):
         rn, rp = dev.get(f"MRN{k}"), dev.get(f"MRP{k}")
@@ -111,7 +111,7 @@ def test_enable_pattern_has_one_defect(n):
 
 def test_stages_are_the_same_circuit_when_enabled():
     """Only the reset device (off with EN high) differs from stage to stage."""
-    dev = devices(neuron(5))
+    dev = devices(neuron(5, drawn=False))
     roles = ["MNS", "MPS", "MN", "MP", "MCN", "MCP", "MEIN", "MEIP", "MFN", "MFP", "MEN", "MEP", "MGN", "MGP"]
     for role in roles:
         sizes = {(dev[f"{role}{k}"].kind, dev[f"{role}{k}"].w, dev[f"{role}{k}"].l) for k in range(1, 6)}
@@ -119,7 +119,7 @@ def test_stages_are_the_same_circuit_when_enabled():
 
 
 def test_stage_view_matches_a_ring_stage():
-    ring, stage = devices(neuron(5)), devices(neuron_stage())
+    ring, stage = devices(neuron(5, drawn=False)), devices(neuron_stage())
     for role in ["MNS", "MPS", "MN", "MP", "MCN", "MCP", "MFN", "MFP", "MEN", "MEP", "MGN", "MGP"]:
         for k in (1, 2):
             r, s = ring[f"{role}{k}"], stage[f"{role}{k}"]
@@ -130,7 +130,7 @@ def test_stage_view_matches_a_ring_stage():
 
 def test_current_sources_are_long():
     """A current source at a high drain voltage takes L >= 4 um."""
-    c = neuron().circuit
+    c = neuron(drawn=False).circuit
     for d in c.devices:
         if d.name.startswith(("MNS", "MPS")) or d.name in ("MIN", "MNM", "MPD"):
             assert d.l >= 4.0, d.name
@@ -138,6 +138,6 @@ def test_current_sources_are_long():
 
 
 def test_netlist_of_neuron():
-    text = netlist.spice(neuron().circuit)
+    text = netlist.spice(neuron(drawn=False).circuit)
     assert ".subckt neuron VDD VSS IIN EN OUT\n" in text
     assert "XMIN IIN IIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 nf=1 m=1" in text

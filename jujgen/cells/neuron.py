@@ -1,6 +1,7 @@
 """The neuron: a current-starved ring oscillator, its open chain and one stage (docs/theory.md, The circuit)."""
 from jujgen.circuit import Circuit
 from jujgen.part import Part
+from jujgen.cells.neuron_layout import draw
 
 DEFAULTS = dict(
     w_in=8.0, w_ns=2.0, w_ps=4.0, l_bias=4.0, w_n=1.0, w_p=2.0, l_inv=2.0,
@@ -74,8 +75,8 @@ def _params(kw):
     return {**DEFAULTS, **kw}
 
 
-def neuron(n=5, open_loop=False, name=None, **kw):
-    """The neuron's circuit (the layout is not drawn yet: cell is None)."""
+def neuron(n=5, open_loop=False, name=None, layout=None, drawn=True, **kw):
+    """The neuron: circuit and layout (drawn=False: the circuit alone, cell None)."""
     n = check_n(n)
     p = _params(kw)
     name = name or ("neuron_open" if open_loop else "neuron")
@@ -96,7 +97,9 @@ def neuron(n=5, open_loop=False, name=None, **kw):
     c.add("MBP1", "pfet", wp1, l1, "b1", fb_out, "VDD", "VDD")
     c.add("MBN2", "nfet", wn2, l2, "OUT", "b1", "VSS", "VSS")
     c.add("MBP2", "pfet", wp2, l2, "OUT", "b1", "VDD", "VDD")
-    return Part(None, None, c, {})
+    if not drawn:
+        return Part(None, None, c, {})
+    return draw(c, n, p, open_loop, layout)
 
 
 def neuron_open(n=5, **kw):

@@ -10,13 +10,13 @@ from jujgen.route import PAD, RouteError, Router
 from jujgen.shapes import box, new_layout, snap
 from jujgen.tech import rule
 
-GAP = 1.0          # diffusion to diffusion along a row: room for two met2 tracks
+GAP = 0.7          # diffusion to diffusion along a row: room for one met2 track
 CLEAR = 1.3        # ring inner edge to a device
-CHANNEL = 3.5      # routing channel between rows
+CHANNEL = 2.5      # routing channel between rows
 PITCH = 0.46       # routing grid: one pad and the met1/met2 spacing
 RETURN = 2.0       # channel under the nfet bias row, where FBI runs back to stage 1
 STUB = 0.6         # the cut's stubs leave the router a choice of track
-WELL_GAP = 3.5     # nfet stage row to the n-well ring's tap
+WELL_GAP = 2.5     # nfet stage row to the n-well ring's tap
 
 # device slots of a stage column, left to right: nfet, pfet, drain on the
 # left.  Series devices face each other, so f, h and c join by short straps.

@@ -61,8 +61,7 @@ def test_bad_diode_raises(units):
         bias_rows(5, units)
 
 
-@pytest.mark.parametrize("n", [3, 5, pytest.param(7, marks=pytest.mark.xfail(
-    strict=True, reason="miss:neuron_layout_n7: the router finds no path for enb6"))])
+@pytest.mark.parametrize("n", [3, 5, 7])
 def test_ring_draws(n):
     part = neuron(n)
     assert part.cell is not None and part.bbox().width() > 0

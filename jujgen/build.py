@@ -27,7 +27,7 @@ CELLS = {
     "mirror": lambda: mirror(),
     "neuron": lambda: neuron(),
     "neuron_open": lambda: neuron_open(),
-    "neuron_stage": lambda: neuron_stage(),  # schematic only, for the stage and seed benches
+    "neuron_stage": lambda: neuron_stage(),
 }
 
 

@@ -258,6 +258,7 @@ class Router:
             drawn.append((metal, b))
         # merge runs on one layer into wires; a via at each change of layer
         run = [path[0]]
+        last = None
         for node in path[1:] + [None]:
             if node is not None and node[0] == run[-1][0]:
                 run.append(node)
@@ -271,8 +272,19 @@ class Router:
                 _, i, j = node
                 x, y = xs[i], ys[j]
                 box(self.cell, "via", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+                pad = DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+                # Two vias on tracks closer than a pad and its spacing leave a
+                # notch between their pads on the run's layer and a gap on the
+                # other.  Fill it on both: the fill lies inside the halos
+                # that both pads were checked with.
+                gap = 0.0
+                if last is not None:
+                    gap = abs(x - last.center().x) + abs(y - last.center().y) - PAD
                 for mm in METALS:
-                    add(mm, DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
+                    add(mm, pad)
+                    if 1e-9 < gap < self.space[mm] - 1e-9:
+                        add(mm, last + pad)
+                last = pad
                 run = [node]
         # a lone point: a pad, so the route end meets the area rules
         return drawn

@@ -1,12 +1,23 @@
 """Ring-oscillator theory of the neuron: start condition, and the large-swing frequency of the shaper stage.
 
     python -m jujgen.sizing [--corner C] [--config signoff/neuron.toml] [--op-config CONFIG]
+                            [--extracted build/extracted/neuron.spice]
 
 runs the `op` bench (benches/op.sp) through `signoff sim CONFIG op --schematic --corner C
 --at iin_ua=...` at the 18 currents of the `fi` bench, predicts f at each, then runs
 `signoff sim CONFIG fi --schematic --corner C` and prints prediction against simulation.
 All simulation goes through `signoff sim`; this module parses what it prints.  A failed
 run, an unparsed line or a missing figure ends the script with exit 1 and the reason.
+
+With --extracted the fi run drops --schematic, so signoff simulates the extracted neuron,
+and the prediction also adds the layout's wiring.  The op bench stays on the schematic,
+because it reads device parameters by name.  From the extracted netlist we sum, for every
+ring node, each capacitor line that has the node on either side (to any net), and average
+over the stages: a1..aN, c1..cN, and n1..n(N-1) with fb.  The mean of a is added to C_a
+(at V_trip and at both rails, since wiring does not depend on the voltage) and the mean of
+c to C_c.  Only capacitor lines count: the MOS capacitances are already in the op values.
+Magic also gives the extracted devices their junction areas (ad, pd), which the schematic
+leaves at 0; that drain capacitance is not added.
 
 Theory (docs/theory.md; Lecture 27, Oscillators, "Negative feedback gain with triple
 pole"; Oscillators and PLLs slides, "Ring Oscillators", Figure 14.8):
@@ -31,11 +42,12 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from datetime import date
 from pathlib import Path
 
 from jujgen.cells.neuron import check_n  # the ring rule: odd, >= 3
+from jujgen.coupling import CouplingError, farads, statements
 
 # The 18 points of the fi bench, in uA, in its order: 16 log-spaced from 0.5 to 20 uA,
 # then 1.0 and 10.0 uA (architecture, Benches and rows, row 1 swing).
@@ -159,6 +171,11 @@ class Stage:
         """Shaper delay in s after a1 rises through V_trip (c1 falls from VDD to V_c)."""
         return t_shaper(self.c_c, self.vdd - self.v_c, self.g_sh, self.i_p / self.c_a)
 
+    def with_wiring(self, c_a_wire, c_c_wire):
+        """The same stage with wiring capacitance (F) added on a1 and c1."""
+        return replace(self, c_a=self.c_a + c_a_wire, c_top=self.c_top + c_a_wire,
+                       c_bot=self.c_bot + c_a_wire, c_c=self.c_c + c_c_wire)
+
     def f_slow(self, n):
         """Large-swing f in Hz from the slow node alone, C_a at V_trip."""
         return f_edges(self.i_n, self.i_p, n, self.c_a, self.vdd, self.v_trip)
@@ -256,13 +273,101 @@ def op_stages(runs, points_ua):
     return out
 
 
+# ---------------------------------------------------------------- wiring of the extracted neuron
+
+def ring_nodes(n):
+    """Ring nodes of the n-stage neuron by class: a and c of every stage, and n between
+    stages with fb for the last."""
+    n = check_n(n)
+    return {"a": [f"a{k}" for k in range(1, n + 1)],
+            "c": [f"c{k}" for k in range(1, n + 1)],
+            "n": [f"n{k}" for k in range(1, n)] + ["fb"]}
+
+
+def read_capacitors(path, cell="neuron", text=None):
+    """Capacitor lines of the flat extracted CELL as (net, net, farads), from the file or
+    from text read from it.  SimError for a file that cannot be read, a line that cannot
+    be parsed, or no `.subckt CELL ... .ends`."""
+    try:
+        if text is None:
+            text = Path(path).read_text()
+        lines = statements(path, text)
+    except (OSError, UnicodeDecodeError, CouplingError) as e:
+        raise SimError(f"{path}: cannot read: {e}") from None
+
+    caps = []
+    state = "before"
+    for number, line in lines:
+        tokens = line.split()
+        word = tokens[0].lower()
+        if word == ".subckt":
+            if state != "before" or len(tokens) < 2 or tokens[1] != cell:
+                raise SimError(f"{path}:{number}: {' '.join(tokens[:2])} where one flat .subckt {cell} was expected")
+            state = "inside"
+        elif word == ".ends":
+            if state != "inside" or tokens[1:] not in ([], [cell]):
+                raise SimError(f"{path}:{number}: unexpected {line}")
+            state = "after"
+        elif state != "inside":
+            raise SimError(f"{path}:{number}: cannot parse outside .subckt {cell}: {line}")
+        elif word.startswith("c"):
+            value = farads(tokens[3]) if len(tokens) == 4 else None
+            if value is None or not math.isfinite(value) or value < 0:
+                raise SimError(f"{path}:{number}: cannot parse capacitor: {line}")
+            caps.append((tokens[1], tokens[2], value))
+        elif word.startswith(("x", "m", "r", "d")):
+            if len(tokens) < 3:
+                raise SimError(f"{path}:{number}: cannot parse device: {line}")
+        else:
+            raise SimError(f"{path}:{number}: cannot parse: {line}")
+    if state != "after":
+        raise SimError(f"{path}: no .subckt {cell} ... .ends")
+    return caps
+
+
+def wiring(caps, n):
+    """Wiring capacitance in F on every ring node: {class: {node: sum}}.  A capacitor
+    between two ring nodes counts on both.  SimError naming every ring node on no line,
+    because a node the extraction lost would otherwise read 0 F."""
+    nodes = ring_nodes(n)
+    sums = {cls: dict.fromkeys(names, 0.0) for cls, names in nodes.items()}
+    seen = set()
+    for a, b, value in caps:
+        for net in {a, b}:
+            for cls in sums:
+                if net in sums[cls]:
+                    sums[cls][net] += value
+                    seen.add(net)
+    missing = [net for names in nodes.values() for net in names if net not in seen]
+    if missing:
+        raise SimError(f"ring node(s) {', '.join(missing)} on no capacitor line of the extracted netlist")
+    return sums
+
+
+def wiring_means(sums):
+    """Mean wiring capacitance in F of each class."""
+    return {cls: sum(v.values()) / len(v) for cls, v in sums.items()}
+
+
+def wiring_table(sums):
+    """Markdown table of the wiring capacitance on each ring node, in fF."""
+    n = len(sums["a"])
+    rows = ["| class | " + " | ".join(f"stage {k}" for k in range(1, n + 1)) + " | mean (fF) |",
+            "|---|" + "---|" * (n + 1)]
+    for cls, v in sums.items():
+        cells = [f"{net} {value * 1e15:.2f}" for net, value in v.items()]
+        rows.append(f"| {cls} | " + " | ".join(cells) + f" | {sum(v.values()) / len(v) * 1e15:.2f} |")
+    return "\n".join(rows)
+
+
 # ---------------------------------------------------------------- running signoff sim
 
-def signoff_sim(config, bench, corner, out, at=None):
+def signoff_sim(config, bench, corner, out, at=None, schematic=True):
     """Run `signoff sim CONFIG BENCH --schematic --corner C` (2 cores); return its stdout.
+    Without schematic the run drops --schematic and simulates the extracted cells.
     SimError with the printed lines when it exits non-zero."""
-    cmd = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner,
-           "-j", "2", "--out", str(out)]
+    cmd = ["signoff", "sim", str(config), bench] + (["--schematic"] if schematic else []) + [
+           "--corner", corner, "-j", "2", "--out", str(out)]
     if at:
         cmd += ["--at", at]
     try:
@@ -303,17 +408,42 @@ def _ratio(a, b):
     return "-" if not (a and b) else f"{a / b:.3f}"
 
 
-def f_table(points_ua, stages, n, f_sim_mhz=None):
-    """Markdown table of predicted f (and simulated f, when given) at each point."""
-    rows = ["| I_in (uA) | f slow node (MHz) | f shaper stage (MHz) | f simulated (MHz) "
-            "| sim / slow node | sim / shaper stage |",
-            "|---|---|---|---|---|---|"]
+def f_table(points_ua, stages, n, f_sim_mhz=None, wired=None):
+    """Markdown table of predicted f (and simulated f, when given) at each point; with
+    wired (the stages with wiring added) also the shaper-stage prediction with wiring."""
+    head = "| I_in (uA) | f slow node (MHz) | f shaper stage (MHz) | "
+    tail = "sim / slow node | sim / shaper stage |"
+    if wired is not None:
+        head += "f shaper stage + wiring (MHz) | "
+        tail += " sim / shaper stage + wiring |"
+    head += "f simulated (MHz) | " + tail
+    rows = [head, "|" + "---|" * (head.count("|") - 1)]
     for k, (i, s) in enumerate(zip(points_ua, stages)):
         fs, fh = s.f_slow(n) / 1e6, s.f_shaper(n) / 1e6
         sim = None if f_sim_mhz is None else f_sim_mhz[k]
         sim_s = "-" if sim is None else ("stopped" if sim == 0 else f"{sim:.4g}")
-        rows.append(f"| {i:.3g} | {fs:.4g} | {fh:.4g} | {sim_s} | {_ratio(sim, fs)} | {_ratio(sim, fh)} |")
+        if wired is None:
+            rows.append(f"| {i:.3g} | {fs:.4g} | {fh:.4g} | {sim_s} | {_ratio(sim, fs)} | {_ratio(sim, fh)} |")
+        else:
+            fw = wired[k].f_shaper(n) / 1e6
+            rows.append(f"| {i:.3g} | {fs:.4g} | {fh:.4g} | {fw:.4g} | {sim_s} "
+                        f"| {_ratio(sim, fs)} | {_ratio(sim, fh)} | {_ratio(sim, fw)} |")
     return "\n".join(rows)
+
+
+def deck_wiring(out, corner, n):
+    """Wiring of the neuron in the cells that an fi run simulated (its run folder's
+    cells.spice); SimError when that is the schematic or cannot be read."""
+    cells = Path(out) / "spec" / "fi" / corner / "cells.spice"
+    try:
+        text = cells.read_text()
+    except OSError as e:
+        raise SimError(f"cannot read the fi run's cells: {e}") from None
+    start = re.search(r"^\.subckt\s+neuron\s", text, re.M | re.I)
+    end = re.search(r"^\.ends\b.*$", text[start.end():], re.M | re.I) if start else None
+    if not end:
+        raise SimError(f"{cells}: no .subckt neuron ... .ends")
+    return wiring(read_capacitors(cells, text=text[start.start():start.end() + end.end()]), n)
 
 
 def main(argv=None):
@@ -322,32 +452,63 @@ def main(argv=None):
     ap.add_argument("--config", default="signoff/neuron.toml", help="signoff configuration with op and fi")
     ap.add_argument("--op-config", help="configuration for op alone (default: --config)")
     ap.add_argument("--out", default="build/sizing", help="folder for signoff's run folders")
+    ap.add_argument("--extracted", metavar="SPICE",
+                    help="extracted neuron (signoff extract): add its wiring and run fi on the extracted netlist")
     a = ap.parse_args(argv)
     op_config = a.op_config or a.config
     out = Path(a.out) / a.corner
     pts = FI_POINTS_UA
+    view = "extracted" if a.extracted else "schematic"
     try:
         n = ring_stages()
+
+        # wiring first, so a bad netlist fails before any simulation
+        wire = wire_mean = None
+        if a.extracted:
+            wire = wiring(read_capacitors(a.extracted), n)
+            wire_mean = wiring_means(wire)
+
         at = "iin_ua=" + ",".join("%.6g" % i for i in pts)
         stages = op_stages(parse_sim(signoff_sim(op_config, "op", a.corner, out / "op", at), "op", a.corner), pts)
-        print(f"# jujgen.sizing, corner {a.corner}, {n} stages, schematic, {date.today().isoformat()}")
+        wired = None if wire is None else [s.with_wiring(wire_mean["a"], wire_mean["c"]) for s in stages]
+        print(f"# jujgen.sizing, corner {a.corner}, {n} stages, fi on the {view}, {date.today().isoformat()}")
         print(f"# op: signoff sim {op_config} op --schematic --corner {a.corner} --at iin_ua=<the 18 fi points>")
         print()
         print(stage_table(stages))
         print()
+        if wire is not None:
+            print(f"# wiring: capacitor lines of {a.extracted}, each ring node summed over every line it is on")
+            print()
+            print(wiring_table(wire))
+            print()
+            c_a = [s.c_a for s in stages]
+            print(f"mean wiring: a {wire_mean['a'] * 1e15:.2f} fF (added to C_a, {min(c_a) * 1e15:.1f} to "
+                  f"{max(c_a) * 1e15:.1f} fF), c {wire_mean['c'] * 1e15:.2f} fF (added to C_c), "
+                  f"n {wire_mean['n'] * 1e15:.2f} fF (not added)")
+            print()
         kf = min(s.f_slow(n) / s.i_in for s in stages) / 1e12
         kfs = min(s.f_shaper(n) / s.i_in for s in stages) / 1e12
         print(f"least predicted f / I_in: {kf:.4g} MHz/uA slow node, {kfs:.4g} MHz/uA shaper stage")
         print()
         try:
-            fi = parse_sim(signoff_sim(a.config, "fi", a.corner, out / "fi"), "fi", a.corner)
+            fi = parse_sim(signoff_sim(a.config, "fi", a.corner, out / "fi", schematic=not a.extracted),
+                           "fi", a.corner)
             f_sim = fi_frequencies(fi.get(None, {}), pts)
         except SimError as e:
-            print(f_table(pts, stages, n))
+            print(f_table(pts, stages, n, wired=wired))
             raise SimError(f"fi: {e}")
-        print(f"# fi: signoff sim {a.config} fi --schematic --corner {a.corner}")
+
+        # the fi run must have simulated this very netlist, not the schematic or an older extraction
+        if wire is not None:
+            ran = deck_wiring(out / "fi", a.corner, n)
+            off = [net for cls in wire for net in wire[cls]
+                   if not math.isclose(ran[cls][net], wire[cls][net], rel_tol=1e-6, abs_tol=1e-21)]
+            if off:
+                raise SimError(f"fi: the simulated neuron's wiring differs from {a.extracted} on {', '.join(off)}")
+
+        print(f"# fi: signoff sim {a.config} fi{'' if a.extracted else ' --schematic'} --corner {a.corner}")
         print()
-        print(f_table(pts, stages, n, f_sim))
+        print(f_table(pts, stages, n, f_sim, wired))
         stopped = [i for i, f in zip(pts, f_sim) if f == 0]
         if stopped:
             print("note: fi reads 0 MHz (the ring stopped) at I_in = "

@@ -77,3 +77,29 @@ def test_same_net_obstacle_is_no_wall():
     l2n, m1 = nets(ly, cell)
     assert net_at(l2n, m1, 0.25, 0.25) == net_at(l2n, m1, 4.75, 0.25)
     assert drawn
+
+
+def test_jog_between_close_tracks_keeps_spacing():
+    ly = new_layout()
+    cell = ly.create_cell("route_jog")
+    # met2 pins on centre lines 0.385 um apart: far enough for two vias
+    # (via.2), too close for two pads and their spacing
+    a0 = box(cell, "met2", -0.13, 1.0, 0.13, 2.0)
+    a1 = box(cell, "met2", 0.255, -1.0, 0.515, 0.0)
+    r = Router(cell, kdb.DBox(-1.0, -2.0, 2.0, 3.0))
+    r.connect("A", [("met2", a0), ("met2", a1)])
+    l2n, _ = nets(ly, cell)
+    m2 = l2n.layer_by_name("met2")
+    assert net_at(l2n, m2, 0.0, 1.5) == net_at(l2n, m2, 0.385, -0.5)
+
+    # the route jogs on met1 between the two pin lines
+    vias = sorted(s.dbox.center().x for s in cell.shapes(layer(ly, "via")).each())
+    assert vias == pytest.approx([0.0, 0.385])
+
+    # what the DRC deck sees: spacing and notches of each merged metal
+    gap_dbu = int(round(SPACE / ly.dbu))
+    errors = {}
+    for metal in ("met1", "met2"):
+        merged = kdb.Region(cell.begin_shapes_rec(layer(ly, metal))).merged()
+        errors[metal] = merged.space_check(gap_dbu).count()
+    assert errors == {"met1": 0, "met2": 0}

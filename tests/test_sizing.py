@@ -2,6 +2,7 @@
 signoff sim's printed lines."""
 import cmath
 import math
+from pathlib import Path
 
 import pytest
 
@@ -147,7 +148,7 @@ def test_op_point_not_run_fails():
 
 def _fake_sim(fi_text):
     """signoff_sim stand-in: the captured op line at every fi point, and fi_text for fi."""
-    def run(config, bench, corner, out, at=None):
+    def run(config, bench, corner, out, at=None, schematic=True):
         if bench == "op":
             return "\n".join(OP_LINE.replace("iin_ua=5.0", "iin_ua=%.6g" % i) for i in sizing.FI_POINTS_UA)
         return fi_text
@@ -177,3 +178,92 @@ def test_signoff_nonzero_exit_fails(monkeypatch):
     monkeypatch.setattr(sizing.subprocess, "run", lambda *a, **k: P())
     with pytest.raises(sizing.SimError, match="exited 1"):
         sizing.signoff_sim("signoff/neuron.toml", "op", "tt_5v0_cold", "build/x")
+
+
+# wiring of the extracted neuron
+
+WIRING = Path(__file__).parent / "cases" / "sizing_wiring.spice"
+
+
+def test_wiring_hand_calculation():
+    w = sizing.wiring(sizing.read_capacitors(WIRING), 5)
+    fF = {cls: {net: v * 1e15 for net, v in nets.items()} for cls, nets in w.items()}
+    # a1 2 + 1 (to c1), a2 3, a3 2.5, a4 1 and a5 1 + 0.5 (Cw4 counts on both): 11 fF, mean 2.2 fF
+    assert fF["a"] == pytest.approx({"a1": 3.0, "a2": 3.0, "a3": 2.5, "a4": 1.0, "a5": 1.5}, rel=1e-9)
+    # c1 1 (Cw1), c2..c4 1 each, c5 1 (to n4): mean 1 fF
+    assert fF["c"] == pytest.approx(dict.fromkeys(["c1", "c2", "c3", "c4", "c5"], 1.0), rel=1e-9)
+    # n1..n3 0.2 each, n4 1 (to c5), fb 8.4 on a continued line: 10 fF, mean 2 fF
+    assert fF["n"] == pytest.approx({"n1": 0.2, "n2": 0.2, "n3": 0.2, "n4": 1.0, "fb": 8.4}, rel=1e-9)
+    means = sizing.wiring_means(w)
+    assert means["a"] == pytest.approx(2.2e-15, rel=1e-9)
+    assert means["c"] == pytest.approx(1.0e-15, rel=1e-9)
+    assert means["n"] == pytest.approx(2.0e-15, rel=1e-9)
+
+
+def test_wiring_added_to_the_stage():
+    (s,) = sizing.op_stages(sizing.parse_sim(OP_LINE, "op", "tt_5v0_cold"), [5.0])
+    t = s.with_wiring(2.2e-15, 1.0e-15)
+    # C_a 53.94098 fF, top 47.053, bottom 43.953, C_c 5.7279 fF.  Fall 2.7589 * (47.053 + 53.94098)
+    # / 2 + 3.696 + 0.70799 = 143.7206 fC, 126.192 ns; rise 2.2411 * (43.953 + 53.94098) / 2 + 3.696
+    # + 0.85491 = 114.2459 fC, 99.639 ns; shaper sqrt(2 * 5.7279f * 2.265 / (93.943u * 21.1138e6))
+    # = 3.6169 ns and 3.9611 ns; period 5 * 233.409 ns = 1167.04 ns: 0.85687 MHz
+    assert t.c_a == pytest.approx(53.94098e-15, rel=1e-9) and t.c_c == pytest.approx(5.7279e-15, rel=1e-9)
+    assert t.q_fall() / t.i_n == pytest.approx(126.192e-9, rel=1e-4)
+    assert t.q_rise() / t.i_p == pytest.approx(99.639e-9, rel=1e-4)
+    assert t.f_shaper(5) == pytest.approx(0.85687e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda t: t.replace("Cw7 c3 VSS 1e-15\n", ""), "c3"),                   # node on no line
+    (lambda t: t.replace("Cw7 c3 VSS 1e-15", "Cw7 c3 VSS"), "capacitor"),    # value cut off
+    (lambda t: t.replace("Cw7 c3 VSS 1e-15", "Cw7 c3 VSS 1e-1.5"), "capacitor"),
+    (lambda t: t.replace("Cw7 c3 VSS 1e-15", "Cw7 c3 VSS -1e-15"), "capacitor"),
+    (lambda t: t.replace("Cw7 c3 VSS 1e-15", "Q7 c3 VSS 1e-15"), "cannot parse"),
+    (lambda t: t.replace(".ends neuron\n", ""), "no .subckt"),
+    (lambda t: t.replace(".subckt neuron", ".subckt neuron_open"), "neuron"),
+    (lambda t: "", "no .subckt"),
+])
+def test_wiring_bad_netlist_fails(tmp_path, edit, match):
+    path = tmp_path / "neuron.spice"
+    path.write_text(edit(WIRING.read_text()))
+    with pytest.raises(sizing.SimError, match=match):
+        sizing.wiring(sizing.read_capacitors(path), 5)
+
+
+def test_wiring_missing_file_fails(tmp_path):
+    with pytest.raises(sizing.SimError, match="cannot read"):
+        sizing.read_capacitors(tmp_path / "none.spice")
+
+
+def _fake_extracted_sim(cells_text):
+    """As _fake_sim, and the fi run leaves cells_text as the cells it simulated."""
+    def run(config, bench, corner, out, at=None, schematic=True):
+        assert schematic == (bench == "op")
+        if bench == "fi":
+            folder = Path(out) / "spec" / "fi" / corner
+            folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text("* The cells of bench fi\n* neuron\n" + cells_text)
+        return _fake_sim(FI_LINE + "\n" + FOOT)(config, bench, corner, out, at)
+    return run
+
+
+def test_main_extracted(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(sizing, "signoff_sim", _fake_extracted_sim(WIRING.read_text()))
+    assert sizing.main(["--extracted", str(WIRING), "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "mean wiring: a 2.20 fF" in out and "c 1.00 fF" in out and "n 2.00 fF" in out
+    # at 0.5 uA: 0.8831, 0.8971 and with wiring 0.8569 MHz (above), sim 0.4 MHz
+    assert "| 0.5 | 0.8831 | 0.8971 | 0.8569 | 0.4 | 0.453 | 0.446 | 0.467 |" in out
+
+
+@pytest.mark.parametrize("cells,extracted", [
+    ("", WIRING),                                                     # fi left no neuron
+    (".subckt neuron VDD VSS IIN EN OUT\nX0 a1 fb ns1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2\n"
+     ".ends neuron\n", WIRING),                                       # fi ran the schematic
+    (WIRING.read_text().replace("2.5e-15", "5e-15"), WIRING),         # fi ran another extraction
+    (WIRING.read_text(), WIRING.parent / "none.spice"),               # no netlist
+])
+def test_main_extracted_fails(monkeypatch, capsys, tmp_path, cells, extracted):
+    monkeypatch.setattr(sizing, "signoff_sim", _fake_extracted_sim(cells))
+    assert sizing.main(["--extracted", str(extracted), "--out", str(tmp_path)]) == 1
+    assert "jujgen.sizing:" in capsys.readouterr().err

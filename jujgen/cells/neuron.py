@@ -107,16 +107,19 @@ def neuron_open(n=5, **kw):
     return neuron(n, open_loop=True, **kw)
 
 
-def neuron_stage(**kw):
+def neuron_stage(layout=None, drawn=True, **kw):
     """One ring stage from IN to OUT with the bias branch, loaded by a copy of
     the next stage (whose output, nl, is left unloaded).
 
-    Ports VDD VSS IIN EN PBIAS IN OUT.  Schematic only: the stage bench closes
-    it on itself for DC and measures H = v(OUT) / v(IN); the loop, op and
-    stage benches sweep an open copy of it to find the ring's DC point."""
+    Ports VDD VSS IIN EN PBIAS IN OUT.  The stage bench closes it on itself
+    for DC and measures H = v(OUT) / v(IN); the loop, op and stage benches
+    sweep an open copy of it to find the ring's DC point.  Its layout is the
+    neuron's, two stage columns wide."""
     p = _params(kw)
     c = Circuit("neuron_stage", ["VDD", "VSS", "IIN", "EN", "PBIAS", "IN", "OUT"])
     _bias(c, "PBIAS", p)
     _stage(c, 1, "IN", "OUT", "PBIAS", reset_high(1, 5), p)
     _stage(c, 2, "OUT", "nl", "PBIAS", reset_high(2, 5), p)
-    return Part(None, None, c, {})
+    if not drawn:
+        return Part(None, None, c, {})
+    return draw(c, 2, p, True, layout, ring=False)

@@ -65,8 +65,10 @@ def bias_rows(n, units_in):
     return rows
 
 
-def draw(c, n, p, open_loop, layout=None):
-    """Place and route the circuit c of an n-stage neuron; returns the Part."""
+def draw(c, n, p, open_loop, layout=None, ring=True):
+    """Place and route the circuit c of an n-stage neuron; returns the Part.
+    ring=False: a chain of n stages with no buffer and no return wire (the
+    one-stage view and its load)."""
     ly = layout if layout is not None else new_layout()
     if ly.has_cell(c.name):
         raise ValueError(f"cell {c.name} is already in this layout")
@@ -124,9 +126,11 @@ def draw(c, n, p, open_loop, layout=None):
     col = [snap(x0 + k * col_w) for k in range(n)]
     buf_x = snap(col[-1] + col_w)
     (wn1, wp1, l1), (wn2, wp2, l2) = p["buf"]
-    buf_slots = [buf_x + GAP, buf_x + GAP + max(_length(l1), _length(l1)) + GAP]
+    buf_slots = [buf_x + GAP, buf_x + GAP + _length(l1) + GAP]
     tail = len(rows["nfet"]) - rows["lead"] - 2 * n
-    right = max(buf_slots[1] + _length(l2), x0 + (2 * n + tail) * half - offset)
+    right = x0 + (2 * n + tail) * half - offset
+    if ring:
+        right = max(right, buf_slots[1] + _length(l2))
     well_x1 = snap(right + CLEAR)
     inner_w = snap(well_x1 + RING + ring_gap)
 
@@ -146,9 +150,9 @@ def draw(c, n, p, open_loop, layout=None):
         nets[g_net] += pins["G"]
         nets[s_net] += pins["S"]
         for term, net in (("D", d_net), ("G", g_net), ("S", s_net)):
-            if d.name in ("MN1", "MP1") and term == "G":
+            if ring and d.name in ("MN1", "MP1") and term == "G":
                 net = "FBI_ret"
-            elif net == fbo:
+            elif ring and net == fbo:
                 net = "FBO_ret"
             reserved += [(b, net) for _, b in pins[term]]
         if nets_of is None:
@@ -161,7 +165,7 @@ def draw(c, n, p, open_loop, layout=None):
     nets["VDD"] += place(top, nwell_ring(well_w, well_h, layout=ly), well_x0, well_y0)["VDD"]
 
     # bias matrices
-    pb = "PBIAS" if open_loop else "pbias"
+    pb = "PBIAS" if "PBIAS" in c.ports else "pbias"
     for kind, y in (("nfet", y_nbias), ("pfet", y_pbias)):
         rail = "VSS" if kind == "nfet" else "VDD"
         for j, label in enumerate(rows[kind]):
@@ -186,10 +190,11 @@ def draw(c, n, p, open_loop, layout=None):
                     put(dev[name], col[k - 1] + sx, y, flip=flip)
 
     # buffer
-    put(dev["MBN1"], buf_slots[0], y_nstage)
-    put(dev["MBP1"], buf_slots[0], y_pstage)
-    put(dev["MBN2"], buf_slots[1], y_nstage)
-    put(dev["MBP2"], buf_slots[1], y_pstage)
+    if ring:
+        put(dev["MBN1"], buf_slots[0], y_nstage)
+        put(dev["MBP1"], buf_slots[0], y_pstage)
+        put(dev["MBN2"], buf_slots[1], y_nstage)
+        put(dev["MBP2"], buf_slots[1], y_pstage)
 
     # The ring's return wire is cut beside stage n's output: FBO keeps stage
     # n's output and the buffer's input, the long wire back to stage 1 is
@@ -198,16 +203,19 @@ def draw(c, n, p, open_loop, layout=None):
     stub_x = snap(buf_x - 1.5)
     stub_in = DBox(stub_x - 0.5 - 2 * STUB, stub_y, stub_x - 0.5, stub_y + STUB)
     stub_out = DBox(stub_x, stub_y, stub_x + 2 * STUB, stub_y + STUB)
-    box(top, "met1", stub_in.left, stub_in.bottom, stub_in.right, stub_in.top)
-    box(top, "met1", stub_out.left, stub_out.bottom, stub_out.right, stub_out.top)
+    if ring:
+        box(top, "met1", stub_in.left, stub_in.bottom, stub_in.right, stub_in.top)
+        box(top, "met1", stub_out.left, stub_out.bottom, stub_out.right, stub_out.top)
     # VSS rail under the nfet stage row, joined to the p+ ring at both ends
     rail_y = snap(y_nstage - 0.13 - 0.8 - PAD)
     nets["VSS"].append(("met1", box(top, "met1", -RING, rail_y, inner_w + RING, rail_y + PAD)))
 
-    route_nets = {k: v for k, v in nets.items() if k not in (fbi, fbo)}
-    route_nets["FBI_ret"] = [("met1", stub_in)] + terms["MN1"]["G"] + terms["MP1"]["G"]
-    first = [b for b in route_nets["FBI_ret"] if b[0] == "met1"]
-    route_nets["FBO_ret"] = [("met1", stub_out)] + [b for b in nets[fbo] if b not in first]
+    route_nets = dict(nets)
+    if ring:
+        route_nets = {k: v for k, v in nets.items() if k not in (fbi, fbo)}
+        route_nets["FBI_ret"] = [("met1", stub_in)] + terms["MN1"]["G"] + terms["MP1"]["G"]
+        first = [b for b in route_nets["FBI_ret"] if b[0] == "met1"]
+        route_nets["FBO_ret"] = [("met1", stub_out)] + [b for b in nets[fbo] if b not in first]
 
     # routes: each stage's own nets inside its column, n_k into the next
     # column's inverter only, the buffer's nets right of stage n
@@ -231,10 +239,13 @@ def draw(c, n, p, open_loop, layout=None):
         return DBox(xa, height[0], xb, height[1])
     reach = slot_x[0] + widths[0] + GAP
     for k in range(1, n):
-        net = f"n{k}"
+        net = dev[f"MGN{k}"].d
         connect(net, route_nets[net], area(col[k - 1], col[k] + reach))
-    buf = area(col[-1], inner_w)
-    connect("FBO_ret", route_nets["FBO_ret"], buf)
+    if ring:
+        connect("FBO_ret", route_nets["FBO_ret"], area(col[-1], inner_w))
+    else:
+        connect(fbi, route_nets[fbi], area(col[0], col[0] + col_w))
+        connect(fbo, route_nets[fbo], area(col[-1], col[-1] + col_w))
     for net in ("EN", "IIN", pb):
         connect(net, route_nets[net])
     for k in range(1, n + 1):
@@ -242,18 +253,19 @@ def draw(c, n, p, open_loop, layout=None):
         for prefix in ("ns", "ps", "a", "f", "h", "enb", "c"):
             net = f"{prefix}{k}"
             connect(net, route_nets[net], column)
-    for net in ("b1", "OUT"):
-        connect(net, route_nets[net], area(buf_x, inner_w))
-    connect("FBI_ret", route_nets["FBI_ret"])
+    if ring:
+        for net in ("b1", "OUT"):
+            connect(net, route_nets[net], area(buf_x, inner_w))
+        connect("FBI_ret", route_nets["FBI_ret"])
     for net in ("VSS", "VDD"):
         connect(net, route_nets[net])
     if failed:
         raise RouteError(f"{c.name}: {len(failed)} routes failed: " + "; ".join(failed))
-    if fbi == fbo:
+    if ring and fbi == fbo:
         box(top, "met1", stub_in.left, stub_in.bottom, stub_out.right, stub_out.top)
 
     pins = {port: [] for port in c.ports}
     for port in c.ports:
-        key = {"FBI": "FBI_ret", "FBO": "FBO_ret"}.get(port, port) if open_loop else port
+        key = {"FBI": "FBI_ret", "FBO": "FBO_ret"}.get(port, port) if ring and open_loop else port
         pins[port] = [b for b in route_nets[key] if b[0] == "met1"]
     return Part(ly, top, c, pins)

@@ -19,7 +19,8 @@ read from its geometry, so LVS compares two independent things.
 | `make signoff` | one whole `signoff run signoff/neuron.toml` |
 | `make test` | the tests: `pytest -q tests` |
 | `make check-rings` | the project's own guard-ring check on every built cell |
-| `.ci/run` | what CI runs: install, `make all`, `make check-rings`, `make test`, `make signoff`, print `signoff/pending` |
+| `make check-coupling` | extracts `neuron_open` and fails on a coupling that would close a loop inside its open chain |
+| `.ci/run` | what CI runs: install, `make all`, `make check-rings`, `make check-coupling`, `make test`, `make signoff`, print `signoff/pending` |
 
 ## Needed tools
 
@@ -40,14 +41,14 @@ read from its geometry, so LVS compares two independent things.
 | `nwell_ring` | n+ tap ring in an n-well | VDD |
 | `mos_nfet`, `mos_pfet` | one device (W 4 um, L 1 um, 2 fingers) in its rings, to check the device drawing on its own | VSS G D S; VDD VSS G D S |
 | `mirror` | ratioed nfet mirror 1:4, unit W 2 um L 4 um, common centroid with shorted dummies, p+ ring | VSS IREF IOUT |
-| `neuron` | current-starved ring oscillator, 5 stages of a starved inverter and a two-inverter shaper, EN gating, two-inverter buffer; circuit only, no layout yet | VDD VSS IIN EN OUT |
-| `neuron_open` | the neuron with its feedback net `fb` cut at stage 5's output, for the loop bench; circuit only | VDD VSS IIN EN PBIAS FBI OUT FBO |
+| `neuron` | current-starved ring oscillator, 5 stages of a starved inverter and a two-inverter shaper, EN gating, two-inverter buffer; bias matrices with dummies, p+ ring and n-well ring (114.0 x 29.7 um) | VDD VSS IIN EN OUT |
+| `neuron_open` | the neuron with its feedback net `fb` cut at stage 5's output, for the loop bench; same placement and routes | VDD VSS IIN EN PBIAS FBI OUT FBO |
 | `neuron_stage` | one neuron stage with the bias branch, loaded by a copy of the next stage, for the stage and seed benches; circuit only | VDD VSS IIN EN PBIAS IN OUT |
 
 ## Benches
 
 Plain ngspice decks in `benches/`, run by `signoff` at the 20 corners of the
-specification; until the neuron's layout exists they run on its schematic.
+specification on the netlists that Magic extracts from the layouts.
 
 | bench | row | figure |
 |---|---|---|

@@ -57,6 +57,44 @@ Its pfet bias net is the port PBIAS, so that the loop bench can hold both bias l
 | gate | ((1, 2, 0.5), (0.42, 0.42, 0.5)) | (W foot, W head, L), also the EN inverter's, and (W reset nfet, W reset pfet, L) |
 | buf | ((0.42, 0.84, 2), (2, 4, 0.5)) | the buffer: stage 1 long and narrow, stage 2 drives the 50 fF bench load |
 
+## The layout
+
+`neuron` and `neuron_open` are drawn by one function (jujgen/cells/neuron_layout.py) from the circuit, so the two cells have the same placement and the same routes, and differ only at the cut.
+Every device comes from `device.mos` with its own diffusion, and every route from the project's router on met1 (horizontal) and met2 (vertical).
+
+The block has four rows, from the bottom up:
+
+| row | devices | in |
+|---|---|---|
+| nfet bias matrix | the input diode (four units of 2/4 um), the five nfet starve sources, MNM, end dummies | the p+ ring |
+| nfet stage row | each stage's nfets, the buffer's nfets | the p+ ring |
+| pfet stage row | each stage's pfets, the buffer's pfets | the n-well ring |
+| pfet bias matrix | the pfet diode MPD, the five pfet starve sources, dummies | the n-well ring |
+
+Each stage has a column of its own, 18.66 um wide, and its nfets and pfets sit in the same slots of the two stage rows, so a net that joins an nfet to its pfet runs straight up on met2.
+From left to right a column holds the starved inverter, the MOS loads, the EN inverter, the foot or head, the gated shaper inverter, the reset device and the second shaper inverter.
+Series devices face each other (the reset device is mirrored), so f, h and c join by short straps.
+The buffer lies right of stage 5.
+
+The bias matrices have two slots under each stage column, and stage k's starve sources lie under column k, so that their drain nets (ns{k}, ps{k}) stay inside their own stage.
+The four input-diode units take the free slots in symmetric pairs from the ends inwards (nfet row `D A S1 S2 A S3 M A S4 S5 A D`), so their centroid is the row's centre, and the starve sources' centroid is 0.1 slot from it.
+The pfet row is `D D S1 S2 D S3 P D S4 S5 D D`, with dummies in the free slots.
+All units of a row have the same size and orientation.
+
+A p+ tap ring on VSS surrounds the block, and a met1 VSS rail under the nfet stage row joins its two sides.
+An n+ tap ring on VDD in an n-well surrounds both pfet rows, 1.09 um inside the p+ ring (Magic's diff/tap.20).
+Every device lies within 15 um of a tap of its ring, so no inner taps are needed.
+
+The router takes each stage's own nets inside that stage's column, and n{k} from stage k's column to the starved inverter of stage k+1 only.
+The buffer's nets stay right of stage 5.
+So stages two or more apart are at least one column (18.66 um) apart, and the buffer and OUT are more than one column from stage 4, well over Magic's 8 um coupling halo.
+EN, IIN, the pfet bias net and the return wire cross the block, and are shared or held in the loop bench.
+
+The return wire runs from a stub beside stage 5's output to stage 1's input.
+In `neuron_open` the stub is the port FBI and its neighbour, 0.5 um away, is FBO (stage 5's output and the buffer's input).
+In `neuron` a met1 bridge joins the two stubs into fb.
+`python -m jujgen.coupling` reads the extracted `neuron_open` and fails on any coupling between nets of stages two or more apart, or between the buffer or OUT and stages 1 to 4 (`make check-coupling`, run in CI).
+
 ## The ring as a feedback loop (small swing)
 
 One stage is an inverting amplifier.

@@ -134,10 +134,11 @@ def test_current_sources_are_long():
     for d in c.devices:
         if d.name.startswith(("MNS", "MPS")) or d.name in ("MIN", "MNM", "MPD"):
             assert d.l >= 4.0, d.name
-    assert {d.name: d for d in c.devices}["MIN"].w >= 2.0
+    diode = {d.name: d for d in c.devices}["MIN"]
+    assert diode.w * diode.m >= 2.0
 
 
 def test_netlist_of_neuron():
     text = netlist.spice(neuron(drawn=False).circuit)
     assert ".subckt neuron VDD VSS IIN EN OUT\n" in text
-    assert "XMIN IIN IIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=4 nf=1 m=1" in text
+    assert "XMIN IIN IIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 m=4" in text

@@ -32,7 +32,11 @@ def reset_high(k, n):
 
 
 def _bias(c, pb, p):
-    c.add("MIN", "nfet", p["w_in"], p["l_bias"], "IIN", "IIN", "VSS", "VSS")
+    # the input diode is drawn as starve units, so it is simulated as units
+    units = p["w_in"] / p["w_ns"]
+    if abs(units - round(units)) > 1e-9:
+        raise ValueError(f"w_in = {p['w_in']} um is no whole number of starve units (w_ns = {p['w_ns']} um)")
+    c.add("MIN", "nfet", p["w_ns"], p["l_bias"], "IIN", "IIN", "VSS", "VSS", m=round(units))
     c.add("MNM", "nfet", p["w_ns"], p["l_bias"], pb, "IIN", "VSS", "VSS")
     c.add("MPD", "pfet", p["w_ps"], p["l_bias"], pb, pb, "VDD", "VDD")
 

@@ -74,13 +74,10 @@ def draw(c, n, p, open_loop, layout=None, ring=True):
         raise ValueError(f"cell {c.name} is already in this layout")
     top = ly.create_cell(c.name)
     dev = {d.name: d for d in c.devices}
-    units_in = p["w_in"] / p["w_ns"]
-    if abs(units_in - round(units_in)) > 1e-9:
-        raise ValueError(f"w_in = {p['w_in']} um is no whole number of starve units "
-                         f"(w_ns = {p['w_ns']} um)")
-    if abs(dev["MPD"].w - p["w_ps"]) > 1e-9 or abs(dev["MNM"].w - p["w_ns"]) > 1e-9:
-        raise ValueError("the bias branch devices must be one starve unit each")
-    rows = bias_rows(n, int(round(units_in)))
+    for name, w in (("MIN", p["w_ns"]), ("MNM", p["w_ns"]), ("MPD", p["w_ps"])):
+        if abs(dev[name].w - w) > 1e-9:
+            raise ValueError(f"{name}: the bias devices must be starve units")
+    rows = bias_rows(n, dev["MIN"].m)
 
     # stage column
     widths = []
@@ -140,11 +137,11 @@ def draw(c, n, p, open_loop, layout=None, ring=True):
     terms = {}
     reserved = []
 
-    def put(d, x, y, nets_of=None, w=None, flip=False):
+    def put(d, x, y, nets_of=None, flip=False):
         nonlocal reserved
         if flip:
             x = snap(x + _length(d.l, d.nf))
-        pins = place(top, mos(d.kind, w or d.w, d.l, d.nf, layout=ly), x, y, mirror_x=flip)
+        pins = place(top, mos(d.kind, d.w, d.l, d.nf, layout=ly), x, y, mirror_x=flip)
         d_net, g_net, s_net = nets_of or (d.d, d.g, d.s)
         nets[d_net] += pins["D"]
         nets[g_net] += pins["G"]
@@ -171,7 +168,7 @@ def draw(c, n, p, open_loop, layout=None, ring=True):
         for j, label in enumerate(rows[kind]):
             x = snap(x0 + (j - rows["lead"]) * half + offset)
             if label == "A":
-                put(dev["MIN"], x, y, w=p["w_ns"])
+                put(dev["MIN"], x, y)
             elif label == "M":
                 put(dev["MNM"], x, y)
             elif label == "P":

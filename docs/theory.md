@@ -21,7 +21,7 @@ Each stage inverts EN for itself, because one enb net shared by all stages carri
 
 | device | kind | d | g | s | W / L (um) | role |
 |---|---|---|---|---|---|---|
-| MIN | nfet | IIN | IIN | VSS | 8 / 4 | input diode |
+| MIN | nfet | IIN | IIN | VSS | 4 x 2 / 4 | input diode, four starve units (m = 4) |
 | MNM | nfet | pbias | IIN | VSS | 2 / 4 | mirrors IIN into the pfet bias branch |
 | MPD | pfet | pbias | pbias | VDD | 4 / 4 | pfet diode |
 | MNS{k}, MPS{k} | nfet, pfet | ns{k}, ps{k} | IIN, pbias | VSS, VDD | 2, 4 / 4 | starve sources, about IIN / 4 |
@@ -48,7 +48,7 @@ Its pfet bias net is the port PBIAS, so that the loop bench can hold both bias l
 | parameter | default | why |
 |---|---|---|
 | n | 5 | odd and >= 3, so the ring has no stable state |
-| w_in | 8 um | keeps v(IIN) under 1.5 V at 18.75 uA, ss, -40 C |
+| w_in | 8 um | four starve units; keeps v(IIN) under 1.5 V at 18.75 uA, ss, -40 C |
 | l_bias | 4 um | the starve sources see drains up to VDD (impact ionisation at 5 V) |
 | w_ns, w_ps | 2, 4 um | small starve devices keep the charge parked on ns, ps small |
 | w_n, w_p, l_inv | 1, 2, 2 um | the starved inverter |
@@ -279,6 +279,89 @@ Reading of these runs:
 - "f slow node" (C_a at V_trip, no shaper delay) is within 2.2 % at 0.5 uA and 9 to 10 % too high at 15.6 and 20 uA at both corners (sim / slow node 0.909 to 1.022), because it has no term that grows against the ramp as the current rises.
 - Simulated f / I_in falls slightly with the current: 0.177 MHz/uA at 0.5 uA and 0.166 MHz/uA at 20 uA at tt_5v0_cold, 0.302 and 0.277 MHz/uA at tt_3v0_cold. The shaper delay grows from 1.7 % to 10 % of a stage's time over that range at 3.0 V (1.0 % to 5.9 % at 5.0 V), and it accounts for most of the fall at 3.0 V.
 - The fi bench stops at 16 periods at kf I_in with kf = 1.0 MHz V/uA / VDD (0.2 MHz/uA at 5.0 V, 0.333 MHz/uA at 3.0 V). Both lie above the simulated f / I_in here, so fi simulates about 13 to 15 of the ring's own periods rather than 16.
+
+## Extracted against schematic
+
+Once the neuron has a layout, `signoff sim` without `--schematic` simulates the netlist that Magic extracts from it.
+That netlist holds the same devices as the schematic, now with junction areas, and a capacitor line (`Cw<k> NET1 NET2 VALUE`) for every pair of nets that couple.
+The net names are the schematic's, so the ring nodes can be read by name.
+
+### Wiring on the ring nodes
+
+`python -m jujgen.sizing --extracted build/extracted/neuron.spice` sums, for each ring node, every capacitor line that has the node on either side, whatever the other net.
+A capacitor between two ring nodes (a1 to c1 is 0.61 fF) counts on both, and we ignore that its far side moves.
+The mean over the five stages of a is added to C_a, at V_trip and at both rails, because wiring capacitance does not depend on the voltage.
+The mean of c is added to C_c.
+The mean of n (n1 to n4 and fb) is printed but not added, because the prediction leaves out the second shaper inverter.
+Only capacitor lines are summed, since the op bench's C_a and C_c already hold the MOS capacitances.
+The drain junctions that the extracted devices gain (ad = 0.29 um2 on MN, 0.58 um2 on MP) are not added either.
+The script exits 1 on a netlist that it cannot read, a line that it cannot parse or a ring node on no capacitor line.
+It also reads the neuron back from the fi run's folder and fails unless that run simulated the same wiring.
+
+The netlist came from `signoff extract signoff/neuron.toml neuron -j 2 --out build/sizing/extract_log` on the GDS of `make all` (2026-12-25).
+A second extraction after the layout was rebuilt later that day gave the same devices and capacitor lines.
+Both corners below use this one netlist.
+
+| class | stage 1 (fF) | stage 2 (fF) | stage 3 (fF) | stage 4 (fF) | stage 5 (fF) | mean (fF) |
+|---|---|---|---|---|---|---|
+| a | 7.94 | 8.31 | 8.25 | 8.30 | 8.17 | 8.19 |
+| c | 3.53 | 4.18 | 5.09 | 4.00 | 3.95 | 4.15 |
+| n | 4.12 (n1) | 4.11 (n2) | 4.12 (n3) | 4.11 (n4) | 23.81 (fb) | 8.06 |
+
+The wiring adds about 16 % to C_a (49.4 to 52.9 fF from the op bench) and nearly doubles C_c (4.7 fF).
+fb carries the return wire across the block, so it has nearly six times the wiring of n1 to n4.
+
+### Frequency
+
+"schematic" is `signoff sim signoff/neuron.toml fi --schematic --corner C -j 2`.
+"extracted" and both predictions come from `python -m jujgen.sizing --corner C --extracted build/extracted/neuron.spice --out build/sizing/ext`, which ran the op bench on the schematic and then `signoff sim signoff/neuron.toml fi --corner C`.
+The run folder's deck includes the Magic netlist with its 306 capacitor lines.
+All runs are of 2026-12-25.
+The fi bench has no point at 5 uA, so that row is interpolated between its points at 4.57 and 5.85 uA, with log f linear in log I_in, and the predictions the same way. C_a is interpolated linearly there.
+
+tt_5v0_cold:
+
+| I_in (uA) | f schematic (MHz) | f extracted (MHz) | extracted / schematic | C_a at V_trip, op bench (fF) | f shaper stage (MHz) | f shaper stage + wiring (MHz) | extracted / (shaper stage + wiring) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.1737 | 0.1739 | 1.001 | 52.9 | 0.1798 | 0.1539 | 1.130 |
+| 5 (interpolated) | 0.8412 | 0.8331 | 0.990 | 51.8 | 0.8971 | 0.7633 | 1.091 |
+| 10 | 1.679 | 1.635 | 0.974 | 50.9 | 1.795 | 1.520 | 1.076 |
+
+tt_3v0_cold:
+
+| I_in (uA) | f schematic (MHz) | f extracted (MHz) | extracted / schematic | C_a at V_trip, op bench (fF) | f shaper stage (MHz) | f shaper stage + wiring (MHz) | extracted / (shaper stage + wiring) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.2968 | 0.2939 | 0.990 | 49.4 | 0.3000 | 0.2547 | 1.154 |
+| 5 (interpolated) | 1.463 | 1.393 | 0.952 | 49.4 | 1.469 | 1.238 | 1.125 |
+| 10 | 2.864 | 2.678 | 0.935 | 49.4 | 2.892 | 2.425 | 1.104 |
+
+The wiring on a, c and n is the same at both corners (8.19, 4.15 and 8.06 fF, table above).
+
+### Why the layout is barely slower
+
+With the wiring the prediction drops by 14 to 16 %, but the extracted ring runs between 0.1 % faster and 6.5 % slower than the schematic.
+The layout draws the input diode MIN as four units of 2/4 um, as the bias matrix needs, while the schematic has one device of 8/4 um.
+LVS merges parallel devices, so the two agree, but the kit's model is binned by width and its threshold has a width term of its own, so four 2 um units do not behave as one 8 um device.
+The four units match the 2 um starve sources, and the mirror passes more current than with the schematic's single wide device.
+The op bench's I_n and I_p are the schematic's, so both predictions inherit the schematic's lower current.
+
+We checked this with ngspice on copies of the fi decks of the runs above (2026-12-25), each run at the 1 and 10 uA points only, with f taken from the last 4 rising mid-rail crossings of OUT as `benches/fi_post.py` does (on the unchanged decks this gives the fi figures to 5 digits).
+
+| netlist | tt_5v0_cold 1 uA (MHz) | tt_5v0_cold 10 uA (MHz) | tt_3v0_cold 1 uA (MHz) | tt_3v0_cold 10 uA (MHz) |
+|---|---|---|---|---|
+| schematic | 0.1737 | 1.679 | 0.2968 | 2.864 |
+| schematic, MIN as four 2/4 um units | 0.1955 | 1.874 | 0.3447 | 3.195 |
+| extracted, capacitor lines removed | 0.1963 | 1.873 | 0.3454 | 3.191 |
+| extracted | 0.1739 | 1.635 | 0.2939 | 2.678 |
+
+The split diode alone raises f by 12 to 16 %, and the extracted netlist without its capacitor lines runs within 0.5 % of the split-diode schematic.
+Zeroing the extracted devices' junction areas as well moved f by under 0.3 % (0.1958 MHz at 1 uA, tt_5v0_cold).
+The capacitor lines then lower f by 11 to 13 % at 5.0 V and 15 to 16 % at 3.0 V.
+The prediction gives the wiring's share closely at 3.0 V and overstates it by about 3 % at 5.0 V. f shaper stage + wiring over f shaper stage is 0.856 and 0.847 at 5.0 V (1 and 10 uA), 0.849 and 0.839 at 3.0 V, against 0.886, 0.873, 0.851 and 0.839 simulated.
+Scaled by the split diode's ratio at the same point, the prediction with wiring comes within 1 % of the extracted f at both points at 3.0 V and at 1 uA at 5.0 V. At 10 uA at 5.0 V it is 3.8 % high, where it was 6.9 % high on the schematic.
+The schematic should draw MIN as the four units that the layout has, so that the op bench and the prediction see the layout's mirror ratio. We have not made that change.
+
+Not run: the other 18 corners, the op bench on the extracted netlist (it reads device parameters by name, which only the schematic keeps), the split-diode schematic through `signoff sim` or at the other 16 points, and any estimate of the junction capacitance on a and c.
 
 ## The plain starved ring (history)
 

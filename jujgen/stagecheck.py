@@ -100,13 +100,13 @@ def table(rows):
     return "\n".join(out)
 
 
-def run_bench(config, bench, corners, out, jobs):
+def run_bench(config, bench, corners, out, jobs, schematic=True):
     """Run signoff sim for one bench at the corners; (command, stdout).
 
     A non-zero exit is not raised here, because a failed corner still leaves
     the others' lines, and parse_sim then reports the failed one."""
-    cmd = ["signoff", "sim", str(config), bench, "--schematic", "--corner", ",".join(corners),
-           "-j", str(jobs), "--out", str(out)]
+    cmd = ["signoff", "sim", str(config), bench] + (["--schematic"] if schematic else []) + [
+        "--corner", ",".join(corners), "-j", str(jobs), "--out", str(out)]
     try:
         p = subprocess.run(cmd, capture_output=True, text=True)
     except FileNotFoundError:
@@ -138,18 +138,23 @@ def main(argv=None):
                     help="signoff configuration with the loop and stage benches")
     ap.add_argument("--out", default="build/stagecheck", help="folder for signoff's run folders")
     ap.add_argument("-j", "--jobs", type=int, default=3, help="cores for each signoff sim (default 3)")
+    ap.add_argument("--extracted", action="store_true",
+                    help="run both benches on the extracted netlists (default: the schematic)")
     a = ap.parse_args(argv)
     corners = list(dict.fromkeys(a.corner or DEFAULT_CORNERS))
     jobs = max(1, min(a.jobs, len(corners)))
 
     try:
-        cmd_loop, text_loop = run_bench(a.config, "loop", corners, Path(a.out) / "loop", jobs)
-        cmd_stage, text_stage = run_bench(a.config, "stage", corners, Path(a.out) / "stage", jobs)
+        cmd_loop, text_loop = run_bench(a.config, "loop", corners, Path(a.out) / "loop", jobs,
+                                        not a.extracted)
+        cmd_stage, text_stage = run_bench(a.config, "stage", corners, Path(a.out) / "stage", jobs,
+                                          not a.extracted)
     except SimError as e:
         print(f"jujgen.stagecheck: {e}", file=sys.stderr)
         return 1
 
-    print(f"# jujgen.stagecheck, schematic, {date.today().isoformat()}")
+    view = "extracted" if a.extracted else "schematic"
+    print(f"# jujgen.stagecheck, {view}, {date.today().isoformat()}")
     print(f"# loop: {' '.join(cmd_loop)}")
     print(f"# stage: {' '.join(cmd_stage)}")
     print()

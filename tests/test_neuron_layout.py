@@ -65,3 +65,10 @@ def test_bad_diode_raises(units):
 def test_ring_draws(n):
     part = neuron(n)
     assert part.cell is not None and part.bbox().width() > 0
+
+
+def test_even_ring_of_the_fault_draws(monkeypatch):
+    """The even_ring fault builds four stages; its build must not fail on routing."""
+    import jujgen.cells.neuron as cell
+    monkeypatch.setattr(cell, "check_n", lambda n: int(n))
+    assert cell.neuron(4).cell is not None

@@ -120,3 +120,15 @@ def test_table_names_every_row():
     rows = sc.compare("tt_3v0_cold", loop_figs(skip=("20",)), stage_figs())
     text = sc.table(rows)
     assert text.count("| tt_3v0_cold |") == 3 and "not judged" in text
+
+
+@pytest.mark.parametrize("schematic", [True, False])
+def test_run_bench_picks_the_netlist(schematic, monkeypatch):
+    seen = []
+
+    class Done:
+        stdout, stderr = "", ""
+
+    monkeypatch.setattr(sc.subprocess, "run", lambda cmd, **kw: seen.append(cmd) or Done())
+    sc.run_bench("signoff/neuron.toml", "loop", ["tt_3v0_cold"], "build/x", 1, schematic)
+    assert ("--schematic" in seen[0]) == schematic

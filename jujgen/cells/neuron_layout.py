@@ -65,6 +65,30 @@ def bias_rows(n, units_in):
     return rows
 
 
+def route(order, top, route_nets, reserved, slow, inner_w, inner_h):
+    """Route the nets in order into a scratch cell; on success copy the
+    routes into top.  Returns the list of failures (empty: routed)."""
+    ly = top.layout()
+    scratch = ly.create_cell(top.name + "_routes")
+    r = Router(scratch, DBox(-RING, -RING, inner_w + RING, inner_h + RING), pitch=PITCH)
+    r.obstacles_from(route_nets)
+    # met2 keeps off every other net's device pins, so each pin keeps room for its via
+    for b, net in reserved:
+        r.obstacle("met2", b, net)
+    for b in slow:
+        r.slow("met1", b, 8.0)
+    failed = []
+    for net, area in order:
+        try:
+            r.connect(net, route_nets[net], area)
+        except RouteError as e:
+            failed.append(str(e))
+    if not failed:
+        top.copy_shapes(scratch)
+    ly.delete_cell(scratch.cell_index())
+    return failed
+
+
 def draw(c, n, p, open_loop, layout=None, ring=True):
     """Place and route the circuit c of an n-stage neuron; returns the Part.
     ring=False: a chain of n stages with no buffer and no return wire (the
@@ -136,6 +160,7 @@ def draw(c, n, p, open_loop, layout=None, ring=True):
     nets = defaultdict(list)
     terms = {}
     reserved = []
+    slow = []
 
     def put(d, x, y, nets_of=None, flip=False):
         nonlocal reserved
@@ -216,46 +241,31 @@ def draw(c, n, p, open_loop, layout=None, ring=True):
 
     # routes: each stage's own nets inside its column, n_k into the next
     # column's inverter only, the buffer's nets right of stage n
-    r = Router(top, DBox(-RING, -RING, inner_w + RING, inner_h + RING), pitch=PITCH)
-    r.obstacles_from(route_nets)
-    # met2 keeps off every other net's device pins, so each pin keeps room for its via
-    for b, net in reserved:
-        r.obstacle("met2", b, net)
-    failed = []
-
-    def connect(net, pins, box=None):
-        try:
-            r.connect(net, pins, box)
-        except RouteError as e:
-            failed.append(str(e))
     for y, h in ((y_nbias, h_nbias), (y_nstage, h_nstage), (y_pstage, h_pstage), (y_pbias, h_pbias)):
-        r.slow("met1", DBox(0, y - 0.13, inner_w, y + h), 8.0)
+        slow.append(DBox(0, y - 0.13, inner_w, y + h))
     height = (0.0, inner_h)
 
     def area(xa, xb):
         return DBox(xa, height[0], xb, height[1])
     reach = slot_x[0] + widths[0] + GAP
-    for k in range(1, n):
-        net = dev[f"MGN{k}"].d
-        connect(net, route_nets[net], area(col[k - 1], col[k] + reach))
+    chain = [(dev[f"MGN{k}"].d, area(col[k - 1], col[k] + reach)) for k in range(1, n)]
     if ring:
-        connect("FBO_ret", route_nets["FBO_ret"], area(col[-1], inner_w))
+        chain.append(("FBO_ret", area(col[-1], inner_w)))
     else:
-        connect(fbi, route_nets[fbi], area(col[0], col[0] + col_w))
-        connect(fbo, route_nets[fbo], area(col[-1], col[-1] + col_w))
-    for net in ("EN", "IIN", pb):
-        connect(net, route_nets[net])
-    for k in range(1, n + 1):
-        column = area(col[k - 1], col[k - 1] + col_w)
-        for prefix in ("ns", "ps", "a", "f", "h", "enb", "c"):
-            net = f"{prefix}{k}"
-            connect(net, route_nets[net], column)
-    if ring:
-        for net in ("b1", "OUT"):
-            connect(net, route_nets[net], area(buf_x, inner_w))
-        connect("FBI_ret", route_nets["FBI_ret"])
-    for net in ("VSS", "VDD"):
-        connect(net, route_nets[net])
+        chain += [(fbi, area(col[0], col[0] + col_w)), (fbo, area(col[-1], col[-1] + col_w))]
+    local = [(f"{prefix}{k}", area(col[k - 1], col[k - 1] + col_w))
+             for k in range(1, n + 1) for prefix in ("ns", "ps", "a", "f", "h", "enb", "c")]
+    shared = [(net, None) for net in ("EN", "IIN", pb)]
+    tail = [(net, area(buf_x, inner_w)) for net in ("b1", "OUT")] + [("FBI_ret", None)] if ring else []
+    rails = [(net, None) for net in ("VSS", "VDD")]
+
+    # The first order routes the shared nets before the stages' own; where
+    # it leaves a net unrouted, the rails go before the shared nets instead.
+    orders = (chain + shared + local + tail + rails, chain + local + rails + shared + tail)
+    for order in orders:
+        failed = route(order, top, route_nets, reserved, slow, inner_w, inner_h)
+        if not failed:
+            break
     if failed:
         raise RouteError(f"{c.name}: {len(failed)} routes failed: " + "; ".join(failed))
     if ring and fbi == fbo:

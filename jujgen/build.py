@@ -11,7 +11,8 @@ two independent descriptions.  With no arguments every cell in CELLS is built.
 import sys
 from pathlib import Path
 
-from jujgen import netlist
+from jujgen import netlist, pattern
+from jujgen.cells.array import array
 from jujgen.cells.mirror import mirror
 from jujgen.cells.neuron import neuron, neuron_open, neuron_stage
 from jujgen.cells.single import single
@@ -25,6 +26,9 @@ CELLS = {
     "mos_nfet": lambda: single("nfet", 4.0, 1.0, 2),
     "mos_pfet": lambda: single("pfet", 4.0, 1.0, 2),
     "mirror": lambda: mirror(),
+    "array": lambda: array("pfet", 2.0, 8.0, pattern.common_centroid({"A": 2, "B": 2}, rows=2),
+                           {"A": {"d": "DA", "g": "G", "s": "VDD"},
+                            "B": {"d": "DB", "g": "G", "s": "VDD"}}),
     "neuron": lambda: neuron(),
     "neuron_open": lambda: neuron_open(),
     "neuron_stage": lambda: neuron_stage(),

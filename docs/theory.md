@@ -298,9 +298,7 @@ The drain junctions that the extracted devices gain (ad = 0.29 um2 on MN, 0.58 u
 The script exits 1 on a netlist that it cannot read, a line that it cannot parse or a ring node on no capacitor line.
 It also reads the neuron back from the fi run's folder and fails unless that run simulated the same wiring.
 
-The netlist came from `signoff extract signoff/neuron.toml neuron -j 2 --out build/sizing/extract_log` on the GDS of `make all` (2026-12-25).
-A second extraction after the layout was rebuilt later that day gave the same devices and capacitor lines.
-Both corners below use this one netlist.
+The netlist came from `signoff extract signoff/neuron.toml neuron` on the GDS of `make all` (2026-12-25), and both corners below use it.
 
 | class | stage 1 (fF) | stage 2 (fF) | stage 3 (fF) | stage 4 (fF) | stage 5 (fF) | mean (fF) |
 |---|---|---|---|---|---|---|
@@ -314,54 +312,31 @@ fb carries the return wire across the block, so it has nearly six times the wiri
 ### Frequency
 
 "schematic" is `signoff sim signoff/neuron.toml fi --schematic --corner C -j 2`.
-"extracted" and both predictions come from `python -m jujgen.sizing --corner C --extracted build/extracted/neuron.spice --out build/sizing/ext`, which ran the op bench on the schematic and then `signoff sim signoff/neuron.toml fi --corner C`.
-The run folder's deck includes the Magic netlist with its 306 capacitor lines.
-All runs are of 2026-12-25.
-The fi bench has no point at 5 uA, so that row is interpolated between its points at 4.57 and 5.85 uA, with log f linear in log I_in, and the predictions the same way. C_a is interpolated linearly there.
+"extracted" and both predictions come from `python -m jujgen.sizing --corner C --extracted build/extracted/neuron.spice --out build/sizing/ext_m4`, which ran the op bench on the schematic and then `signoff sim signoff/neuron.toml fi --corner C` on the extracted neuron.
+All runs are of 2026-12-25, with the input diode simulated as four units (below).
+The fi bench has no point at 5 uA, so that row is interpolated between its points at 4.57 and 5.85 uA, with log f linear in log I_in, and the predictions the same way.
 
-tt_5v0_cold:
-
-| I_in (uA) | f schematic (MHz) | f extracted (MHz) | extracted / schematic | C_a at V_trip, op bench (fF) | f shaper stage (MHz) | f shaper stage + wiring (MHz) | extracted / (shaper stage + wiring) |
+| corner | I_in (uA) | f schematic (MHz) | f extracted (MHz) | extracted / schematic | f shaper stage (MHz) | f shaper stage + wiring (MHz) | extracted / (shaper stage + wiring) |
 |---|---|---|---|---|---|---|---|
-| 1 | 0.1737 | 0.1739 | 1.001 | 52.9 | 0.1798 | 0.1539 | 1.130 |
-| 5 (interpolated) | 0.8412 | 0.8331 | 0.990 | 51.8 | 0.8971 | 0.7633 | 1.091 |
-| 10 | 1.679 | 1.635 | 0.974 | 50.9 | 1.795 | 1.520 | 1.076 |
+| tt_3v0_cold | 1 | 0.3428 | 0.2939 | 0.857 | 0.3430 | 0.2911 | 1.010 |
+| tt_3v0_cold | 5 (interpolated) | 1.645 | 1.393 | 0.847 | 1.653 | 1.392 | 1.001 |
+| tt_3v0_cold | 10 | 3.192 | 2.678 | 0.839 | 3.222 | 2.698 | 0.993 |
+| tt_5v0_cold | 1 | 0.1960 | 0.1739 | 0.887 | 0.2057 | 0.1760 | 0.988 |
+| tt_5v0_cold | 5 (interpolated) | 0.9500 | 0.8334 | 0.877 | 1.012 | 0.8605 | 0.968 |
+| tt_5v0_cold | 10 | 1.871 | 1.635 | 0.874 | 2.004 | 1.696 | 0.964 |
 
-tt_3v0_cold:
+The wiring slows the ring by 11 to 16 %, and the prediction with the wiring added to C_a and C_c comes within 1 % of the extracted f at 3.0 V and within 3.6 % at 5.0 V.
+Over all 18 points at tt_3v0_cold the ratio lies between 0.978 and 1.012.
 
-| I_in (uA) | f schematic (MHz) | f extracted (MHz) | extracted / schematic | C_a at V_trip, op bench (fF) | f shaper stage (MHz) | f shaper stage + wiring (MHz) | extracted / (shaper stage + wiring) |
-|---|---|---|---|---|---|---|---|
-| 1 | 0.2968 | 0.2939 | 0.990 | 49.4 | 0.3000 | 0.2547 | 1.154 |
-| 5 (interpolated) | 1.463 | 1.393 | 0.952 | 49.4 | 1.469 | 1.238 | 1.125 |
-| 10 | 2.864 | 2.678 | 0.935 | 49.4 | 2.892 | 2.425 | 1.104 |
+### The input diode
 
-The wiring on a, c and n is the same at both corners (8.19, 4.15 and 8.06 fF, table above).
+A first comparison found the extracted ring barely slower than the schematic.
+The layout draws the input diode MIN as four units of 2/4 um, as the bias matrix needs, while the schematic then had one device of 8/4 um.
+LVS merges parallel devices, so the two agreed, but the kit's model is binned by width, so four 2 um units do not behave as one 8 um device, and the layout's mirror passed 12 to 16 % more current.
+With ngspice on copies of the fi decks (2026-12-25, 1 and 10 uA only), the schematic with MIN as four units ran within 0.5 % of the extracted netlist with its capacitor lines removed.
+The cell now writes MIN as one unit with m = 4, so the schematic, the op bench and the prediction see the layout's mirror ratio.
 
-### Why the layout is barely slower
-
-With the wiring the prediction drops by 14 to 16 %, but the extracted ring runs between 0.1 % faster and 6.5 % slower than the schematic.
-The layout draws the input diode MIN as four units of 2/4 um, as the bias matrix needs, while the schematic has one device of 8/4 um.
-LVS merges parallel devices, so the two agree, but the kit's model is binned by width and its threshold has a width term of its own, so four 2 um units do not behave as one 8 um device.
-The four units match the 2 um starve sources, and the mirror passes more current than with the schematic's single wide device.
-The op bench's I_n and I_p are the schematic's, so both predictions inherit the schematic's lower current.
-
-We checked this with ngspice on copies of the fi decks of the runs above (2026-12-25), each run at the 1 and 10 uA points only, with f taken from the last 4 rising mid-rail crossings of OUT as `benches/fi_post.py` does (on the unchanged decks this gives the fi figures to 5 digits).
-
-| netlist | tt_5v0_cold 1 uA (MHz) | tt_5v0_cold 10 uA (MHz) | tt_3v0_cold 1 uA (MHz) | tt_3v0_cold 10 uA (MHz) |
-|---|---|---|---|---|
-| schematic | 0.1737 | 1.679 | 0.2968 | 2.864 |
-| schematic, MIN as four 2/4 um units | 0.1955 | 1.874 | 0.3447 | 3.195 |
-| extracted, capacitor lines removed | 0.1963 | 1.873 | 0.3454 | 3.191 |
-| extracted | 0.1739 | 1.635 | 0.2939 | 2.678 |
-
-The split diode alone raises f by 12 to 16 %, and the extracted netlist without its capacitor lines runs within 0.5 % of the split-diode schematic.
-Zeroing the extracted devices' junction areas as well moved f by under 0.3 % (0.1958 MHz at 1 uA, tt_5v0_cold).
-The capacitor lines then lower f by 11 to 13 % at 5.0 V and 15 to 16 % at 3.0 V.
-The prediction gives the wiring's share closely at 3.0 V and overstates it by about 3 % at 5.0 V. f shaper stage + wiring over f shaper stage is 0.856 and 0.847 at 5.0 V (1 and 10 uA), 0.849 and 0.839 at 3.0 V, against 0.886, 0.873, 0.851 and 0.839 simulated.
-Scaled by the split diode's ratio at the same point, the prediction with wiring comes within 1 % of the extracted f at both points at 3.0 V and at 1 uA at 5.0 V. At 10 uA at 5.0 V it is 3.8 % high, where it was 6.9 % high on the schematic.
-The schematic should draw MIN as the four units that the layout has, so that the op bench and the prediction see the layout's mirror ratio. We have not made that change.
-
-Not run: the other 18 corners, the op bench on the extracted netlist (it reads device parameters by name, which only the schematic keeps), the split-diode schematic through `signoff sim` or at the other 16 points, and any estimate of the junction capacitance on a and c.
+Not run: the other 18 corners, the op bench on the extracted netlist (it reads device parameters by name, which only the schematic keeps), and any estimate of the junction capacitance on a and c.
 
 ## The plain starved ring (history)
 

@@ -15,6 +15,7 @@ from jujgen import netlist
 from jujgen.cells.mirror import mirror
 from jujgen.cells.neuron import neuron, neuron_open, neuron_stage
 from jujgen.cells.single import single
+from jujgen.cells.synapse import synapse
 from jujgen.guard import nwell_ring, ptap_ring
 from jujgen.part import label_ports
 
@@ -28,6 +29,7 @@ CELLS = {
     "neuron": lambda: neuron(),
     "neuron_open": lambda: neuron_open(),
     "neuron_stage": lambda: neuron_stage(),
+    "synapse": lambda: synapse(),
 }
 
 

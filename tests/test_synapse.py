@@ -1,0 +1,84 @@
+"""The synapse's circuit: ports, units, cascodes, switches and bad parameters."""
+import pytest
+
+from jujgen import build
+from jujgen.cells.synapse import synapse
+
+
+def devices(part):
+    return {d.name: d for d in part.circuit.devices}
+
+
+def units(part):
+    return [d for d in part.circuit.devices if d.name == "MREF" or d.name.startswith("MU")]
+
+
+def test_ports_in_order():
+    assert synapse().circuit.ports == ["VDD", "VSS", "IREF", "B0", "B1", "B2", "B3", "IOUT"]
+
+
+def test_fifteen_output_units_and_one_reference():
+    found = units(synapse())
+    assert len(found) == 16
+    outputs = [d for d in found if d.name != "MREF"]
+    assert len(outputs) == 15
+    for k in range(4):
+        assert sum(d.d == f"u{k}" for d in outputs) == 2 ** k
+    for d in found:
+        assert (d.kind, d.g, d.s, d.b, d.m) == ("pfet", "IREF", "VDD", "VDD", 1)
+
+
+def test_unit_sizes_equal():
+    found = units(synapse())
+    assert {(d.w, d.l, d.nf) for d in found} == {(2.0, 8.0, 1)}
+    assert {(d.w, d.l) for d in units(synapse(w_unit=3.0, l_unit=12.0))} == {(3.0, 12.0)}
+
+
+def test_every_cascode_long_and_scaled():
+    dev = devices(synapse())
+    cascodes = [dev["MCR"]] + [dev[f"MC{k}"] for k in range(4)]
+    for d in cascodes:
+        assert d.l >= 4.0
+        assert d.g == "IREF"
+    assert dev["MCR"].d == "IREF" and dev["MCR"].s == "r2"
+    for k in range(4):
+        assert dev[f"MC{k}"].w == dev["MCR"].w * 2 ** k
+        assert (dev[f"MC{k}"].s, dev[f"MC{k}"].d) == (f"v{k}", "IOUT")
+
+
+def test_switch_per_bit_driven_by_its_inverter():
+    dev = devices(synapse())
+    for k in range(4):
+        sw = dev[f"MS{k}"]
+        assert (sw.kind, sw.s, sw.d, sw.g) == ("pfet", f"u{k}", f"v{k}", f"sw{k}")
+        assert sw.w == dev["MSR"].w * 2 ** k and sw.l == dev["MSR"].l
+        n, p = dev[f"MNI{k}"], dev[f"MPI{k}"]
+        assert (n.kind, n.g, n.d, n.s) == ("nfet", f"B{k}", f"sw{k}", "VSS")
+        assert (p.kind, p.g, p.d, p.s) == ("pfet", f"B{k}", f"sw{k}", "VDD")
+    # the replica switch is always on and sits where the bit switches do
+    assert (dev["MSR"].g, dev["MSR"].s, dev["MSR"].d) == ("VSS", "r1", "r2")
+    assert dev["MREF"].d == "r1"
+
+
+def test_netlist_only(tmp_path):
+    part = build.build("synapse", tmp_path)
+    assert part.cell is None
+    assert (tmp_path / "netlist" / "synapse.spice").is_file()
+    assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("kw,error,match", [
+    (dict(l_cas=2.0), ValueError, "l_cas"),
+    (dict(l_unit=0.3), ValueError, "poly.13"),
+    (dict(w_sw=0.2), ValueError, "diff/tap.2"),
+    (dict(inv=(0.42, 0.84)), ValueError, "inv"),
+    (dict(w_cascode=4.0), TypeError, "w_cascode"),
+])
+def test_bad_parameters_raise(kw, error, match):
+    with pytest.raises(error, match=match):
+        synapse(**kw)
+
+
+def test_drawn_is_not_built_yet():
+    with pytest.raises(NotImplementedError, match="layout"):
+        synapse(drawn=True)

@@ -5,7 +5,7 @@ PY = $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 CELLS := ptap_ring nwell_ring mos_nfet mos_pfet mirror neuron neuron_open neuron_stage
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: default all venv gds netlists signoff test check-rings check-coupling clean
+.PHONY: default all venv gds netlists signoff test check-rings check-coupling mc clean
 default: all signoff
 
 all: venv gds netlists
@@ -36,6 +36,14 @@ check-rings:
 check-coupling:
 	signoff extract signoff/neuron.toml neuron_open
 	$(PY) -m jujgen.coupling build/extracted/neuron_open.spice
+
+# more Monte Carlo samples of row 5 than CI runs: make mc N=300 SEED=7
+N ?= 300
+SEED ?= 1
+J ?= 2
+mc: build/stamp
+	signoff sim signoff/neuron.toml mc --samples $(N) --seed $(SEED) -j $(J) --out build/mc
+	$(PY) -m jujgen.mcsummary build/mc/spec/values.csv
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ drawn=True raises NotImplementedError.
 | parameter | default | why |
 |---|---|---|
 | w_unit, l_unit | 2.0, 8.0 um | the mirror unit; in the kit the unit's mismatch falls as 1/sqrt(W L), and at a fixed current a long unit also gains overdrive, so L 8 um keeps sigma(e1) near 1 % |
-| w_cas, l_cas | 8.0, 4.0 um a unit | cascode, gate on IREF with the units; four times the unit's W/L at twice its width over half its length, so it needs about 0.3 V less gate drive than the unit and that difference is the unit's source-drain voltage; L >= 4 um for a device at a high drain voltage |
+| w_cas, l_cas | 8.0, 4.0 um a unit | cascode, gate on IREF with the units; eight times the unit's W/L, so it needs about 0.3 V less gate drive than the unit, and that difference is the unit's source-drain voltage; L >= 4 um for a device at a high drain voltage |
 | w_sw, l_sw | 1.0, 0.5 um a unit | bit switch between unit and cascode, where its source is near VDD, so it is fully on at 3.0 V; a few mV of drop |
 | inv | (0.42, 0.84, 0.5) um | nfet W, pfet W and L of the inverter that drives each switch |
 

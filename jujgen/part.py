@@ -18,17 +18,20 @@ class Part:
     cell: kdb.Cell
     circuit: Circuit
     pins: dict = field(default_factory=dict)   # name -> [(metal, DBox)]
+    # metal a parent's router must keep clear of: [(metal, DBox, net)]
+    keepout: list = field(default_factory=list)
 
     def bbox(self):
         """Bounding box of all drawn shapes, in um."""
         return self.cell.dbbox()
 
 
-def place(parent: kdb.Cell, part: Part, dx, dy, mirror_x=False):
+def place(parent: kdb.Cell, part: Part, dx, dy, mirror_x=False, mirror_y=False):
     """Instantiate part in parent at (dx, dy); mirror_x flips it about the
-    y axis first.  Returns the pins moved to the parent's coordinates."""
+    y axis first, mirror_y about the x axis.  Returns the pins moved to the
+    parent's coordinates."""
     # m90 (a flip about the x axis turned by 180 degrees) mirrors about the y axis
-    t = kdb.DCplxTrans(1.0, 180.0 if mirror_x else 0.0, mirror_x, dx, dy)
+    t = kdb.DCplxTrans(1.0, 180.0 if mirror_x else 0.0, mirror_x != mirror_y, dx, dy)
     parent.insert(kdb.DCellInstArray(part.cell.cell_index(), t))
     return {k: [(m, b.transformed(t)) for m, b in v] for k, v in part.pins.items()}
 

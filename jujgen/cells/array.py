@@ -218,4 +218,5 @@ def array(kind, w, l, matrix, nets, nf=1, name="array", ports=None, side="top",
             failed.append(str(e))
     if failed:
         raise RouteError(f"{name}: {len(failed)} routes failed: " + "; ".join(failed))
-    return Part(ly, top, circuit, port_pins)
+    keepout = [(m, b, net) for m in router.shapes for b, net in router.shapes[m]]
+    return Part(ly, top, circuit, port_pins, keepout)

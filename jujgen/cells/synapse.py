@@ -3,10 +3,10 @@ output units in bits of 1, 2, 4 and 8, each bit switched by its input (B0..B3,
 active high).  Every branch is a self-cascode, so each unit's drain sits at the
 reference unit's drain voltage whatever the output voltage (docs/synapse.md).
 
-    synapse(drawn=False, **kw) -> Part, ports VDD VSS IREF B0 B1 B2 B3 IOUT
+    synapse(drawn=True, **kw) -> Part, ports VDD VSS IREF B0 B1 B2 B3 IOUT
 
-The layout is not drawn yet: the Part holds the circuit alone (cell None), and
-drawn=True raises NotImplementedError.
+drawn=False gives the circuit alone (cell None).  The layout is drawn by
+jujgen/cells/synapse_layout.py.
 
 | parameter | default | why |
 |---|---|---|
@@ -23,6 +23,7 @@ self-cascode over a low-voltage cascode with its own bias: the block has no
 current but IREF's, and a bias branch would need a second mirrored unit, an
 nfet mirror and a bias diode, and would draw a further unit current.
 """
+from jujgen.cells.synapse_layout import draw
 from jujgen.circuit import Circuit
 from jujgen.part import Part
 
@@ -46,11 +47,8 @@ def _params(kw):
     return p
 
 
-def synapse(drawn=False, name="synapse", **kw):
-    """The synapse's circuit (Part with cell None); drawn=True is not built yet."""
-    if drawn:
-        raise NotImplementedError("the synapse's layout is not drawn yet; "
-                                  "call synapse(drawn=False) for its circuit")
+def synapse(drawn=True, name="synapse", layout=None, **kw):
+    """The synapse: circuit and layout (drawn=False: the circuit alone, cell None)."""
     p = _params(kw)
     c = Circuit(name, list(PORTS))
 
@@ -71,4 +69,6 @@ def synapse(drawn=False, name="synapse", **kw):
               nf=units)
         c.add(f"MNI{k}", "nfet", wn, linv, f"sw{k}", f"B{k}", "VSS", "VSS")
         c.add(f"MPI{k}", "pfet", wp, linv, f"sw{k}", f"B{k}", "VDD", "VDD")
-    return Part(None, None, c, {})
+    if not drawn:
+        return Part(None, None, c, {})
+    return draw(c, p, layout)

@@ -32,10 +32,12 @@ def unit_matrix(bits=4):
     """The unit matrix, row 0 at the bottom: a 2 x 8 core of the reference R
     and bits B0..B3 (1, 1, 2, 4 and 8 units) in a ring of dummies.
 
-    B1, B2 and B3 are point-symmetric about the core's centre.  R and B0 are
-    one unit each, so they sit on the two cells next to the centre, each the
-    other's mirror image; their centroids lie half a pitch off the centre in
-    x and in y, on opposite sides."""
+    B1, B2 and B3 are point-symmetric about the core's centre, so their
+    centroids are on it.  R and B0 are one unit each and an even core has no
+    centre cell, so they sit on two cells beside the centre, each the other's
+    mirror image.  Their centroids lie half a pitch off the centre across and
+    up, on opposite sides: at the default unit (pitch 9.28 um across, 6.70 um
+    up) R is at (-4.64, -3.35) um and B0 at (+4.64, +3.35) um, 11.45 um apart."""
     if bits != 4:
         raise ValueError(f"bits = {bits}: the matrix is drawn for 4 bits (16 units)")
     core = [[None] * 8 for _ in range(2)]

@@ -9,7 +9,7 @@ with the part that will cover it. A row says only what has been run here.
 
 | id | finding, in brief | covered by | state |
 |---|---|---|---|
-| R1 | LVS cannot see a missing guard ring | `jujgen/rings.py`, run by `make check-rings` on every built cell in `.ci/run`; fault `ring_removed_mirror_ptap` (caught by `signoff run`, faults 1 of 1); `tests/test_rings.py`: closed rings pass, a ring with a gap, a missing p+ ring, a missing n-well ring, a ring on the wrong net, a missing, garbled or non-GDS file fail | built for the mirror and the neuron (faults `ring_removed_neuron_ptap`, `ring_removed_neuron_nwell`; `make check-rings` covers `neuron` and `neuron_open`); ring faults of the synapse and tile not built yet (`todo:fault:ring_removed:*`) |
+| R1 | LVS cannot see a missing guard ring | `jujgen/rings.py`, run by `make check-rings` on every built cell in `.ci/run`; fault `ring_removed_mirror_ptap` (caught by `signoff run`, faults 1 of 1); `tests/test_rings.py`: closed rings pass, a ring with a gap, a missing p+ ring, a missing n-well ring, a ring on the wrong net, a missing, garbled or non-GDS file fail | built for the mirror, the neuron and the synapse (faults `ring_removed_neuron_ptap`, `ring_removed_neuron_nwell`, `ring_removed_synapse_ptap`, `ring_removed_synapse_nwell`; `make check-rings` covers `neuron`, `neuron_open` and `synapse`); ring faults of the tile not built yet (`todo:fault:ring_removed:*`) |
 | R2 | the loop cannot be broken at `fb` in the extracted neuron | cell `neuron_open` from the neuron's cell function, `fb` cut at stage 5's output (FBO, FBI), PBIAS brought out; `tests/test_neuron.py` checks the cut and that the devices equal the closed ring's | built: `neuron_open` is drawn by the neuron's layout function with the same placement and routes, and passes DRC, LVS and extraction in `signoff run` |
 | R3 | biasing the open chain from a source saturates it | `benches/loop.sp`: DC closed by LBIG, AC through CBIG, bias lines held by sources VHN and VHP, the ring seeded from one stage at V* | built; gives a figure at 14 of 20 corners on the schematic, each corner's figures within 1.4 % of the stage bench's H^5 (`neuron:spec:loop_gain/schematic`) |
 | R4 | the phase reads 180 degrees already at DC | `benches/loop_post.py` and `tests/test_loop_post.py`: DC phase checked to 1 degree, figure where the unwrapped phase first reaches 0 | built |

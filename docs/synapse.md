@@ -6,8 +6,9 @@ and 8 units, and the bench sinks 1.25 uA out of IREF, so code c gives c times
 1.25 uA (1.25 to 18.75 uA). Every branch, the reference included, is a stack of
 unit, switch and cascode from VDD down to its output. A bit's switch is on while
 its input is high, so the output is the sum of the bits that are asserted. The
-circuit is in `jujgen/cells/synapse.py`. Its layout is not drawn yet, so every
-figure below is from the synapse's schematic.
+circuit is in `jujgen/cells/synapse.py` and the layout, drawn from the same
+circuit, in `jujgen/cells/synapse_layout.py`. A figure is from the schematic
+unless its table says extracted.
 
 | port | direction | function |
 |---|---|---|
@@ -29,7 +30,7 @@ figure below is from the synapse's schematic.
 | inverter MNIk, MPIk | 1 a bit | 0.42 and 0.84 / 0.5 | Bk | drives swk |
 
 Each output unit is a device of its own, so the simulator draws an independent
-mismatch for each one, as the layout will have it. Switch and cascode widths
+mismatch for each one, as the layout has it. Switch and cascode widths
 scale with the bit, so every unit runs at the same current density through the
 same stack.
 
@@ -138,6 +139,102 @@ four corners, well inside the 11 % uncertainty of a 40-sample sigma, so a factor
 of 2 in either would show. The switches are left out: they run at a few mV, so
 their threshold hardly moves the current.
 
+## Layout
+
+The block is 109.98 x 65.47 um (7200 um2 over the outer edge of its p+ ring).
+The 16 units lie in one matrix across the top, and the switches, cascodes and
+inverters lie in a row beneath it. A p+ tap ring on VSS surrounds the whole
+block.
+
+### Unit matrix
+
+The units are drawn by the array primitive (`jujgen/cells/array.py`) as a 4 x 10
+matrix of 2 / 8 um pfets with its own n-well ring and p+ ring. The core is 2 x 8
+units, with a row of dummies above and below it and a dummy column at each end.
+Row 0 is at the bottom.
+
+| row | columns 0 to 9 |
+|---|---|
+| 3 | D D D D D D D D D D |
+| 2 | D B3 B3 B2 B1 B0 B2 B3 B3 D |
+| 1 | D B3 B3 B2 R B1 B2 B3 B3 D |
+| 0 | D D D D D D D D D D |
+
+The unit pitch is 9.28 um across and 6.70 um up. B1, B2 and B3 are
+point-symmetric about the matrix centre, so their centroids lie on it. R and B0
+hold one unit each, and an even core has no centre cell, so they take the two
+cells beside the centre, each the mirror image of the other. Their centroids
+are therefore off the centre by half a pitch in both directions:
+
+| group | units | centroid from the centre (um) |
+|---|---|---|
+| R | 1 | (-4.64, -3.35) |
+| B0 | 1 | (+4.64, +3.35) |
+| B1, B2, B3 | 2, 4, 8 | (0, 0) |
+
+A linear gradient cancels in every bit's own units, but R and B0 are 11.45 um
+apart on the diagonal, and every other bit is 5.72 um from R. For example, a
+threshold gradient of 1 mV per 100 um along that diagonal would shift e1 by
+about k gm/I x 0.11 mV = 0.025 % at tt_3v0_cold (k gm/I = 2.16 /V from the
+Mismatch table). The kit's models hold no gradient, so the Monte Carlo below
+does not see this term.
+
+The matrix's port pads (VDD, IREF, r1, u0 to u3) lie in a row under its p+
+ring. Each pad has a 1 um met1 stub below it, and the block's routes land on the
+stub rather than the pad. A via of ours beside the matrix's own via on a pad
+would overlap it and make one via too long (rule via.1a).
+
+### Switches, cascodes and inverters
+
+One pfet row in the block's n-well ring holds, from left to right, the
+reference branch (MSR, MCR), the four bits (MSk then MCk) and the four
+inverter pfets MPI0 to MPI3. A switch is 0.7 um from its cascode, and branches
+are 1.4 um apart, which leaves room for two met2 tracks. The inverter nfets
+MNI0 to MNI3 lie under their pfets, below the n-well ring and inside the
+block's p+ ring.
+
+The row is drawn upside down (mirrored about the x axis). A device's met1 gate
+bar lies over its inner source and drain columns, so a met2 route from the bar's
+side cannot reach those columns past it. Upside down, every column net (r1,
+r2, uk, vk, IOUT and the inverters' outputs) is joined in the 5 um channel
+between the row and the unit matrix, where the matrix's pads are. The gate nets
+(IREF, swk, Bk and MSR's gate on VSS) are joined in the 4 um channel under the
+row. Each branch's own node (r2, vk) is routed inside the branch. The block's
+routes keep clear of the matrix's wiring and stay out of its interior.
+
+| port | labelled on |
+|---|---|
+| VDD | the n-well ring's bottom side |
+| VSS | the p+ ring's bottom side |
+| IREF | the matrix's IREF pad |
+| B0..B3 | the gate bar of MPIk |
+| IOUT | a drain column of MC0 |
+
+### Sign-off
+
+`python -m jujgen.build` and then `signoff run signoff/neuron.toml --only
+drc,lvs,pex` (2026-12-25) gave zero DRC errors on the synapse in the kit's
+KLayout deck and in Magic's full rules, an LVS match of 34 devices and 8 ports,
+sizes included, and an extraction with 869.9 fF of wiring. `make check-rings`
+passes on it. LVS stays open only for the two ring cells, ptap_ring and
+nwell_ring, which hold no device.
+
+The faults `ring_removed_synapse_ptap` and `ring_removed_synapse_nwell` draw the
+block's p+ ring, or the n-well ring round the pfet row, into a cell that nothing
+places, while the routes still end where the ring was. The matrix's own rings
+stay. Each was checked in a scratch copy with the patch applied, the copy's own
+`python -m jujgen.build` and `make check-rings`:
+
+| fault | ring removed | lines printed | from the row and the inverters | from the matrix |
+|---|---|---|---|---|
+| ring_removed_synapse_ptap | the block's p+ ring | 58 of "synapse: ptap ring missing" | 18 (every switch, cascode and inverter) | 40 |
+| ring_removed_synapse_nwell | the n-well ring of the pfet row | 54 of "synapse: nwell ring missing" | 14 (every pfet of the row) | 40 |
+
+The row's devices are in no ring at all. The matrix's units are still inside
+the matrix's rings, but those rings reach VSS and VDD only through routes that
+end where the block's ring was, away from the side that carries the label. The
+check therefore finds them on no net of the right name, and reports them too.
+
 ## Monte Carlo
 
 Row 5 is judged at the four tt corners with 40 samples each.
@@ -158,6 +255,30 @@ and the 20 corners of the code rows), about 5.6 s a run. The same seed in an
 earlier run gave the same figures. A larger run (`make mc N=300` with a fresh
 seed) has not been made yet.
 
+The same bench on the extracted synapse (and the extracted neuron) was run
+with `signoff sim signoff/neuron.toml mc --samples 40 --seed 1 -j 3 --corner
+tt_3v0_cold,tt_5v0_hot --out build/mc_ext`, then `python -m jujgen.mcsummary
+build/mc_ext/spec/values.csv`, on 2026-12-25 (3 min 41 s on three cores):
+
+| corner | netlist | e1 without mismatch (%) | mean e1 (%) | sigma e1 (%) | RMS e1 (%) | mean of max(e1^2, e15^2) (%^2) |
+|---|---|---|---|---|---|---|
+| tt_3v0_cold | schematic | 0.108 | 0.228 | 1.088 | 1.099 | 1.333 |
+| tt_3v0_cold | extracted | 0.110 | 0.462 | 1.064 | 1.148 | 1.465 |
+| tt_5v0_hot | schematic | 0.637 | 0.723 | 0.783 | 1.058 | 1.182 |
+| tt_5v0_hot | extracted | 0.654 | 0.900 | 0.767 | 1.176 | 1.463 |
+
+The schematic's figures without mismatch are those of the 20-corner run under
+Ratio into the neuron. Without mismatch the layout moves e1 by 0.002 % at
+tt_3v0_cold and by 0.017 % at tt_5v0_hot, so the wiring adds no systematic error
+of note. The sigmas agree within 3 %. The means are
+0.18 to 0.23 % higher on the extracted netlist. The two runs do not draw the
+same mismatch, because the extracted netlist names its devices differently and
+holds each finger and each dummy as a device of its own, so the difference of
+the two means has a standard error of about 0.24 % at tt_3v0_cold and 0.17 % at
+tt_5v0_hot, and the shift is about one standard error. A larger run would tell
+whether it is real. Both corners meet row 5 (ratio at most 4 %^2,
+ratio_sigma at most 2 %) with about the same margin as the schematic.
+
 Unit L 8 um meets the design aim of sigma(e1) <= 1.5 %, so no other length was
 simulated. The kit's only term is a threshold shift, so the error falls roughly
 as 1/L at a fixed current and W, and the unit's gate drive rises with L, which
@@ -172,3 +293,10 @@ tt_3v0_cold,tt_5v0_hot -j 3` read a mean of 53.6 and 58.4 %^2 for row ratio
 (limit 4), and e1 of -7.8 and -7.9 % without mismatch, so the fault is caught.
 The full fault run, which simulates row ratio at 40 samples per corner, was not
 made here.
+
+Once the synapse had a layout, the bench simulates the extracted netlist, so the
+patch now narrows the drawn units as well (labels B0 to B3 of the matrix). In a
+fresh scratch copy, LVS of the synapse still matched, and `signoff sim
+signoff/neuron.toml mc --samples 0 --corner tt_3v0_cold,tt_5v0_hot -j 3` on the
+extracted netlists read e1 = -7.80 and -7.92 % and e15 = -7.88 and -8.06 %
+(2026-12-25). The run with mismatch was not repeated.

@@ -16,6 +16,7 @@ from jujgen.cells.array import array
 from jujgen.cells.mirror import mirror
 from jujgen.cells.neuron import neuron, neuron_open, neuron_stage
 from jujgen.cells.single import single
+from jujgen.cells.synapse import synapse
 from jujgen.guard import nwell_ring, ptap_ring
 from jujgen.part import label_ports
 
@@ -32,6 +33,7 @@ CELLS = {
     "neuron": lambda: neuron(),
     "neuron_open": lambda: neuron_open(),
     "neuron_stage": lambda: neuron_stage(),
+    "synapse": lambda: synapse(),
 }
 
 

@@ -19,6 +19,7 @@ read from its geometry, so LVS compares two independent things.
 | `make signoff` | one whole `signoff run signoff/neuron.toml` |
 | `make test` | the tests: `pytest -q tests` |
 | `make check-rings` | the project's own guard-ring check on every built cell |
+| `make mc N=300 SEED=s` | more Monte Carlo samples of the `mc` bench (not in CI), summarised by `python -m jujgen.mcsummary` |
 | `make check-coupling` | extracts `neuron_open` and fails on a coupling that would close a loop inside its open chain |
 | `.ci/run` | what CI runs: install, `make all`, `make check-rings`, `make check-coupling`, `make test`, `make signoff`, print `signoff/pending` |
 
@@ -44,7 +45,8 @@ read from its geometry, so LVS compares two independent things.
 | `array` | a matrix of one device kind and size from a pattern of labels, shorted dummies, in its rings, met1 port pads outside the p+ ring; built as a 4 x 4 pfet common centroid of A and B, W 2 um L 8 um, 12 dummies on the perimeter (43.2 x 29.1 um) | VDD VSS G DA DB |
 | `neuron` | current-starved ring oscillator, 5 stages of a starved inverter and a two-inverter shaper, EN gating, two-inverter buffer; bias matrices with dummies, p+ ring and n-well ring (114.0 x 29.7 um) | VDD VSS IIN EN OUT |
 | `neuron_open` | the neuron with its feedback net `fb` cut at stage 5's output, for the loop bench; same placement and routes | VDD VSS IIN EN PBIAS FBI OUT FBO |
-| `neuron_stage` | one neuron stage with the bias branch, loaded by a copy of the next stage, for the stage and seed benches; circuit only | VDD VSS IIN EN PBIAS IN OUT |
+| `neuron_stage` | one neuron stage with the bias branch, loaded by a copy of the next stage, for the stage and seed benches; drawn by the neuron's layout function | VDD VSS IIN EN PBIAS IN OUT |
+| `synapse` | 4-bit binary-weighted pfet mirror: 16 units W 2 um L 8 um in a 4 x 10 common-centroid matrix drawn by `array`, a self-cascode and a switch per bit, an inverter per bit, rings (110.0 x 65.5 um) | VDD VSS IREF B0 B1 B2 B3 IOUT |
 
 ## Benches
 
@@ -60,6 +62,8 @@ specification on the netlists that Magic extracts from the layouts.
 | `enable.sp` | the project's own enable rows | `out_low_max_pct`, `idle_na`, `start_periods`, `restart_pct`, `state_dev_pct` |
 | `stage.sp`, `stage_post.py` | none: one stage's H, whose fifth power `python -m jujgen.stagecheck` compares with the loop figure | `gain5_180` |
 | `op.sp` | none: the bias point for `python -m jujgen.sizing` | small-signal values of stage 1 |
+| `mc.sp` | 5 ratio, 5 ratio_sigma (40 samples at the tt corners); the project's own code1_err and code15_err at all 20 corners | `unit_err_sq`, `unit_err_pct`, `code15_err_pct` |
+| `headroom.sp` | none: the synapse's IOUT against its voltage at codes 1 and 15 | knee voltages |
 
 `python -m jujgen.sizing --corner tt_5v0_cold` prints the ring-oscillator
 theory's prediction of f against the `fi` bench (Theory of the neuron, `docs/theory.md`).

@@ -400,3 +400,52 @@ The comparison below was made by `python -m jujgen.stagecheck` on 2026-12-25 wit
 | tt_5v0_cold | 20 | 6.443e13 | 6.44e13 | 1.000 | 1.144 | 1.144 | 1.000 |
 
 Where the loop bench solves, it agrees with the stage product within 0.2 %, at ss_3v0_cold too (same comparison, 0.998 to 1.000). This is the theory's loop gain -A0^N/(1+s/w0)^N measured stage by stage, with the stage's own poles in place of the single pole. The figures are far above 1 because the five slow nodes put five poles close together under a DC gain of about 1e12 to 1e27: the extra phase reaches 180 degrees at 0.73 of that pole, where abs(T) is still about 0.35 of the DC gain. With the sources on the bias lines, `python -m jujgen.stagecheck --corner tt_3v0_cold tt_5v0_cold` (run of 2026-12-25) passes tt_3v0_cold at all three currents (stage / loop 0.998 to 1.000 in gain, 0.999 to 1.000 in frequency). It exits 1 because the loop bench gives no figure at tt_5v0_cold, where the 5 uA sweep is refused, so `miss:stagecheck` stays listed.
+
+### Stage product on the extracted netlists
+
+On the extracted netlists `python -m jujgen.stagecheck --extracted` (run of 2026-12-25) passes tt_5v0_cold but fails tt_3v0_cold, ss_3v0_cold, ff_3v0_cold and fs_3v0_cold, with the stage product's crossing 12 to 66 % below the loop's.
+We traced this at tt_3v0_cold and ss_3v0_cold to the coupling between neighbouring slow nodes, a{k} to a{k+1}, which Magic extracts as 1.73 to 1.78 aF (1.76 aF between a1 and a2 of `neuron_stage`).
+Neither the AC solve nor the wiring of `neuron_stage` is the main cause.
+
+The runs started from `signoff sim signoff/neuron.toml loop --corner tt_3v0_cold,ss_3v0_cold -j 2` and the same for the stage bench, both on the extracted netlists, which reproduced the failing figures.
+For each variant we copied a run's `run.sp` and `cells.spice`, deleted capacitor lines from `neuron_open` or `neuron_stage` (the seed stage of the loop deck kept its own), and ran `ngspice -b run.sp` in the copy on one thread, with `SPICE_USERINIT_DIR` set to the run's `spice` folder.
+`benches/loop_post.py` and `benches/stage_post.py` then read the copy with `SIGNOFF_DIR` set to it.
+The loop copies also wrote each stage's own ratio inside the chain, v(n{k})/v(n{k-1}) with n0 = FBI and n5 = FBO.
+Classes of nets are those of `jujgen.coupling`, and for `neuron_stage` IN, OUT and nl count as the outputs of stages 0, 1 and 2.
+
+| corner | capacitor lines removed | gain5_180 / gain_180 (0.5, 5, 20 uA) | fosc5 / fosc (0.5, 5, 20 uA) | fosc loop / stage (kHz) |
+|---|---|---|---|---|
+| tt_3v0_cold | none | 0.847, 2.716, 2.951 | 0.882, 0.441, 0.427 | 0.303 / 0.267, 4.82 / 2.13, 62.0 / 26.5 |
+| tt_3v0_cold | all | 1.000, 1.000, 0.998 | 1.000, 1.000, 0.998 | 0.531 / 0.531, 10.9 / 10.9, 144 / 144 |
+| tt_3v0_cold | between different stages (33 in the loop, 12 in the stage) | 1.001, 1.000, 0.996 | 0.926, 0.930, 0.957 | 0.321 / 0.298, 6.61 / 6.15, 88.7 / 84.9 |
+| tt_3v0_cold | n{k} to a{k+1}, 584.88 aF each (OUT to a2) | 0.855, 2.738, 2.976 | 0.875, 0.439, 0.425 | 0.304 / 0.267, 4.84 / 2.13, 62.4 / 26.5 |
+| tt_3v0_cold | a{k} to a{k+1} only | 0.997, 0.884, 0.960 | 1.034, 1.018, 0.959 | 0.358 / 0.371, 7.16 / 7.29, 92.1 / 88.4 |
+| tt_3v0_cold | all but a{k} to a{k+1} | 1.249, 4.631, refused | 0.692, 0.345, refused | 0.424 / 0.294, 6.46 / 2.23, refused / 28.3 |
+| ss_3v0_cold | none | 1.588, 4.644, 3.755 | 0.583, 0.339, 0.380 | 0.152 / 0.0886, 5.09 / 1.72, 52.5 / 19.9 |
+| ss_3v0_cold | all | 1.038, 1.000, 0.999 | 0.993, 1.000, 0.998 | 0.313 / 0.311, 13.3 / 13.3, 135 / 134 |
+| ss_3v0_cold | a{k} to a{k+1} only | 0.946, 0.842, 0.956 | 1.050, 1.020, 0.962 | 0.206 / 0.217, 8.50 / 8.67, 83.4 / 80.2 |
+
+With every capacitor line removed, the two benches agree within 0.2 % at chain gains of 1e23 to 5e26, so the solve at this gain is not the cause.
+Removing the four a{k} to a{k+1} lines (and a1 to a2 in the stage bench) brings both corners within the check's limits (1.5x, 10 %), while removing the largest couplings between stages, n{k} to a{k+1}, changes nothing.
+With the a{k} to a{k+1} lines as the only wiring the gap reappears at once (the loop's 20 uA sweep was refused there, as described under "The AC solve").
+
+The reason is the stage's gain.
+a{k+1} follows a{k} inverted with a gain of about 1.7e5 at 5 uA (tt_3v0_cold), so 1.76 aF between them loads a{k} like roughly 300 fF, against C_a of about 53 fF.
+How much it loads depends on how a{k+1} responds, which depends on the load that a{k+2} puts on it in turn, so a stage's transfer depends on every stage after it, with the sign of the effect alternating from stage to stage.
+At 5.0 V the stage gain is about 1e3 and the same coupling adds only about 2 fF, which fits tt_5v0_cold passing (estimated, not run).
+The stage ratios inside the chain show this directly.
+The phases below (in degrees) are taken at the loop's crossing relative to the lowest frequency, at 5 uA.
+
+| run | stage 1 | stage 2 | stage 3 | stage 4 | stage 5 | stage bench H |
+|---|---|---|---|---|---|---|
+| tt_3v0_cold, all lines | -33.3 | -39.8 | -33.7 | -45.1 | -26.9 | -45.3 |
+| tt_3v0_cold, without a{k} to a{k+1} | -31.5 | -38.2 | -38.1 | -33.5 | -37.2 | -35.3 |
+| ss_3v0_cold, all lines | -32.6 | -41.9 | -31.2 | -49.3 | -24.3 | -49.5 |
+
+Stage 5 drives only the buffer, which has no slow node, and `neuron_stage` ends with an unloaded nl after its load stage.
+The stage bench's H therefore matches stage 4 of the chain, the stage two before the end, to 0.2 degrees, and stage 4's ratio to the fifth power crosses where the stage product does (1725 Hz against 1723 Hz at ss_3v0_cold, 5 uA).
+The five stages add up to the 180 degrees at a higher frequency, so H^5 crosses low.
+Note that neither bench then holds the closed ring, whose stages are all alike, and that the coupling check lets this coupling through, because it forbids only couplings between stages two or more apart.
+
+The wiring of `neuron_stage` differs in places from the ring's (c1 to ps2 is 55.9 aF against 16.6 to 93.9 aF for c{k} to ps{k+1} in the ring, c2 to nl is 582 aF against 214 to 254 aF for c{k} to n{k}), and together with the chain's ends this accounts for what remains without the a{k} to a{k+1} lines (up to 16 % in gain and 5 % in frequency).
+Not run: ff_3v0_cold, fs_3v0_cold, any 5.0 V corner, a stage bench with more stages after its load, and a layout that moves a{k} away from a{k+1}.

@@ -63,6 +63,7 @@ class Router:
         self.shapes = {m: [] for m in METALS}      # (DBox, net)
         self.index = {m: {} for m in METALS}       # bucket -> [(DBox, net)]
         self.slow_boxes = {m: [] for m in METALS}  # (DBox, cost factor)
+        self.vias = {}                             # bucket -> [DBox]
 
     def slow(self, metal, b, factor):
         """Runs on metal whose middle lies in box b cost factor times their
@@ -149,6 +150,17 @@ class Router:
         pad = DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         return self._clear(metal, pad, net)
 
+    def _free_via(self, x, y):
+        """A via here keeps via.2 from every via drawn so far, of any net (pads
+        of one net may touch, their vias may not come closer)."""
+        cut = DBox(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        halo = _grow(cut, rule("via.2 (spacing)"))
+        for key in self._buckets(halo):
+            for b in self.vias.get(key, ()):
+                if _hits(halo, b) and b != cut:
+                    return False
+        return True
+
     def _free_wire(self, metal, x0, y0, x1, y1, net):
         """A wire piece between two track points.  A shape of its own net
         just beyond either end is allowed: the run goes on into it, since
@@ -233,7 +245,7 @@ class Router:
             nbrs.append((other, i, j))
             for nb in nbrs:
                 nm, ni, nj = nb
-                if nm != m and not (ok(node) and ok(nb)):
+                if nm != m and not (ok(node) and ok(nb) and self._free_via(xs[i], ys[j])):
                     continue
                 if nm == m:
                     if not self._free_wire(m, xs[i], ys[j], xs[ni], ys[nj], net):
@@ -271,7 +283,9 @@ class Router:
             if node is not None:
                 _, i, j = node
                 x, y = xs[i], ys[j]
-                box(self.cell, "via", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+                cut = box(self.cell, "via", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+                for key in self._buckets(cut):
+                    self.vias.setdefault(key, []).append(cut)
                 pad = DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
                 # Two vias on tracks closer than a pad and its spacing leave a
                 # notch between their pads on the run's layer and a gap on the

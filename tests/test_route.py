@@ -103,3 +103,16 @@ def test_jog_between_close_tracks_keeps_spacing():
         merged = kdb.Region(cell.begin_shapes_rec(layer(ly, metal))).merged()
         errors[metal] = merged.space_check(gap_dbu).count()
     assert errors == {"met1": 0, "met2": 0}
+
+
+def test_via_keeps_via_spacing_from_earlier_vias():
+    """A via closer than via.2 to a via drawn before, of any net, is refused;
+    the same place, or one 0.32 um off, is allowed."""
+    ly = new_layout()
+    cell = ly.create_cell("via_case")
+    r = Router(cell, kdb.DBox(-2.0, -2.0, 2.0, 2.0))
+    r._draw("A", [0.0, 1.0], [0.0], [("met1", 0, 0), ("met2", 0, 0)])
+    assert r._free_via(0.0, 0.0)
+    assert not r._free_via(0.2, 0.0) and not r._free_via(0.0, -0.2)
+    assert not r._free_via(0.25, 0.25)
+    assert r._free_via(0.32, 0.0) and r._free_via(0.0, 0.32)

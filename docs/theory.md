@@ -448,4 +448,8 @@ The five stages add up to the 180 degrees at a higher frequency, so H^5 crosses 
 Note that neither bench then holds the closed ring, whose stages are all alike, and that the coupling check lets this coupling through, because it forbids only couplings between stages two or more apart.
 
 The wiring of `neuron_stage` differs in places from the ring's (c1 to ps2 is 55.9 aF against 16.6 to 93.9 aF for c{k} to ps{k+1} in the ring, c2 to nl is 582 aF against 214 to 254 aF for c{k} to n{k}), and together with the chain's ends this accounts for what remains without the a{k} to a{k+1} lines (up to 16 % in gain and 5 % in frequency).
-Not run: ff_3v0_cold, fs_3v0_cold, any 5.0 V corner, a stage bench with more stages after its load, and a layout that moves a{k} away from a{k+1}.
+We then tried a layout that moves a{k} away from a{k+1}: the gated shaper inverter placed right after the MOS loads (slots MN, MC, MF, ME, MEI, MR, MG, with MF and ME mirrored), so that a{k} ends about 12 um before a{k+1} begins.
+Magic then extracted no capacitor between neighbouring slow nodes, and DRC and LVS passed once the router also kept via.2 between vias of one net from different searches.
+With `python -m jujgen.stagecheck --extracted --corner tt_3v0_cold tt_5v0_cold` (2026-12-25) the gains agreed within 8 %, but the stage product's frequency came 11 to 15 % below the loop's at both corners, so tt_5v0_cold, which passed before, failed as well.
+We kept the committed layout, and took over only the router's via check (the committed cells are unchanged by it).
+Not run: ff_3v0_cold, fs_3v0_cold, the 5.0 V corners other than tt_5v0_cold, and a stage bench with more stages after its load.

@@ -42,8 +42,10 @@ loop: loop gain T = v(fbo)/v(fbi) of the neuron's ring, cut at stage 5's output 
 * Sparse keeps the pivot order that it chose at the first frequency; with
 * its default threshold (pivrel = 1e-3) that order went wrong at a few kHz
 * at 5.0 V, so every pivot is taken as the largest entry of its column.  The
-* sweep still fails at several corners (docs/theory.md, "The loop bench on
-* the 15-inversion chain"); loop_post.py refuses such a sweep.  OUT is
+* sweep still fails at several corners on the schematic, though it solved at
+* all 20 on the extracted neuron_open (signoff run of 2026-12-25; Theory of
+* the neuron, "The loop bench on the 15-inversion chain"); loop_post.py
+* refuses such a sweep.  OUT is
 * not held, because a source there changed which corners fail and solved
 * fewer of them.
 * Sweep 1e-3 Hz to 10 GHz, 40 points a decade.

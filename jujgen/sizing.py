@@ -19,7 +19,7 @@ c to C_c.  Only capacitor lines count: the MOS capacitances are already in the o
 Magic also gives the extracted devices their junction areas (ad, pd), which the schematic
 leaves at 0; that drain capacitance is not added.
 
-Theory (docs/theory.md; Lecture 27, Oscillators, "Negative feedback gain with triple
+Theory (Theory of the neuron; Lecture 27, Oscillators, "Negative feedback gain with triple
 pole"; Oscillators and PLLs slides, "Ring Oscillators", Figure 14.8):
 
 | quantity | formula | unit |

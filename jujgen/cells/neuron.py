@@ -1,4 +1,4 @@
-"""The neuron: a current-starved ring oscillator, its open chain and one stage (docs/theory.md, The circuit)."""
+"""The neuron: a current-starved ring oscillator, its open chain and one stage (Theory of the neuron, The circuit)."""
 from jujgen.circuit import Circuit
 from jujgen.part import Part
 from jujgen.cells.neuron_layout import draw

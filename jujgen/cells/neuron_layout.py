@@ -1,4 +1,4 @@
-"""The neuron's layout, drawn from its circuit (docs/theory.md, The layout)."""
+"""The neuron's layout, drawn from its circuit (Theory of the neuron, The layout)."""
 from collections import defaultdict
 
 from klayout.db import DBox

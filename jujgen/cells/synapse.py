@@ -1,7 +1,7 @@
 """The 4-bit binary-weighted synapse: a pfet mirror of one reference unit and 15
 output units in bits of 1, 2, 4 and 8, each bit switched by its input (B0..B3,
 active high).  Every branch is a self-cascode, so each unit's drain sits at the
-reference unit's drain voltage whatever the output voltage (docs/synapse.md).
+reference unit's drain voltage whatever the output voltage (The synapse, Circuit).
 
     synapse(drawn=True, **kw) -> Part, ports VDD VSS IREF B0 B1 B2 B3 IOUT
 

@@ -1,4 +1,4 @@
-"""The synapse's layout, drawn from its circuit (docs/synapse.md, Layout)."""
+"""The synapse's layout, drawn from its circuit (The synapse, Layout)."""
 from collections import defaultdict
 
 from klayout.db import DBox

@@ -252,8 +252,32 @@ The limits are a mean of at most 4 %^2 (row ratio) and a sigma of at most 2 %
 (row ratio_sigma). The worst corner is tt_5v0_cold, where the systematic 0.7 %
 adds to the mismatch. The run took 16 min 53 s of CPU for 180 runs (160 samples
 and the 20 corners of the code rows), about 5.6 s a run. The same seed in an
-earlier run gave the same figures. A larger run (`make mc N=300` with a fresh
-seed) has not been made yet.
+earlier run gave the same figures.
+
+The sign-off itself runs the bench on the extracted synapse and neuron, with
+its own seed. The `signoff run` of 2026-12-25 on the merged design gave, with
+40 samples a corner (RMS as sqrt(mean^2 + sigma^2)):
+
+| corner | mean e1 (%) | sigma e1 (%) | RMS e1 (%) | mean of max(e1^2, e15^2) (%^2) |
+|---|---|---|---|---|
+| tt_3v0_cold | 0.024 | 1.029 | 1.029 | 1.262 |
+| tt_3v0_hot | 0.103 | 0.731 | 0.738 | 0.638 |
+| tt_5v0_cold | 0.593 | 1.042 | 1.199 | 1.598 |
+| tt_5v0_hot | 0.580 | 0.741 | 0.941 | 0.963 |
+
+A larger run on the extracted netlists, `make mc N=300 SEED=7 J=3` (2026-12-25,
+162 min of CPU on three cores), gave:
+
+| corner | samples | mean e1 (%) | sigma e1 (%) | RMS e1 (%) | mean of max(e1^2, e15^2) (%^2) |
+|---|---|---|---|---|---|
+| tt_3v0_cold | 300 | 0.115 | 1.145 | 1.149 | 1.531 |
+| tt_3v0_hot | 300 | 0.170 | 0.810 | 0.826 | 0.787 |
+| tt_5v0_cold | 300 | 0.680 | 1.167 | 1.349 | 2.107 |
+| tt_5v0_hot | 300 | 0.644 | 0.825 | 1.046 | 1.234 |
+
+The 300-sample sigmas lie 5 to 12 % above the 40-sample ones of the sign-off,
+within the spread that 40 samples allow, and both rows keep about half their
+limit.
 
 The same bench on the extracted synapse (and the extracted neuron) was run
 with `signoff sim signoff/neuron.toml mc --samples 40 --seed 1 -j 3 --corner

@@ -275,8 +275,8 @@ A larger run on the extracted netlists, `make mc N=300 SEED=7 J=3` (2026-12-25,
 | tt_5v0_cold | 300 | 0.680 | 1.167 | 1.349 | 2.107 |
 | tt_5v0_hot | 300 | 0.644 | 0.825 | 1.046 | 1.234 |
 
-The 300-sample sigmas lie 5 to 12 % above the 40-sample ones of the sign-off,
-within the spread that 40 samples allow, and both rows keep about half their
+The 300-sample sigmas lie 11 to 12 % above the 40-sample ones of the sign-off,
+about one standard error of a 40-sample sigma, and both rows keep about half their
 limit.
 
 The same bench on the extracted synapse (and the extracted neuron) was run

@@ -321,6 +321,30 @@ class Router:
         return out
 
 
+def route_all(top, bounds, pitch, nets, order, keepout=(), slow=()):
+    """Route the nets in order into a scratch cell, with keepout shapes
+    [(metal, DBox, net)] and slow met1 boxes; copy the routes into top only
+    when every net is routed.  Returns the list of failures (empty: routed)."""
+    ly = top.layout()
+    scratch = ly.create_cell(top.name + "_routes")
+    r = Router(scratch, bounds, pitch=pitch)
+    r.obstacles_from(nets)
+    for metal, b, net in keepout:
+        r.obstacle(metal, b, net)
+    for b in slow:
+        r.slow("met1", b, 8.0)
+    failed = []
+    for net, area in order:
+        try:
+            r.connect(net, nets[net], area)
+        except RouteError as e:
+            failed.append(str(e))
+    if not failed:
+        top.copy_shapes(scratch)
+    ly.delete_cell(scratch.cell_index())
+    return failed
+
+
 def _groups(pins):
     """Pins split into groups that touch on the same metal, in first-pin order."""
     groups = []

@@ -6,7 +6,7 @@ from klayout.db import DBox
 from jujgen.device import gate_top, mos
 from jujgen.guard import RING, nwell_outer, nwell_ring, ptap_ring
 from jujgen.part import Part, place
-from jujgen.route import PAD, RouteError, Router
+from jujgen.route import PAD, RouteError, route_all
 from jujgen.shapes import box, new_layout, snap
 from jujgen.tech import rule
 
@@ -63,30 +63,6 @@ def bias_rows(n, units_in):
         rows[kind] = ["D"] + [row[j] for j in sorted(row)] + ["D"]
     rows["lead"] = grow + 1
     return rows
-
-
-def route(order, top, route_nets, reserved, slow, inner_w, inner_h):
-    """Route the nets in order into a scratch cell; on success copy the
-    routes into top.  Returns the list of failures (empty: routed)."""
-    ly = top.layout()
-    scratch = ly.create_cell(top.name + "_routes")
-    r = Router(scratch, DBox(-RING, -RING, inner_w + RING, inner_h + RING), pitch=PITCH)
-    r.obstacles_from(route_nets)
-    # met2 keeps off every other net's device pins, so each pin keeps room for its via
-    for b, net in reserved:
-        r.obstacle("met2", b, net)
-    for b in slow:
-        r.slow("met1", b, 8.0)
-    failed = []
-    for net, area in order:
-        try:
-            r.connect(net, route_nets[net], area)
-        except RouteError as e:
-            failed.append(str(e))
-    if not failed:
-        top.copy_shapes(scratch)
-    ly.delete_cell(scratch.cell_index())
-    return failed
 
 
 def draw(c, n, p, open_loop, layout=None, ring=True):
@@ -263,7 +239,9 @@ def draw(c, n, p, open_loop, layout=None, ring=True):
     # it leaves a net unrouted, the rails go before the shared nets instead.
     orders = (chain + shared + local + tail + rails, chain + local + rails + shared + tail)
     for order in orders:
-        failed = route(order, top, route_nets, reserved, slow, inner_w, inner_h)
+        # met2 keeps off every other net's device pins, so each pin keeps room for its via
+        failed = route_all(top, DBox(-RING, -RING, inner_w + RING, inner_h + RING), PITCH,
+                           route_nets, order, [("met2", b, net) for b, net in reserved], slow)
         if not failed:
             break
     if failed:

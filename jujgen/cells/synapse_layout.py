@@ -8,7 +8,7 @@ from jujgen.device import gate_top, mos
 from jujgen.guard import RING, nwell_outer, nwell_ring, ptap_ring
 from jujgen.part import Part, place
 from jujgen.pattern import DUMMY
-from jujgen.route import RouteError, Router
+from jujgen.route import RouteError, route_all
 from jujgen.shapes import box, new_layout, snap
 from jujgen.tech import rule
 
@@ -55,29 +55,6 @@ def unit_matrix(bits=4):
 
 def _length(l, nf=1):
     return snap((nf + 1) * 0.29 + nf * l)
-
-
-def _route(order, top, nets, keepout, slow, bounds):
-    """Route the nets in order into a scratch cell; on success copy the
-    routes into top.  Returns the list of failures (empty: routed)."""
-    ly = top.layout()
-    scratch = ly.create_cell(top.name + "_routes")
-    r = Router(scratch, bounds, pitch=PITCH)
-    r.obstacles_from(nets)
-    for metal, b, net in keepout:
-        r.obstacle(metal, b, net)
-    for b in slow:
-        r.slow("met1", b, 8.0)
-    failed = []
-    for net, area in order:
-        try:
-            r.connect(net, nets[net], area)
-        except RouteError as e:
-            failed.append(str(e))
-    if not failed:
-        top.copy_shapes(scratch)
-    ly.delete_cell(scratch.cell_index())
-    return failed
 
 
 def draw(c, p, layout=None):
@@ -197,7 +174,7 @@ def draw(c, p, layout=None):
               local + shared + inverters + fanout + rails,
               local + inverters + rails + shared + fanout)
     for order in orders:
-        failed = _route(order, top, dict(nets), keepout, slow, bounds)
+        failed = route_all(top, bounds, PITCH, dict(nets), order, keepout, slow)
         if not failed:
             break
     if failed:

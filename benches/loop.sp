@@ -20,13 +20,29 @@ loop: loop gain T = v(fbo)/v(fbi) of the neuron's ring, cut at stage 5's output 
 * (1 mV here), and 1 mV at the slow node is tenths of a volt at the stage
 * output.
 *
-* AC.  T reaches 1e15 at DC at 5.0 V and about 1e26 at 3.0 V; the sweep
-* starts at 1e-3 Hz, w = 6.3e-3 rad/s, below the chain's lowest pole.
-* - LBIG = 1e16 H, 6.3e13 ohm at 1e-3 Hz, does not load FBO (about 1e6 ohm).
-* - CBIG = 1e14 F.  v(fbi) stays the source's while T / (w^2 LBIG CBIG) is
-*   small: 2.5e-11 at 5.0 V; at 3.0 V the ratio exceeds 1 and v(fbi) falls,
-*   which does not change T, since T divides by v(fbi) itself.  Values of
-*   1e18 to 1e24 broke the solve at 3.0 V (v(fbi) read exactly 0).
+* AC.  T reaches 1e15 at DC at 5.0 V and about 1e27 at 3.0 V (ss_3v0_cold);
+* the sweep starts at 1e-3 Hz, w = 6.3e-3 rad/s, below the chain's lowest
+* pole.  The AC source drives FBI through CBIG, and LBIG returns FBO to FBI,
+* which adds T / (w^2 LBIG CBIG) of the source's signal to v(fbi).  T divides
+* by v(fbi) itself, so that part does not enter T; what it does to the solve
+* is below.
+* - LBIG = 1e40 H, a short at DC whatever its value.  The returned part is
+*   then at most 2.5e-23 (T = 1e27 at 1e-3 Hz).  The value was found by
+*   runs, not derived, and sits 16 decades above the least that served:
+*   - 1e16 H (a returned part up to about 25 at 3.0 V): the sweep went
+*     wrong at 8 of the 20 corners, at 5.0 V too, and in earlier runs
+*     mostly between 1 and 12 kHz, where the returned part is small;
+*   - 1e20 H: at 3 corners (the 20 uA sweep at tt_5v0_cold, sf_5v0_cold
+*     and fs_5v0_cold, near 2 mHz);
+*   - 1e24, 1e32, 1e40 and 1e48 H: every corner gave a figure at all three
+*     currents, the same to the five digits printed, and within 0.25 % of
+*     the stage bench's H^5.
+*   Runs: signoff sim of the loop and stage benches on the schematic,
+*   2026-12-25 (Theory of the neuron, "The loop bench on the 15-inversion
+*   chain").
+* - CBIG = 1e14 F, 6.3e11 S at 1e-3 Hz against a few fF of gate load, so FBI
+*   takes the source's signal.  Values of 1e18 to 1e24 broke the solve at
+*   3.0 V (v(fbi) read exactly 0; LBIG was 1e16 H then).
 * - VHN, VHP hold the bias lines IIN and PBIAS for AC.  The late stages
 *   drive up to about 1e9 A into them through the starve devices'
 *   gate-drain capacitance (about 1 fF).  By the estimate T Cgd / CH,
@@ -37,17 +53,15 @@ loop: loop gain T = v(fbo)/v(fbi) of the neuron's ring, cut at stage 5's output 
 *   the same I_in, so it carries under 1 pA and the op point stays the one
 *   I_in sets.  Adding the sources with .if after a first op is not
 *   possible, because any .if in the deck breaks the PDK's parameters.
+* - Every pivot is the largest entry of its column (pivrel = 1).  With
+*   Sparse's default (1e-3) and LBIG at 1e40 H, 9 of the 20 corners stopped
+*   with ngspice errors and the figures of the others moved by up to 3.8 %.
+* - OUT is not held.  With LBIG at 1e16 H, a source there changed which
+*   corners failed and solved fewer of them.
 * An AC source in series between FBO and FBI reads 2^53 with phase 0, since
 * v(fbi) is then the difference of two equal numbers.
-* Sparse keeps the pivot order that it chose at the first frequency; with
-* its default threshold (pivrel = 1e-3) that order went wrong at a few kHz
-* at 5.0 V, so every pivot is taken as the largest entry of its column.  The
-* sweep still fails at several corners on the schematic, though it solved at
-* all 20 on the extracted neuron_open (signoff run of 2026-12-25; Theory of
-* the neuron, "The loop bench on the 15-inversion chain"); loop_post.py
-* refuses such a sweep.  OUT is
-* not held, because a source there changed which corners fail and solved
-* fewer of them.
+* The op and holds lines printed below are judged by loop_post.py: FBO must
+* equal FBI, FBI must sit at V*, and each hold must carry at most 1 nA.
 * Sweep 1e-3 Hz to 10 GHz, 40 points a decade.
 .options pivrel=1
 .param dutv = 0
@@ -80,7 +94,7 @@ iin sup iin dc 5u
 cout out 0 50f
 vhn iin 0 0
 vhp pbias 0 0
-lbig fbo fbi 1e16
+lbig fbo fbi 1e40
 cbig inj fbi 1e14
 vac inj 0 dc 0 ac 1
 

@@ -20,11 +20,19 @@ abs(T) over MAX_STEP_GAIN before the crossing, a missing or garbled file:
 the script says why and exits 1.  An undecided figure is never
 a pass.
 
+Before the sweeps, the DC point that each was taken at is judged from the
+deck's own lines in run.log (seed, op and holds, see OP_LINES): FBO must equal
+FBI within MAX_GAP_V, FBI must lie within MAX_SEED_DEV_V of the seed stage's
+V*, and each bias-line source must carry at most MAX_HOLD_A.  A point that
+ngspice left unsolved (a transient op that stopped short, the late stages at
+the rails) fails there, whatever the sweep then reads.
+
 Prints gain_180 (the least over the currents, V/V), and for each current
 gain_180_<I>ua (V/V) and fosc_<I>ua_mhz (the crossing frequency, MHz).
 """
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -43,6 +51,27 @@ MAX_STEP_DEG = 90.0
 # wrong (at 5.0 V, abs(T) read 1.7e14, then exactly 1 with phase 0)
 MAX_STEP_GAIN = 10.0
 HEADER = ["frequency", "mag", "ph"]
+
+# The DC point.  The deck prints, for each current (ngspice's echo drops commas):
+#   loop seed at 5 uA: V* 1.41519 V
+#   loop op at 5 uA: fbi 1.41519 V fbo 1.41519 V fbo - fbi 0 V
+#   loop holds at 5 uA: iin 1.06632 V with 4.16334E-17 A
+#   loop holds at 5 uA: pbias 1.66111 V with -1.38778E-17 A
+RUN_LOG = "run.log"
+_NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+OP_LINES = {
+    "seed": re.compile(rf"^loop seed at (\S+) uA: V\* {_NUM} V\s*$"),
+    "op": re.compile(rf"^loop op at (\S+) uA: fbi {_NUM} V,? fbo {_NUM} V,? fbo - fbi {_NUM} V\s*$"),
+    "holds": re.compile(rf"^loop holds at (\S+) uA: (iin|pbias) {_NUM} V with {_NUM} A\s*$"),
+}
+# LBIG shorts FBO to FBI at DC, so a solved point has them equal to the digits printed
+MAX_GAP_V = 1e-6
+# the chain's stages sit at the seed stage's V*: in the 60 runs of the
+# schematic at 20 corners (2026-12-25) FBI equalled V* to the six digits
+# printed; an op that stopped elsewhere lay tenths of a volt away
+MAX_SEED_DEV_V = 0.01
+# 0.2 % of the least I_in (0.5 uA); the same 60 runs carried at most 5.7e-14 A
+MAX_HOLD_A = 1e-9
 
 
 class LoopError(Exception):
@@ -120,8 +149,80 @@ def crossing(f, mag, ph):
     return math.exp(lf), math.exp(lm)
 
 
-def figures(directory, currents=CURRENTS, cross=crossing, gain="gain_180", fosc="fosc"):
-    """Every printed figure, from the files in directory, as a dict."""
+def read_op(path, currents=CURRENTS):
+    """{I_in: {'seed': V*, 'fbi', 'fbo', 'gap', 'iin_a', 'pbias_a'}} from the deck's log.
+
+    LoopError if the log is missing, or if any current lacks a line or has
+    one twice.  Lines that start 'loop seed/op/holds' but do not parse are
+    refused too."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path.name}: missing (the deck's DC point cannot be judged)")
+    points = {}
+    for ln in path.read_text(errors="replace").splitlines():
+        ln = ln.strip()
+        if not re.match(r"^loop (seed|op|holds) at ", ln):
+            continue
+        for kind, rx in OP_LINES.items():
+            m = rx.match(ln)
+            if m:
+                break
+        else:
+            raise LoopError(f"{path.name}: cannot read '{ln}'")
+        try:
+            i_ua = float(m.group(1))  # I_in in uA as printed: 0.5, 5, 20
+            nums = [float(x) for x in m.groups()[1:] if x not in ("iin", "pbias")]
+        except ValueError:
+            raise LoopError(f"{path.name}: cannot read '{ln}'") from None
+        if not all(math.isfinite(x) for x in nums):
+            raise LoopError(f"{path.name}: not finite in '{ln}'")
+        pt = points.setdefault(i_ua, {})
+        if kind == "seed":
+            keys = ("seed",)
+        elif kind == "op":
+            keys = ("fbi", "fbo", "gap")
+        else:
+            keys = (f"{m.group(2)}_v", f"{m.group(2)}_a")
+        for key, x in zip(keys, nums):
+            if key in pt:
+                raise LoopError(f"{path.name}: two values of {key} at {i_ua:g} uA")
+            pt[key] = x
+    for _, i_ua, _ in currents:
+        pt = points.get(i_ua, {})
+        lack = [k for k in ("seed", "fbi", "fbo", "gap", "iin_a", "pbias_a") if k not in pt]
+        if lack:
+            raise LoopError(f"{path.name}: no {', '.join(lack)} at {i_ua:g} uA")
+    return points
+
+
+def check_op(directory, currents=CURRENTS):
+    """LoopError unless the DC point of every current is the closed chain's own."""
+    points = read_op(Path(directory) / RUN_LOG, currents)
+    for _, i_ua, _ in currents:
+        pt = points[i_ua]
+        at = f"DC point at {i_ua:g} uA"
+        # the gap is printed at full precision, FBI and FBO to six digits only
+        if abs(pt["gap"]) > MAX_GAP_V:
+            raise LoopError(f"{at}: FBO - FBI is {pt['gap']:.3g} V (FBI {pt['fbi']:g} V, "
+                            f"at most {MAX_GAP_V:g} V): the chain is not closed at DC")
+        if abs(pt["fbi"] - pt["seed"]) > MAX_SEED_DEV_V:
+            raise LoopError(f"{at}: FBI {pt['fbi']:g} V is {pt['fbi'] - pt['seed']:+.3g} V from the "
+                            f"seed stage's V* {pt['seed']:g} V (at most {MAX_SEED_DEV_V:g}): "
+                            f"the op did not solve")
+        for line in ("iin", "pbias"):
+            a = pt[f"{line}_a"]
+            if abs(a) > MAX_HOLD_A:
+                raise LoopError(f"{at}: the source holding {line.upper()} carries {a:.3g} A "
+                                f"(at most {MAX_HOLD_A:g}): the op is not the one I_in sets")
+
+
+def figures(directory, currents=CURRENTS, cross=crossing, gain="gain_180", fosc="fosc",
+            op=None):
+    """Every printed figure, from the files in directory, as a dict.
+
+    op, if given, judges the DC point first (check_op for the loop bench)."""
+    if op is not None:
+        op(directory, currents)
     out = {}
     gains = []
     for tag, _, name in currents:
@@ -138,10 +239,10 @@ def figures(directory, currents=CURRENTS, cross=crossing, gain="gain_180", fosc=
 
 
 def main(argv=None, script="loop_post", currents=CURRENTS, cross=crossing, gain="gain_180",
-         fosc="fosc"):
+         fosc="fosc", op=check_op):
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figs = figures(directory, currents, cross, gain, fosc)
+        figs = figures(directory, currents, cross, gain, fosc, op)
     except LoopError as e:
         print(f"{script}: {e}", file=sys.stderr)
         print(f"{script}: error: {e}")

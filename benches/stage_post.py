@@ -46,7 +46,7 @@ def figures(directory):
 
 
 def main(argv=None):
-    return lp.main(argv, "stage_post", CURRENTS, crossing5, "gain5_180", "fosc5")
+    return lp.main(argv, "stage_post", CURRENTS, crossing5, "gain5_180", "fosc5", op=None)
 
 
 if __name__ == "__main__":

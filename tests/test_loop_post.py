@@ -27,11 +27,34 @@ def chain(a0, n, shift_deg=0.0, per_decade=40):
     return f, np.abs(t), np.degrees(np.angle(t))
 
 
+# the deck's DC lines as ngspice echoes them (tt_3v0_cold, 5 uA, signoff sim of 2026-12-25)
+GOOD_OP = {"seed": 1.41519, "fbi": 1.41519, "fbo": 1.41519, "gap": 0.0,
+           "iin_v": 1.06632, "iin_a": 4.16334e-17, "pbias_v": 1.66111, "pbias_a": -1.38778e-17}
+
+
+def op_lines(i_ua, pt):
+    return (f"loop seed at {i_ua:g} uA: V* {pt['seed']:g} V\n"
+            f"loop op at {i_ua:g} uA: fbi {pt['fbi']:g} V fbo {pt['fbo']:g} V fbo - fbi {pt['gap']:g} V\n"
+            f"loop holds at {i_ua:g} uA: iin {pt['iin_v']:g} V with {pt['iin_a']:g} A\n"
+            f"loop holds at {i_ua:g} uA: pbias {pt['pbias_v']:g} V with {pt['pbias_a']:g} A\n")
+
+
+def write_log(d, change=None, at=5.0):
+    """run.log with GOOD_OP at every current, and change applied at I_in = at."""
+    text = "Circuit: * run at tt, 3 V, -40 C\n"
+    for _, i_ua, _ in lp.CURRENTS:
+        pt = dict(GOOD_OP, **(change or {})) if i_ua == at else GOOD_OP
+        text += op_lines(i_ua, pt) + "No. of Data Rows : 161\n"
+    (Path(d) / lp.RUN_LOG).write_text(text)
+
+
 def write_all(d, gains):
-    """One file a current, three single-pole stages of gain 2 scaled by gains."""
+    """One file a current, three single-pole stages of gain 2 scaled by gains,
+    and the deck's log with a solved DC point."""
     for (_, _, name), g in zip(lp.CURRENTS, gains):
         f, m, p = chain(2.0, 3)
         write(Path(d) / name, f, m * g, p)
+    write_log(d)
 
 
 def run(d):
@@ -146,3 +169,67 @@ def test_fifteen_stages_cross_at_tan12_w0():
     assert fx == pytest.approx(math.tan(math.radians(12)) * F0, rel=0.01)
     assert gx == pytest.approx((1.2 * math.cos(math.radians(12))) ** 15, rel=0.01)
     assert gx == pytest.approx(11.07, rel=0.01)
+
+
+@pytest.mark.parametrize("change,ok", [
+    ({"gap": 0.9e-6}, True), ({"gap": 1.1e-6}, False), ({"gap": -1.1e-6}, False),
+    ({"fbi": 1.41519 + 0.0099, "fbo": 1.41519 + 0.0099}, True),
+    ({"fbi": 1.41519 + 0.0101, "fbo": 1.41519 + 0.0101}, False),
+    ({"fbi": 1.41519 - 0.0101, "fbo": 1.41519 - 0.0101}, False),
+    ({"iin_a": 0.9e-9}, True), ({"iin_a": 1.1e-9}, False), ({"iin_a": -1.1e-9}, False),
+    ({"pbias_a": -0.9e-9}, True), ({"pbias_a": 1.1e-9}, False), ({"pbias_a": -1.1e-9}, False),
+])
+def test_dc_point_limits(tmp_path, change, ok):
+    write_log(tmp_path, change)
+    if ok:
+        lp.check_op(tmp_path)
+    else:
+        with pytest.raises(lp.LoopError, match="DC point at 5 uA"):
+            lp.check_op(tmp_path)
+
+
+def test_unsolved_dc_point_fails_the_script(tmp_path):
+    """ss_3v0_cold, 0.5 uA, with the chain closed through a slow filter: the
+    transient op stopped with FBI at 0.45 V and FBO at 3.0 V, and its sweep
+    read a gain of 4e-35 that the sweep's own guards let through."""
+    write_all(tmp_path, (1, 1, 1))
+    write_log(tmp_path, {"fbi": 0.454656, "fbo": 2.99669, "gap": 2.54204,
+                         "iin_a": 8.34211e-08, "pbias_a": 1.70437e-07}, at=0.5)
+    out = run(tmp_path)
+    assert out.returncode != 0 and "not closed at DC" in out.stderr
+
+
+def test_missing_log_fails(tmp_path):
+    write_all(tmp_path, (1, 1, 1))
+    (tmp_path / lp.RUN_LOG).unlink()
+    out = run(tmp_path)
+    assert out.returncode != 0 and "run.log: missing" in out.stderr
+
+
+@pytest.mark.parametrize("drop", ["loop seed at 20", "loop op at 0.5", "loop holds at 5 uA: pbias"])
+def test_missing_dc_line_fails(tmp_path, drop):
+    write_log(tmp_path)
+    path = tmp_path / lp.RUN_LOG
+    path.write_text("".join(ln + "\n" for ln in path.read_text().splitlines()
+                            if not ln.startswith(drop)))
+    with pytest.raises(lp.LoopError, match="no "):
+        lp.check_op(tmp_path)
+
+
+@pytest.mark.parametrize("bad", ["loop op at 5 uA: fbi 1.41519 V fbo nan V fbo - fbi 0 V",
+                                 "loop holds at 5 uA: iin 1.06632 V with 4.2E-17A",
+                                 "loop seed at 5 uA: V* 1.415.19 V"])
+def test_garbled_dc_line_fails(tmp_path, bad):
+    write_log(tmp_path)
+    path = tmp_path / lp.RUN_LOG
+    path.write_text(path.read_text() + bad + "\n")
+    with pytest.raises(lp.LoopError, match="cannot read"):
+        lp.check_op(tmp_path)
+
+
+def test_dc_line_twice_fails(tmp_path):
+    write_log(tmp_path)
+    path = tmp_path / lp.RUN_LOG
+    path.write_text(path.read_text() + op_lines(20.0, GOOD_OP))
+    with pytest.raises(lp.LoopError, match="two values"):
+        lp.check_op(tmp_path)

@@ -357,30 +357,32 @@ The loop bench measures T = v(FBO)/v(FBI) of `neuron_open` with the loop closed 
 
 The stage gains come from the stage bench's H at 1 mHz and the loop bench's seed sweeps, the chain gains from the loop bench's sweep at 1 mHz (signoff sim of the loop bench on the schematic, 2026-12-25). At 5.0 V the starved inverter's input sits near 3.5 V at the ring's DC point, where its pfet starve source is in triode and the starved inverter gains only 3.6. At 3.0 V the DC point is mid-rail and every inverter of the stage is at its high-gain point.
 
-We found four traps in turn, each in runs of 2026-12-25 on the schematic.
+We found five traps in turn, each in runs of 2026-12-25 on the schematic.
 
-**The DC point.** ngspice cannot find the DC point of the closed chain from scratch. It gives up after gmin and source stepping and returns a snapshot of its transient op, in which FBI and FBO differ and T is meaningless (about 1e-13 at tt_5v0_cold, 0.5 uA). The stages are the same circuit at DC, so the bench seeds every node of the chain from one open stage at V*, the input where its output equals its input. A stage's gain reaches 1e5 at 3.0 V, so V* must be known to about 1e-9 V. An op of the stage at a fixed input is not good enough: ngspice stops once a node moves less than reltol of its voltage, about 1 mV at the slow node, and at ss_3v0_cold an op at the V* found by the sweeps put the stage output at 0.224 V instead of 1.409 V. The bench therefore finds V* by five DC sweeps of a small series source about a full-precision one, and interpolates every inner node from the last sweep. The seeds pass through `alterparam`, which takes six digits, as text plus remainder. With FBI seeded too, the op then converges at once and stage 5 sits where stage 1 does (c1 = c5 = 2.22255 V at tt_5v0_cold, 0.5 uA).
+**The DC point.** ngspice cannot find the DC point of the closed chain from scratch. It gives up after gmin and source stepping and returns a snapshot of its transient op, in which FBI and FBO differ and T is meaningless (about 1e-13 at tt_5v0_cold, 0.5 uA). The stages are the same circuit at DC, so the bench seeds every node of the chain from one open stage at V*, the input where its output equals its input. A stage's gain reaches 1e5 at 3.0 V, so V* must be known to about 1e-9 V. An op of the stage at a fixed input is not good enough: ngspice stops once a node moves less than reltol of its voltage, about 1 mV at the slow node, and at ss_3v0_cold an op at the V* found by the sweeps put the stage output at 0.224 V instead of 1.409 V. The bench therefore finds V* by five DC sweeps of a small series source about a full-precision one, and interpolates every inner node from the last sweep. The seeds pass through `alterparam`, which takes six digits, as text plus remainder. With FBI seeded too, the op of the chain converges at once, in all 60 runs of the LBIG table below, and stage 5 sits where stage 1 does (c1 = c5 = 2.22255 V at tt_5v0_cold, 0.5 uA). ngspice's transient fallback appears only in the seed stage's DC sweeps, at one point each at tt_3v0_cold, ss_3v0_cold, ss_3v0_hot and fs_3v0_cold.
+
+`loop_post.py` judges that point before any sweep, from the lines the deck prints: FBO - FBI within 1 uV, FBI within 10 mV of the seed stage's V*, and at most 1 nA in each bias-line source. The check was added after a trial that closed the chain through a slow filter in place of LBIG: there the transient fallback stopped with FBI at 0.45 V and FBO at 3.0 V (ss_3v0_cold, 0.5 uA), and the sweep read a gain of 4e-35 that the sweep's own guards let through.
 
 **A shared inner net.** With one EN inverter driving the heads and reset devices of all five stages, the late stages (1e12 V of AC and more at 3.0 V) drove the shared enb net through the devices' gate capacitance, and stage 1's shaper output c1 collapsed at low frequency (c1/a1 fell from 62 at DC to 2.5e-4 at 1 Hz at ss_3v0_cold, 5 uA). Grounding n2 for AC restored stage 1's own gain. The neuron now gives every stage its own EN inverter, and `tests/test_neuron.py` checks that no inner net is shared by two stages. In the ring the five contributions are spaced by 144 degrees and cancel to first order, so this was a hazard of the open chain, not of the oscillator.
 
-**The holding elements.** CBIG and the bias-line capacitors CHN and CHP (since replaced, see below) must be large against T times the coupling capacitance, but values of 1e18 F to 1e24 F broke the AC solve: v(fbi) read exactly 0 at every frequency at ss_3v0_cold, 20 uA. CBIG stays at 1e14 F and LBIG at 1e16 H, and the deck states the margins in its comments. An AC source in series between FBO and FBI, which needs no large elements, does not work at this gain: v(fbi) is then the difference of two nearly equal numbers, and T read 2^53 with phase 0.
+**The bias lines.** At 1 mHz the late stages carry up to 1e26 V of AC, and through the starve devices' gate-drain capacitance (about 1 fF) they push up to about 1e9 A into IIN and PBIAS. Capacitors of 1e14 F let IIN move by about 1e-3 V, which stage 1 then amplifies through the whole chain, and larger ones (1e18 F to 1e24 F) broke the AC solve (v(fbi) read exactly 0 at ss_3v0_cold, 20 uA). The deck therefore holds IIN and PBIAS with voltage sources (VHN, VHP), each set by `alter` at full precision to the bias voltage that the seed stage's own bias branch reads at the same I_in. They carry at most 5.7e-14 A in the 60 runs with LBIG at 1e40 H, so I_in keeps its meaning. Adding the sources only after a first op is not possible, because any `.if` in the deck breaks the PDK's parameters.
 
-**The AC solve.** Even with a good DC point the sweep goes wrong at many corners, mostly between 1 kHz and 12 kHz. There T turns 180 degrees from one point to the next, or jumps by up to 1e24 times, or reads exactly 1. Sparse keeps the pivot order that it chose at the first frequency, and pivoting on the largest entry (`pivrel = 1`) cleared some corners and not others. An `ac` of one point at a time was still noisy between 300 Hz and 3.5 kHz at tt_5v0_cold, so the order is not the only cause. Holding OUT for AC with 1 kohm let tt_5v0_cold through, so the buffer's output, which carries about 1e17 V of AC, takes part, but most 5.0 V corners still failed with it. Each variant of the deck that we ran (holding elements fixed or sized from the gain, with and without `pivrel = 1`, two seed searches, KLU in place of Sparse) solved a different set of 7 to 11 corners, and none solved both tt_3v0_cold and tt_5v0_cold. A likely cause, which we have not tested: the AC solution spans 1 V at FBI to 1e15 V (5.0 V) or 1e26 V (3.0 V) at the late stages, and the rounding errors of the LU factors scale with the largest values, so the early nodes are lost unless the pivot order happens to keep the chain triangular. One stage spans at most 2.6e5, and the stage bench solves at every corner.
+**The AC solve.** With LBIG at 1e16 H the sweep went wrong at several corners, mostly between 1 kHz and 12 kHz: T turned 180 degrees from one point to the next, jumped by up to 1e24 times, or read exactly 1. Pivoting on the largest entry of each column (`pivrel = 1`), holding OUT, sizing the holding elements from the chain's gain, and KLU in place of Sparse each solved a different set of 7 to 15 corners, and none solved both tt_3v0_cold and tt_5v0_cold. An AC source in series between FBO and FBI, which needs no large elements, does not work at this gain: v(fbi) is then the difference of two nearly equal numbers, and T read 2^53 with phase 0.
 
-A sweep that went wrong once read abs(T) = 1 at 0.56 Hz (fs_5v0_cold, 0.5 uA), which would have passed the row. `loop_post.py` therefore also refuses a sweep in which abs(T) changes more than 10 times between two points before the crossing. Five poles change it by at most about 1.3 times a point; the largest step in the sweeps it accepted was 1.87 times (ff_3v0_hot, 5 uA), and the false one was 3.8e10 times. With CHN and CHP the loop bench gave a figure at 10 corners, and at every one of them it equalled the stage bench's H^5 within 0.25 % (signoff run and stage bench runs of 2026-12-25; for example 5.444e22 against 5.442e22 at tt_3v0_hot). KLU let a false figure through the guard (1.84 at ff_3v0_hot, where H^5 gives 6.7e20), which is one more reason it is not used. The loop row stands open at the corners where the bench fails (`neuron:spec:loop_gain/schematic`), and the stage product below is the second simulation of the figure.
+What cleared it is a far larger LBIG. An inductor is a short at DC whatever its value, so the DC point does not change. `signoff sim signoff/neuron.toml loop --schematic` (2026-12-25), with `pivrel = 1` throughout:
 
-**Bias lines held by sources.** At 1 mHz the late stages carry up to 1e26 V of AC, and through the starve devices' gate-drain capacitance (about 1 fF) they push up to about 1e9 A into IIN and PBIAS. With 1e14 F that moves IIN by about 1e-3 V, which stage 1 then amplifies through the whole chain, so the bench held a parasitic loop of its own. The deck now holds IIN and PBIAS with voltage sources (VHN, VHP) in place of CHN and CHP, because a source holds its node exactly and adds no large entry to the matrix. We wanted to add the sources only after a first op with the current source alone, but any `.if` in the deck breaks the PDK's parameters (undefined parameters in the resistor and capacitor models), and a series resistor set to 0 becomes 1e-12 ohm, which is a large entry again. Each source is therefore set, by `alter` at full precision, to the bias voltage that the seed stage's own bias branch reads at the same I_in. The op before the sweep shows that this keeps I_in's meaning: the sources carry at most 0.26 pA over the 60 runs, and FBO equals FBI at DC to the last digit printed in all 60.
+| LBIG (H) | corners with a figure | sweeps refused |
+|---|---|---|
+| 1e16 (the deck before) | 12 of 20 | the 20 uA sweep at tt_5v0_cold, ss_3v0_cold, ss_3v0_hot, sf_3v0_hot, sf_5v0_cold, fs_3v0_cold, fs_5v0_cold and fs_5v0_hot; an earlier run of the same deck, before the input diode became four units, gave 14 of 20 with other sweeps refused |
+| 1e20 | 17 of 20 | the 20 uA sweep at tt_5v0_cold, sf_5v0_cold and fs_5v0_cold, near 2 mHz |
+| 1e24, 1e32, 1e40, 1e48 | 20 of 20 | none; the four runs print the same 140 figures to five digits |
+| 1e40 without `pivrel = 1` | 11 of 20 | 9 corners stopped on ngspice errors ("argument out of range for divide"); the figures of the others moved by up to 3.8 % |
 
-`signoff sim signoff/neuron.toml loop --schematic -j 3` (2026-12-25) gave a figure at 14 of the 20 corners, and 52 of the 60 sweeps passed `loop_post.py`. Its guards are unchanged.
+The deck uses 1e40 H, 16 decades above the least value that served. The value comes from these runs and is not derived. The part of v(fbi) that returns through LBIG, T / (w^2 LBIG CBIG), does not explain the failures alone: at 1e16 H it is above 1 at 3.0 V and 1 mHz, but at 5.0 V the sweeps went wrong between 0.2 Hz and a few kHz, where it is below 1e-16. The likely cause named before, rounding in a solution that spans 1 V to 1e26 V, is not borne out either, since the same span solves with the larger inductor.
 
-| outcome | corners |
-|---|---|
-| figure | tt_3v0_cold, tt_3v0_hot, tt_5v0_hot, ss_3v0_cold, ss_3v0_hot, ss_5v0_cold, ss_5v0_hot, ff_3v0_hot, ff_5v0_cold, sf_3v0_hot, sf_5v0_hot, fs_3v0_hot, fs_5v0_cold, fs_5v0_hot |
-| refused | tt_5v0_cold (5 uA), ff_3v0_cold (20 uA), ff_5v0_hot (0.5 uA), sf_3v0_cold (20 uA), sf_5v0_cold (0.5 and 5 uA), fs_3v0_cold (20 uA) |
+With LBIG at 1e40 H the loop bench gives a figure at all 20 corners and all three currents. The least gain_180 is 6.4676e10 at ff_5v0_hot (0.5 uA, 0.1332 MHz), and the greatest corner figure is 8.0172e24 at ss_3v0_cold. The jump guard of `loop_post.py` (at most 10 times between two points before the crossing) stays: a sweep that went wrong once read abs(T) = 1 at 0.56 Hz (fs_5v0_cold, 0.5 uA, LBIG 1e16 H), which would have passed the row. Five poles change abs(T) by at most about 1.3 times a point.
 
-The least gain_180 is 1.2008e11 at fs_5v0_hot (0.5 uA, 0.0638 MHz). Against the stage bench's H^5 at all 20 corners (`signoff sim signoff/neuron.toml stage --schematic -j 3`, same day), 49 of the 52 accepted figures agree within 0.25 % in gain and frequency. The exceptions are ss_3v0_hot at 5 uA (1.4 % in gain) and ff_3v0_cold at 5 uA, where the loop read 1.208e24 against 9.464e23 (0.78 in gain, 0.45 % in frequency). That value is wrong, because a run with OUT also held read 9.4644e23 there, and it passes both the guards and the 1.5x check. It publishes no corner figure only because the same corner's 20 uA sweep was refused.
-
-The failures are still of the kind described under "The AC solve", and the set moves with details that should not matter. At ff_5v0_hot the 5 uA sweep solved when it ran alone and failed when it followed the 0.5 uA run, whose seeds serve as the next search's start. A first run with the seed values passed through `alterparam` instead of `alter` failed at tt_5v0_cold, ff_5v0_hot, sf_3v0_cold, sf_5v0_cold and fs_3v0_cold (15 corners with a figure), and read 1.389e24 at ff_3v0_cold, 5 uA. Holding OUT as well, with a source set where it carries no current, let tt_5v0_cold, sf_3v0_cold and sf_5v0_cold through. The same run failed at tt_5v0_hot, ss_3v0_cold, ss_3v0_hot, ss_5v0_hot, ff_5v0_cold, ff_5v0_hot and sf_5v0_cold (13 corners), so the deck does not hold OUT. None of these variants solved all 20 corners. The bias-line parasitic loop was real but was not the main cause, which remains the rounding of a solution that spans 1 V to 1e26 V.
+One wrong figure passed every guard under the old deck: at ff_3v0_cold, 5 uA, the loop read 1.208e24 where the stage product gave 0.78 times that (1.5x and 10 % let it through). With LBIG at 1e40 H the two agree there within 0.01 %, but the guards would still accept such a sweep, so `miss:loop_guard` stays listed.
 
 ## Stage product against the loop bench
 
@@ -388,22 +390,22 @@ The loop bench solves the five stages in one matrix, so we check its figure agai
 
 The stage's gain at 1 mHz is 180 to 2.6e5 over the 20 corners, and the stage bench solves at every corner (`signoff sim` of the stage bench on the schematic at 20 corners, 2026-12-25).
 
-The comparison below was made by `python -m jujgen.stagecheck` on 2026-12-25 with two exploration copies of the loop deck, because no single version solved both corners. At tt_3v0_cold the loop deck had its holding elements sized from the chain's gain and no `pivrel` setting. At tt_5v0_cold it had the same sizing plus `pivrel = 1`. Neither copy is the committed deck.
+`python -m jujgen.stagecheck --corner tt_3v0_cold tt_5v0_cold` (2026-12-25, the committed loop deck with LBIG at 1e40 H) passes both corners at all three currents:
 
 | corner | I_in (uA) | gain_180 loop | gain5_180 stage | stage / loop | fosc loop (MHz) | fosc5 stage (MHz) | stage / loop |
 |---|---|---|---|---|---|---|---|
-| tt_3v0_cold | 0.5 | 1.303e23 | 1.303e23 | 1.000 | 0.0004559 | 0.0004559 | 1.000 |
-| tt_3v0_cold | 5 | 3.463e25 | 3.463e25 | 1.000 | 0.008487 | 0.008486 | 1.000 |
-| tt_3v0_cold | 20 | 9.574e25 | 9.558e25 | 0.998 | 0.1329 | 0.1327 | 0.999 |
-| tt_5v0_cold | 0.5 | 9.849e14 | 9.849e14 | 1.000 | 0.1118 | 0.1118 | 1.000 |
-| tt_5v0_cold | 5 | 4.249e14 | 4.248e14 | 1.000 | 0.8219 | 0.8217 | 1.000 |
-| tt_5v0_cold | 20 | 6.443e13 | 6.44e13 | 1.000 | 1.144 | 1.144 | 1.000 |
+| tt_3v0_cold | 0.5 | 1.213e23 | 1.213e23 | 1.000 | 0.0005368 | 0.0005368 | 1.000 |
+| tt_3v0_cold | 5 | 5.388e25 | 5.388e25 | 1.000 | 0.01104 | 0.01104 | 1.000 |
+| tt_3v0_cold | 20 | 9.043e25 | 9.027e25 | 0.998 | 0.1461 | 0.1459 | 0.998 |
+| tt_5v0_cold | 0.5 | 9.858e14 | 9.858e14 | 1.000 | 0.1271 | 0.1271 | 1.000 |
+| tt_5v0_cold | 5 | 3.857e14 | 3.856e14 | 1.000 | 0.8906 | 0.8904 | 1.000 |
+| tt_5v0_cold | 20 | 5.224e13 | 5.222e13 | 1.000 | 1.063 | 1.063 | 1.000 |
 
-Where the loop bench solves, it agrees with the stage product within 0.2 %, at ss_3v0_cold too (same comparison, 0.998 to 1.000). This is the theory's loop gain -A0^N/(1+s/w0)^N measured stage by stage, with the stage's own poles in place of the single pole. The figures are far above 1 because the five slow nodes put five poles close together under a DC gain of about 1e12 to 1e27: the extra phase reaches 180 degrees at 0.73 of that pole, where abs(T) is still about 0.35 of the DC gain. With the sources on the bias lines, `python -m jujgen.stagecheck --corner tt_3v0_cold tt_5v0_cold` (run of 2026-12-25) passes tt_3v0_cold at all three currents (stage / loop 0.998 to 1.000 in gain, 0.999 to 1.000 in frequency). It exits 1 because the loop bench gives no figure at tt_5v0_cold, where the 5 uA sweep is refused, so `miss:stagecheck` stays listed.
+The same command at all 20 corners (`-j 3`, 4 min 43 s wall) compared all 60 currents and passed every one, with stage / loop from 0.998 to 1.000 in gain and in frequency. This is the theory's loop gain -A0^N/(1+s/w0)^N measured stage by stage, with the stage's own poles in place of the single pole. The figures are far above 1 because the five slow nodes put five poles close together under a DC gain of about 1e12 to 1e27: the extra phase reaches 180 degrees at 0.73 of that pole, where abs(T) is still about 0.35 of the DC gain.
 
 ### Stage product on the extracted netlists
 
-On the extracted netlists `python -m jujgen.stagecheck --extracted` (run of 2026-12-25) passes tt_5v0_cold but fails tt_3v0_cold, ss_3v0_cold, ff_3v0_cold and fs_3v0_cold, with the stage product's crossing 12 to 66 % below the loop's.
+On the extracted netlists `python -m jujgen.stagecheck --extracted` (run of 2026-12-25) passes tt_5v0_cold but fails tt_3v0_cold, ss_3v0_cold, ff_3v0_cold and fs_3v0_cold, with the stage product's crossing 12 to 66 % below the loop's. A rerun with the loop deck's LBIG at 1e40 H (same day) gave the same ratios to the three digits printed, so the solve is not the cause there.
 We traced this at tt_3v0_cold and ss_3v0_cold to the coupling between neighbouring slow nodes, a{k} to a{k+1}, which Magic extracts as 1.73 to 1.78 aF (1.76 aF between a1 and a2 of `neuron_stage`).
 Neither the AC solve nor the wiring of `neuron_stage` is the main cause.
 

@@ -190,32 +190,32 @@ C_a,top and C_a,bottom are read on the seed stage with its input held at a rail,
 The DC point has no easy Newton start, so the bench seeds it from one open stage as the `loop` bench does (the deck's comments give the method).
 Values at 5 of the 18 points, from the op runs of the next section.
 
-tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/helper_op/sizing`, 2026-12-25):
+tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/sizing_tt_5v0_cold`, 2026-12-25, after the input diode became four units):
 
 | I_in (uA) | I_n, I_p (uA) | I stage (uA) | V* (V) | V_trip (V) | V_c (V) | C_a bottom, trip, top (fF) | C_gd in, shaper (fF) | G_sh (uS) | C_c (fF) | t_sh fall, rise (ns) | ramps fall, rise (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 0.114, 0.115 | 0.112 | 3.822 | 2.242 | 2.223 | 41.8, 52.9, 44.9 | 0.74, 0.31 | 94.0 | 4.75 | 10.2, 11.4 | 1223, 960.7 |
-| 4.57 | 1.04, 1.05 | 1.03 | 3.551 | 2.241 | 2.263 | 41.8, 51.9, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 3.37, 3.69 | 132.4, 104.4 |
-| 20 | 4.6, 4.61 | 4.51 | 3.009 | 2.240 | 2.310 | 41.8, 50.7, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 1.6, 1.73 | 29.63, 23.44 |
-| 1 | 0.227, 0.229 | 0.223 | 3.764 | 2.242 | 2.233 | 41.8, 52.9, 44.9 | 0.74, 0.31 | 94.0 | 4.74 | 7.25, 8.03 | 614, 482.9 |
-| 10 | 2.29, 2.3 | 2.25 | 3.338 | 2.240 | 2.284 | 41.8, 50.9, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 2.26, 2.46 | 59.62, 47.09 |
+| 0.5 | 0.13, 0.132 | 0.128 | 3.812 | 2.242 | 2.225 | 41.8, 52.9, 44.9 | 0.74, 0.31 | 94.0 | 4.75 | 9.55, 10.6 | 1068, 839.1 |
+| 4.57 | 1.18, 1.18 | 1.16 | 3.525 | 2.241 | 2.266 | 41.8, 51.7, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 3.17, 3.47 | 117, 92.32 |
+| 20 | 5.1, 5.12 | 5 | 2.942 | 2.240 | 2.315 | 41.8, 50.7, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 1.52, 1.64 | 26.7, 21.12 |
+| 1 | 0.259, 0.262 | 0.255 | 3.751 | 2.242 | 2.236 | 41.8, 52.8, 44.9 | 0.74, 0.31 | 94.0 | 4.74 | 6.78, 7.5 | 536.1, 421.8 |
+| 10 | 2.56, 2.57 | 2.52 | 3.296 | 2.240 | 2.288 | 41.8, 50.8, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 2.14, 2.32 | 53.26, 42.08 |
 
-tt_3v0_cold (`python -m jujgen.sizing --corner tt_3v0_cold --out build/helper_op/sizing`, 2026-12-25):
+tt_3v0_cold (`python -m jujgen.sizing --corner tt_3v0_cold --out build/sizing_tt_3v0_cold`, 2026-12-25, after the input diode became four units):
 
 | I_in (uA) | I_n, I_p (uA) | I stage (uA) | V* (V) | V_trip (V) | V_c (V) | C_a bottom, trip, top (fF) | C_gd in, shaper (fF) | G_sh (uS) | C_c (fF) | t_sh fall, rise (ns) | ramps fall, rise (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.5 | 0.111, 0.111 | 0.107 | 1.471 | 1.347 | 1.351 | 41.5, 49.4, 44.6 | 0.75, 0.31 | 49.1 | 4.69 | 10.7, 11.8 | 722.6, 575.4 |
-| 4.57 | 1.02, 1.02 | 0.969 | 1.432 | 1.347 | 1.353 | 41.5, 49.4, 44.6 | 0.75, 0.31 | 49.1 | 4.69 | 3.54, 3.9 | 78.57, 62.56 |
-| 20 | 4.52, 4.52 | 2.89 | 1.354 | 1.347 | 1.357 | 41.5, 49.4, 44.6 | 0.74, 0.31 | 49.1 | 4.69 | 1.68, 1.85 | 17.78, 14.16 |
-| 1 | 0.222, 0.222 | 0.213 | 1.478 | 1.347 | 1.351 | 41.5, 49.4, 44.6 | 0.75, 0.31 | 49.1 | 4.69 | 7.58, 8.38 | 362.3, 288.5 |
-| 10 | 2.25, 2.25 | 1.94 | 1.373 | 1.347 | 1.356 | 41.5, 49.4, 44.6 | 0.74, 0.31 | 49.1 | 4.69 | 2.39, 2.63 | 35.7, 28.43 |
+| 0.5 | 0.127, 0.127 | 0.122 | 1.472 | 1.347 | 1.351 | 41.5, 49.4, 44.6 | 0.75, 0.31 | 49.1 | 4.69 | 10, 11.1 | 630.8, 502.3 |
+| 4.57 | 1.15, 1.15 | 1.09 | 1.423 | 1.347 | 1.353 | 41.5, 49.4, 44.6 | 0.75, 0.31 | 49.1 | 4.69 | 3.33, 3.67 | 69.56, 55.38 |
+| 20 | 5.01, 5.01 | 3.02 | 1.353 | 1.347 | 1.357 | 41.5, 49.4, 44.6 | 0.74, 0.31 | 49.1 | 4.69 | 1.6, 1.76 | 16.02, 12.76 |
+| 1 | 0.254, 0.254 | 0.244 | 1.479 | 1.347 | 1.351 | 41.5, 49.4, 44.6 | 0.75, 0.31 | 49.1 | 4.69 | 7.09, 7.83 | 316.3, 251.9 |
+| 10 | 2.52, 2.52 | 2.1 | 1.368 | 1.347 | 1.356 | 41.5, 49.4, 44.6 | 0.74, 0.31 | 49.1 | 4.69 | 2.26, 2.48 | 31.92, 25.41 |
 
 C_a: gates of MCN1, MCP1, MFN1, MFP1 (cgg + overlaps) and drains of MN1, MP1 (cdd + cgdo + capbd) on a1.
 The bottom and top values are the same sum on the seed stage with a1 at 0 V and at VDD.
 C_c: gates of MGN1, MGP1 and drains of MFN1, MFP1, MRN1 on c1.
 "ramps" are Q_fall / I_n and Q_rise / I_p.
 The schematic gives no junction areas (ad = as = 0), so capbd is near 0; extraction will add it.
-At 3.0 V and high currents the stage current at the DC point (2.89 uA at 20 uA) falls below the bias branch's 4.52 uA, because the starve devices leave saturation there.
+At 3.0 V and high currents the stage current at the DC point (3.02 uA at 20 uA) falls below the bias branch's 5.01 uA, because the starve devices leave saturation there.
 During a ramp one inverter device is fully on and the starve device's drain sits far from its rail, so the prediction uses the bias branch's current.
 
 Across all 20 corners at 0.5, 5 and 20 uA the seeded DC point solved in every run (`signoff sim signoff/neuron.toml op --schematic --at iin_ua=0.5,5,20 -j 3`, 2026-12-25).
@@ -227,58 +227,59 @@ Each table comes from one run of `python -m jujgen.sizing` on the schematic netl
 It ran `signoff sim signoff/neuron.toml op --schematic --corner C --at iin_ua=...` at the 18 points, then `signoff sim signoff/neuron.toml fi --schematic --corner C`.
 "f simulated" is the fi bench's `fmhz_<I>`: 4 divided by the time of the last 4 measured periods of OUT.
 
-tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/helper_op/sizing`, 2026-12-25):
+tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/sizing_tt_5v0_cold`, 2026-12-25, after the input diode became four units):
 
 | I_in (uA) | f slow node (MHz) | f shaper stage (MHz) | f simulated (MHz) | sim / slow node | sim / shaper stage |
 |---|---|---|---|---|---|
-| 0.5 | 0.0865 | 0.0907 | 0.08838 | 1.022 | 0.974 |
-| 0.639 | 0.1104 | 0.1156 | 0.1108 | 1.004 | 0.959 |
-| 0.818 | 0.141 | 0.1473 | 0.1414 | 1.003 | 0.959 |
-| 1.05 | 0.1802 | 0.188 | 0.1807 | 1.003 | 0.962 |
-| 1.34 | 0.2306 | 0.2399 | 0.231 | 1.002 | 0.963 |
-| 1.71 | 0.2953 | 0.3064 | 0.2948 | 0.998 | 0.962 |
-| 2.19 | 0.3787 | 0.3916 | 0.3733 | 0.986 | 0.953 |
-| 2.8 | 0.4863 | 0.5008 | 0.4795 | 0.986 | 0.957 |
-| 3.58 | 0.6254 | 0.6407 | 0.6076 | 0.972 | 0.948 |
-| 4.57 | 0.8054 | 0.8201 | 0.7691 | 0.955 | 0.938 |
-| 5.85 | 1.038 | 1.05 | 0.9846 | 0.948 | 0.938 |
-| 7.48 | 1.339 | 1.344 | 1.256 | 0.938 | 0.935 |
-| 9.56 | 1.723 | 1.717 | 1.605 | 0.931 | 0.934 |
-| 12.2 | 2.213 | 2.19 | 2.029 | 0.917 | 0.926 |
-| 15.6 | 2.836 | 2.788 | 2.583 | 0.911 | 0.926 |
-| 20 | 3.633 | 3.546 | 3.328 | 0.916 | 0.939 |
-| 1 | 0.1723 | 0.1798 | 0.1737 | 1.008 | 0.966 |
-| 10 | 1.804 | 1.795 | 1.679 | 0.931 | 0.935 |
+| 0.5 | 0.09905 | 0.1038 | 0.09948 | 1.004 | 0.959 |
+| 0.639 | 0.1265 | 0.1323 | 0.126 | 0.997 | 0.953 |
+| 0.818 | 0.1615 | 0.1686 | 0.1625 | 1.006 | 0.964 |
+| 1.05 | 0.2064 | 0.215 | 0.2032 | 0.985 | 0.945 |
+| 1.34 | 0.2638 | 0.2741 | 0.264 | 1.001 | 0.963 |
+| 1.71 | 0.3374 | 0.3495 | 0.3331 | 0.987 | 0.953 |
+| 2.19 | 0.432 | 0.4457 | 0.4256 | 0.985 | 0.955 |
+| 2.8 | 0.5535 | 0.5686 | 0.5396 | 0.975 | 0.949 |
+| 3.58 | 0.7102 | 0.7255 | 0.6806 | 0.958 | 0.938 |
+| 4.57 | 0.9125 | 0.9261 | 0.8722 | 0.956 | 0.942 |
+| 5.85 | 1.173 | 1.182 | 1.103 | 0.940 | 0.933 |
+| 7.48 | 1.507 | 1.507 | 1.408 | 0.935 | 0.934 |
+| 9.56 | 1.931 | 1.918 | 1.786 | 0.925 | 0.931 |
+| 12.2 | 2.471 | 2.438 | 2.293 | 0.928 | 0.941 |
+| 15.6 | 3.157 | 3.094 | 2.865 | 0.908 | 0.926 |
+| 20 | 4.032 | 3.923 | 3.626 | 0.899 | 0.924 |
+| 1 | 0.1974 | 0.2057 | 0.196 | 0.993 | 0.953 |
+| 10 | 2.02 | 2.004 | 1.871 | 0.926 | 0.934 |
 
-tt_3v0_cold (`python -m jujgen.sizing --corner tt_3v0_cold --out build/helper_op/sizing`, 2026-12-25):
+tt_3v0_cold (`python -m jujgen.sizing --corner tt_3v0_cold --out build/sizing_tt_3v0_cold`, 2026-12-25, after the input diode became four units):
 
 | I_in (uA) | f slow node (MHz) | f shaper stage (MHz) | f simulated (MHz) | sim / slow node | sim / shaper stage |
 |---|---|---|---|---|---|
-| 0.5 | 0.15 | 0.1514 | 0.1511 | 1.007 | 0.998 |
-| 0.639 | 0.1916 | 0.193 | 0.1918 | 1.001 | 0.994 |
-| 0.818 | 0.2448 | 0.2459 | 0.2445 | 0.999 | 0.994 |
-| 1.05 | 0.3129 | 0.3135 | 0.3106 | 0.992 | 0.991 |
-| 1.34 | 0.4003 | 0.3998 | 0.3967 | 0.991 | 0.992 |
-| 1.71 | 0.5124 | 0.5098 | 0.5086 | 0.993 | 0.998 |
-| 2.19 | 0.6561 | 0.6502 | 0.6507 | 0.992 | 1.001 |
-| 2.8 | 0.8404 | 0.829 | 0.8253 | 0.982 | 0.995 |
-| 3.58 | 1.077 | 1.057 | 1.053 | 0.978 | 0.997 |
-| 4.57 | 1.38 | 1.346 | 1.342 | 0.973 | 0.997 |
-| 5.85 | 1.768 | 1.714 | 1.703 | 0.963 | 0.994 |
-| 7.48 | 2.266 | 2.18 | 2.165 | 0.955 | 0.993 |
-| 9.56 | 2.903 | 2.77 | 2.747 | 0.946 | 0.992 |
-| 12.2 | 3.719 | 3.515 | 3.475 | 0.934 | 0.988 |
-| 15.6 | 4.763 | 4.455 | 4.396 | 0.923 | 0.987 |
-| 20 | 6.098 | 5.638 | 5.546 | 0.909 | 0.984 |
-| 1 | 0.2993 | 0.3 | 0.2968 | 0.992 | 0.989 |
-| 10 | 3.037 | 2.892 | 2.864 | 0.943 | 0.990 |
+| 0.5 | 0.1719 | 0.1733 | 0.1719 | 1.000 | 0.992 |
+| 0.639 | 0.2196 | 0.2208 | 0.2191 | 0.998 | 0.992 |
+| 0.818 | 0.2805 | 0.2814 | 0.2833 | 1.010 | 1.007 |
+| 1.05 | 0.3584 | 0.3584 | 0.3584 | 1.000 | 1.000 |
+| 1.34 | 0.4579 | 0.4563 | 0.46 | 1.005 | 1.008 |
+| 1.71 | 0.585 | 0.5808 | 0.579 | 0.990 | 0.997 |
+| 2.19 | 0.7474 | 0.7389 | 0.7376 | 0.987 | 0.998 |
+| 2.8 | 0.955 | 0.9395 | 0.9368 | 0.981 | 0.997 |
+| 3.58 | 1.22 | 1.194 | 1.187 | 0.973 | 0.994 |
+| 4.57 | 1.559 | 1.516 | 1.511 | 0.969 | 0.997 |
+| 5.85 | 1.991 | 1.923 | 1.909 | 0.959 | 0.993 |
+| 7.48 | 2.544 | 2.438 | 2.427 | 0.954 | 0.995 |
+| 9.56 | 3.25 | 3.088 | 3.054 | 0.940 | 0.989 |
+| 12.2 | 4.151 | 3.905 | 3.857 | 0.929 | 0.987 |
+| 15.6 | 5.3 | 4.933 | 4.871 | 0.919 | 0.987 |
+| 20 | 6.767 | 6.223 | 6.12 | 0.904 | 0.983 |
+| 1 | 0.3428 | 0.343 | 0.3428 | 1.000 | 0.999 |
+| 10 | 3.397 | 3.222 | 3.192 | 0.940 | 0.991 |
 
-Reading of these runs:
-- At tt_3v0_cold "f shaper stage" is within 1.6 % of the simulated f at every point (sim / shaper stage 0.984 to 1.001).
-- At tt_5v0_cold it predicts 2.7 to 8.0 % too high (sim / shaper stage 0.926 to 0.974), the largest miss at 12.2 and 15.6 uA. A likely cause is C_a over the swing. The MOS loads stay inverted to within about 1 V of a rail, so the mean of the rail and trip values undercounts the charge over a 2.2 to 2.8 V swing more than over the 1.35 to 1.65 V swing at 3.0 V. We have not tested this.
-- "f slow node" (C_a at V_trip, no shaper delay) is within 2.2 % at 0.5 uA and 9 to 10 % too high at 15.6 and 20 uA at both corners (sim / slow node 0.909 to 1.022), because it has no term that grows against the ramp as the current rises.
-- Simulated f / I_in falls slightly with the current: 0.177 MHz/uA at 0.5 uA and 0.166 MHz/uA at 20 uA at tt_5v0_cold, 0.302 and 0.277 MHz/uA at tt_3v0_cold. The shaper delay grows from 1.7 % to 10 % of a stage's time over that range at 3.0 V (1.0 % to 5.9 % at 5.0 V), and it accounts for most of the fall at 3.0 V.
-- The fi bench stops at 16 periods at kf I_in with kf = 1.0 MHz V/uA / VDD (0.2 MHz/uA at 5.0 V, 0.333 MHz/uA at 3.0 V). Both lie above the simulated f / I_in here, so fi simulates about 13 to 15 of the ring's own periods rather than 16.
+Reading of these runs (both made after the input diode became four units, which raised the starve currents by about 14 %):
+- At tt_3v0_cold "f shaper stage" is within 1.7 % of the simulated f at every point (sim / shaper stage 0.983 to 1.008).
+- At tt_5v0_cold it predicts 3.6 to 7.6 % too high (sim / shaper stage 0.924 to 0.964), the largest miss at 15.6 and 20 uA. A likely cause is C_a over the swing. The MOS loads stay inverted to within about 1 V of a rail, so the mean of the rail and trip values undercounts the charge over a 2.2 to 2.8 V swing more than over the 1.35 to 1.65 V swing at 3.0 V. We have not tested this.
+- "f slow node" (C_a at V_trip, no shaper delay) is within 1 % at 0.5 uA and 9 to 10 % too high at 20 uA at both corners (sim / slow node 0.899 to 1.010), because it has no term that grows against the ramp as the current rises.
+- Simulated f / I_in falls slightly with the current: 0.199 MHz/uA at 0.5 uA and 0.181 MHz/uA at 20 uA at tt_5v0_cold, 0.344 and 0.306 MHz/uA at tt_3v0_cold. The shaper delay grows from 1.8 % to 10.5 % of a stage's time over that range at 3.0 V (1.0 % to 6.2 % at 5.0 V), and it accounts for most of the fall at 3.0 V.
+- The fi bench stops at 16 periods at kf I_in with kf = 1.0 MHz V/uA / VDD (0.2 MHz/uA at 5.0 V, 0.333 MHz/uA at 3.0 V). The ring therefore runs about 14.5 to 15.9 of its own periods in that time at tt_5v0_cold and 14.7 to 16.5 at tt_3v0_cold.
+- The sizing ratio (sim / shaper stage) at 1, 5 and 10 uA is 0.999, 0.996 and 0.991 at tt_3v0_cold and 0.953, 0.939 and 0.934 at tt_5v0_cold, inside the aim of 0.8 to 1.25. The fi bench has no point at 5 uA; that ratio is interpolated between 4.57 and 5.85 uA.
 
 ## Extracted against schematic
 
@@ -388,7 +389,7 @@ One wrong figure passed every guard under the old deck: at ff_3v0_cold, 5 uA, th
 
 The loop bench solves the five stages in one matrix, so we check its figure against a bench that solves one stage. `benches/stage.sp` closes `neuron_stage` on itself for DC and measures H = v(OUT)/v(IN) at the ring's DC point, with the bias lines held AC-quiet by 1 F capacitors (one stage's gain is small enough for them). At DC the five stages are the same circuit, so the loop gain is close to H^5. `benches/stage_post.py` forms abs(H)^5 and the phase 5 (u - 180) + 180, where u is the unwrapped phase of H, and finds the crossing by the rules of `loop_post.py`. `python -m jujgen.stagecheck` runs both benches and compares them at each current: the stage product must give the loop's gain_180 within a factor of 1.5 and its fosc within 10 %. A current where the loop bench gives no figure is not judged, and a corner with no current compared fails.
 
-The stage's gain at 1 mHz is 180 to 2.6e5 over the 20 corners, and the stage bench solves at every corner (`signoff sim` of the stage bench on the schematic at 20 corners, 2026-12-25).
+The stage's gain at 1 mHz is 179 to 2.72e5 over the 20 corners and three currents, and the stage bench solves at every corner (`signoff sim signoff/neuron.toml stage --schematic -j 4`, 2026-12-25).
 
 `python -m jujgen.stagecheck --corner tt_3v0_cold tt_5v0_cold` (2026-12-25, the committed loop deck with LBIG at 1e40 H) passes both corners at all three currents:
 

@@ -34,7 +34,7 @@ with the part that will cover it. A row says only what has been run here.
 |---|---|---|---|
 | N1 | a late-to-early coupling in the extracted `neuron_open` closes a loop inside the chain | `neuron_open` is cut at stage 5's output, so FBO holds stage 5 and the buffer and the long return wire is FBI; each stage has its own column, 18.66 um wide; `python -m jujgen.coupling` counts the late-to-early couplings in the extracted netlist (`make check-coupling`, in CI; `tests/test_coupling.py`) | built; the count is zero on the extracted `neuron_open` (`make check-coupling`, 2026-12-25: 313 coupling capacitors read, 103 between signal nets judged, none) |
 | N2 | a clamp on one ring node cannot make code 0 idle | every stage's first shaper inverter is gated (foot on EN, head on the stage's own enb, one reset device), so EN low forces one consistent pattern with stage 5 the single defect; `tests/test_neuron.py` derives the forced pattern for 3, 5 and 7 stages; `benches/enable.sp` at 20 corners: OUT low, idle current, restart | built on the schematic; the tile's code 15-0-1 bench waits for the tile (`todo:cell:tile`) |
-| N3 | the DC point of the 15-inversion ring is not secured | the loop, op and stage benches seed every ring node by `.nodeset` from one open stage at V*, found by five DC sweeps to about 1e-9 V | the op bench solved in all 60 runs (20 corners, 0.5, 5 and 20 uA) and the stage bench at all 20 corners; the loop bench, with LBIG at 1e40 H, gives a figure at all 20 corners and three currents on the schematic (`signoff sim signoff/neuron.toml loop --schematic`, 2026-12-25), and `loop_post.py` refuses a sweep whose DC point is not the closed chain's own (Theory of the neuron, "The loop bench on the 15-inversion chain"), and on the extracted `neuron_open` (`signoff sim signoff/neuron.toml loop`, same day; least gain_180 6.19e10 at ff_5v0_hot) |
+| N3 | the DC point of the 15-inversion ring is not secured | the loop, op and stage benches seed every ring node by `.nodeset` from one open stage at V*, found by five DC sweeps to about 1e-9 V | the op bench solved in all 60 runs (20 corners, 0.5, 5 and 20 uA) and the stage bench at all 20 corners; the loop bench, with LBIG at 1e40 H, gives a figure at all 20 corners and three currents on the schematic (`signoff sim signoff/neuron.toml loop --schematic`, 2026-12-25) and on the extracted `neuron_open` (`signoff sim signoff/neuron.toml loop`, same day; least gain_180 6.19e10 at ff_5v0_hot); `loop_post.py` refuses a sweep whose DC point is not the closed chain's own (Theory of the neuron, "The loop bench on the 15-inversion chain") |
 | N4 | a kick check cannot disagree with the loop figure | `neuron_stage` and `benches/stage.sp` give one stage's H; `python -m jujgen.stagecheck` compares H^5 with the loop figure (factor 1.5, frequency 10 %) | `python -m jujgen.stagecheck` on the schematic at all 20 corners (2026-12-25): 60 of 60 currents pass, stage / loop 0.998 to 1.000 in gain and frequency; on the extracted netlists it still misses at the 3.0 V cold corners (`miss:stagecheck_extracted`; Theory of the neuron, "Stage product against the loop bench") |
 
 ## Runs inside the ranges

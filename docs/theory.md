@@ -368,9 +368,9 @@ We found five traps in turn, each in runs of 2026-12-25 on the schematic.
 
 **The bias lines.** At 1 mHz the late stages carry up to 1e26 V of AC, and through the starve devices' gate-drain capacitance (about 1 fF) they push up to about 1e9 A into IIN and PBIAS. Capacitors of 1e14 F let IIN move by about 1e-3 V, which stage 1 then amplifies through the whole chain, and larger ones (1e18 F to 1e24 F) broke the AC solve (v(fbi) read exactly 0 at ss_3v0_cold, 20 uA). The deck therefore holds IIN and PBIAS with voltage sources (VHN, VHP), each set by `alter` at full precision to the bias voltage that the seed stage's own bias branch reads at the same I_in. They carry at most 5.7e-14 A in the 60 runs with LBIG at 1e40 H, so I_in keeps its meaning. Adding the sources only after a first op is not possible, because any `.if` in the deck breaks the PDK's parameters.
 
-**The AC solve.** With LBIG at 1e16 H the sweep went wrong at several corners, mostly between 1 kHz and 12 kHz: T turned 180 degrees from one point to the next, jumped by up to 1e24 times, or read exactly 1. Pivoting on the largest entry of each column (`pivrel = 1`), holding OUT, sizing the holding elements from the chain's gain, and KLU in place of Sparse each solved a different set of 7 to 15 corners, and none solved both tt_3v0_cold and tt_5v0_cold. An AC source in series between FBO and FBI, which needs no large elements, does not work at this gain: v(fbi) is then the difference of two nearly equal numbers, and T read 2^53 with phase 0.
+**The AC solve.** With LBIG at 1e16 H the sweep went wrong at several corners, in the first runs mostly between 1 kHz and 12 kHz: T turned 180 degrees from one point to the next, jumped by up to 1e24 times, or read exactly 1. Pivoting on the largest entry of each column (`pivrel = 1`), holding OUT, sizing the holding elements from the chain's gain, and KLU in place of Sparse each solved a different set of 7 to 15 corners, and none solved both tt_3v0_cold and tt_5v0_cold. An AC source in series between FBO and FBI, which needs no large elements, does not work at this gain: v(fbi) is then the difference of two nearly equal numbers, and T read 2^53 with phase 0.
 
-What cleared it is a far larger LBIG. An inductor is a short at DC whatever its value, so the DC point does not change. `signoff sim signoff/neuron.toml loop --schematic` (2026-12-25), with `pivrel = 1` throughout:
+We then closed the chain for DC through a fourth-order low pass of controlled sources and 1e3 F capacitors (time constant 1e12 s) in place of LBIG and CBIG, with the AC source in series at FBI. Eight corners, all at 5.0 V, gave a figure, tt_5v0_cold among them within 0.5 % of the stage product; the other sweeps read phase 0 at 1 mHz, and at the two corners we looked into (tt_3v0_cold, ss_3v0_cold) the op had fallen back to ngspice's transient op and stopped with FBI and FBO about 2.6 V apart. What cleared it is a far larger LBIG. An inductor is a short at DC whatever its value, so the DC point does not change. `signoff sim signoff/neuron.toml loop --schematic` (2026-12-25), with `pivrel = 1` throughout:
 
 | LBIG (H) | corners with a figure | sweeps refused |
 |---|---|---|

@@ -321,28 +321,37 @@ class Router:
         return out
 
 
-def route_all(top, bounds, pitch, nets, order, keepout=(), slow=()):
-    """Route the nets in order into a scratch cell, with keepout shapes
-    [(metal, DBox, net)] and slow met1 boxes; copy the routes into top only
-    when every net is routed.  Returns the list of failures (empty: routed)."""
+def route_all(top, bounds, pitch, nets, orders, keepout=(), slow=()):
+    """Route nets into top, trying each order in turn.
+
+    nets: {net: pins}; an order is [(net, area or None)]; keepout holds
+    (metal, DBox, net) shapes of other nets and slow the met1 boxes a route
+    crosses at 8 times the cost.  Each order is routed into a scratch cell,
+    and only the first that routes every net is copied into top.  Returns
+    that order's Router (its shapes are every pin and route).  RouteError,
+    naming top and the last order's failures, if no order routes every net."""
     ly = top.layout()
-    scratch = ly.create_cell(top.name + "_routes")
-    r = Router(scratch, bounds, pitch=pitch)
-    r.obstacles_from(nets)
-    for metal, b, net in keepout:
-        r.obstacle(metal, b, net)
-    for b in slow:
-        r.slow("met1", b, 8.0)
     failed = []
-    for net, area in order:
-        try:
-            r.connect(net, nets[net], area)
-        except RouteError as e:
-            failed.append(str(e))
-    if not failed:
-        top.copy_shapes(scratch)
-    ly.delete_cell(scratch.cell_index())
-    return failed
+    for order in orders:
+        scratch = ly.create_cell(top.name + "_routes")
+        r = Router(scratch, bounds, pitch=pitch)
+        r.obstacles_from(nets)
+        for metal, b, net in keepout:
+            r.obstacle(metal, b, net)
+        for b in slow:
+            r.slow("met1", b, 8.0)
+        failed = []
+        for net, area in order:
+            try:
+                r.connect(net, nets[net], area)
+            except RouteError as e:
+                failed.append(str(e))
+        if not failed:
+            top.copy_shapes(scratch)
+        ly.delete_cell(scratch.cell_index())
+        if not failed:
+            return r
+    raise RouteError(f"{top.name}: {len(failed)} routes failed: " + "; ".join(failed))
 
 
 def _groups(pins):

@@ -3,7 +3,7 @@
 import klayout.db as kdb
 import pytest
 
-from jujgen.route import RouteError, Router
+from jujgen.route import RouteError, Router, route_all
 from jujgen.shapes import box, layer, new_layout
 
 SPACE = 0.14     # um, rules m1.2 and m2.2
@@ -116,3 +116,43 @@ def test_via_keeps_via_spacing_from_earlier_vias():
     assert not r._free_via(0.2, 0.0) and not r._free_via(0.0, -0.2)
     assert not r._free_via(0.25, 0.25)
     assert r._free_via(0.32, 0.0) and r._free_via(0.0, 0.32)
+
+
+def _pair(cell, y):
+    return [("met1", box(cell, "met1", 0.0, y, 0.5, y + 0.5)), ("met1", box(cell, "met1", 4.5, y, 5.0, y + 0.5))]
+
+
+def _shape_count(cell):
+    return sum(cell.shapes(layer(cell.layout(), m)).size() for m in ("met1", "met2", "via"))
+
+
+def test_route_all_takes_the_first_order_that_routes_every_net():
+    """An order that fails leaves nothing in top; the next order that routes
+    every net is copied in.  Net A's pins sit in a pocket walled off from
+    its pair, so any order that holds A fails; the order without A routes B."""
+    ly = new_layout()
+    top = ly.create_cell("route_all_case")
+    pins = {"A": _pair(top, 0.0), "B": _pair(top, 3.0)}
+    wall = [("met1", kdb.DBox(1.0, -1.0, 1.4, 1.2), "W"), ("met2", kdb.DBox(1.0, -1.0, 1.4, 1.2), "W"),
+            ("met1", kdb.DBox(-1.0, 1.0, 1.4, 1.2), "W"), ("met2", kdb.DBox(-1.0, 1.0, 1.4, 1.2), "W")]
+    before = _shape_count(top)
+    r = route_all(top, kdb.DBox(-1.0, -1.0, 6.0, 5.0), 0.5, pins,
+                  [[("B", None), ("A", None)], [("B", None)]], wall)
+    assert _shape_count(top) > before
+    assert any(net == "B" for b, net in r.shapes["met1"])
+    l2n, m1 = nets(ly, top)
+    assert net_at(l2n, m1, 0.25, 3.25) == net_at(l2n, m1, 4.75, 3.25)
+    assert net_at(l2n, m1, 0.25, 0.25) != net_at(l2n, m1, 4.75, 0.25)
+
+
+def test_route_all_raises_and_draws_nothing_when_no_order_routes():
+    ly = new_layout()
+    top = ly.create_cell("route_all_fail")
+    pins = {"A": _pair(top, 0.0), "B": _pair(top, 3.0)}
+    wall = [(m, kdb.DBox(1.0, -1.0, 1.4, 5.0), "W") for m in ("met1", "met2")]
+    before = _shape_count(top)
+    with pytest.raises(RouteError, match="route_all_fail: 2 routes failed"):
+        route_all(top, kdb.DBox(-1.0, -1.0, 6.0, 5.0), 0.5, pins,
+                  [[("A", None), ("B", None)], [("B", None), ("A", None)]], wall)
+    assert _shape_count(top) == before
+    assert [c.name for c in ly.each_cell()] == ["route_all_fail"]

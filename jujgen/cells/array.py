@@ -8,7 +8,7 @@ from jujgen.device import gate_top, mos
 from jujgen.guard import RING, nwell_outer, nwell_ring, ptap_ring
 from jujgen.part import Part, place
 from jujgen.pattern import DUMMY
-from jujgen.route import RouteError, Router
+from jujgen.route import route_all
 from jujgen.shapes import box, new_layout, snap
 from jujgen.tech import rule
 
@@ -201,22 +201,12 @@ def array(kind, w, l, matrix, nets, nf=1, name="array", ports=None, side="top",
     # routes: signals first, the rail and VSS last
     lo = min(-RING, pad_y) if padded else -RING
     hi = max(inner_h + RING, pad_y + PORT) if padded else inner_h + RING
-    router = Router(top, DBox(-RING, lo, inner_w + RING, hi), pitch=PITCH)
-    router.obstacles_from(pins)
-    # met2 keeps off every other net's device pins, so each pin keeps room for its via
-    for b, net in reserved:
-        router.obstacle("met2", b, net)
-    for k in range(rows):
-        yk = y0 + k * pitch_y
-        router.slow("met1", DBox(off, yk - 0.13, off + clear_w, yk + height), 8.0)
-    failed = []
     order = [p for p in ports if p not in ("VDD", "VSS")] + [p for p in ("VDD", "VSS") if p in pins]
-    for net in order:
-        try:
-            router.connect(net, pins[net])
-        except RouteError as e:
-            failed.append(str(e))
-    if failed:
-        raise RouteError(f"{name}: {len(failed)} routes failed: " + "; ".join(failed))
+    slow = [DBox(off, y0 + k * pitch_y - 0.13, off + clear_w, y0 + k * pitch_y + height)
+            for k in range(rows)]
+    # met2 keeps off every other net's device pins, so each pin keeps room for its via
+    router = route_all(top, DBox(-RING, lo, inner_w + RING, hi), PITCH, pins,
+                       [[(net, None) for net in order]],
+                       [("met2", b, net) for b, net in reserved], slow)
     keepout = [(m, b, net) for m in router.shapes for b, net in router.shapes[m]]
     return Part(ly, top, circuit, port_pins, keepout)

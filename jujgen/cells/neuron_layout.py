@@ -6,7 +6,7 @@ from klayout.db import DBox
 from jujgen.device import gate_top, mos
 from jujgen.guard import RING, nwell_outer, nwell_ring, ptap_ring
 from jujgen.part import Part, place
-from jujgen.route import PAD, RouteError, route_all
+from jujgen.route import PAD, route_all
 from jujgen.shapes import box, new_layout, snap
 from jujgen.tech import rule
 
@@ -238,14 +238,9 @@ def draw(c, n, p, open_loop, layout=None, ring=True):
     # The first order routes the shared nets before the stages' own; where
     # it leaves a net unrouted, the rails go before the shared nets instead.
     orders = (chain + shared + local + tail + rails, chain + local + rails + shared + tail)
-    for order in orders:
-        # met2 keeps off every other net's device pins, so each pin keeps room for its via
-        failed = route_all(top, DBox(-RING, -RING, inner_w + RING, inner_h + RING), PITCH,
-                           route_nets, order, [("met2", b, net) for b, net in reserved], slow)
-        if not failed:
-            break
-    if failed:
-        raise RouteError(f"{c.name}: {len(failed)} routes failed: " + "; ".join(failed))
+    # met2 keeps off every other net's device pins, so each pin keeps room for its via
+    route_all(top, DBox(-RING, -RING, inner_w + RING, inner_h + RING), PITCH, route_nets,
+              orders, [("met2", b, net) for b, net in reserved], slow)
     if ring and fbi == fbo:
         box(top, "met1", stub_in.left, stub_in.bottom, stub_out.right, stub_out.top)
 

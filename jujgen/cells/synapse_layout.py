@@ -8,7 +8,7 @@ from jujgen.device import gate_top, mos
 from jujgen.guard import RING, nwell_outer, nwell_ring, ptap_ring
 from jujgen.part import Part, place
 from jujgen.pattern import DUMMY
-from jujgen.route import RouteError, route_all
+from jujgen.route import route_all
 from jujgen.shapes import box, new_layout, snap
 from jujgen.tech import rule
 
@@ -173,12 +173,7 @@ def draw(c, p, layout=None):
     orders = (local + fanout + shared + inverters + rails,
               local + shared + inverters + fanout + rails,
               local + inverters + rails + shared + fanout)
-    for order in orders:
-        failed = route_all(top, bounds, PITCH, dict(nets), order, keepout, slow)
-        if not failed:
-            break
-    if failed:
-        raise RouteError(f"{c.name}: {len(failed)} routes failed: " + "; ".join(failed))
+    route_all(top, bounds, PITCH, dict(nets), orders, keepout, slow)
 
     pins = {port: [b for b in nets[port] if b[0] == "met1"] for port in c.ports}
     return Part(ly, top, c, pins)

@@ -30,12 +30,12 @@ test:
 
 # the project's own guard-ring check on every built block (design review R1)
 check-rings:
-	$(PY) -m jujgen.rings $(GDS)
+	$(PY) -m jujgen.checks.rings $(GDS)
 
 # couplings that would close a loop inside the extracted open chain (design review N1)
 check-coupling:
 	signoff extract signoff/neuron.toml neuron_open
-	$(PY) -m jujgen.coupling build/extracted/neuron_open.spice
+	$(PY) -m jujgen.checks.coupling build/extracted/neuron_open.spice
 
 # more Monte Carlo samples of row 5 than CI runs: make mc N=300 SEED=7
 N ?= 300
@@ -43,7 +43,7 @@ SEED ?= 1
 J ?= 2
 mc: build/stamp
 	signoff sim signoff/neuron.toml mc --samples $(N) --seed $(SEED) -j $(J) --out build/mc
-	$(PY) -m jujgen.mcsummary build/mc/spec/values.csv
+	$(PY) -m jujgen.analysis.mcsummary build/mc/spec/values.csv
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 op: the neuron at its DC point; stage 1's slow node a1, its shaper and the starve currents
-* Used by jujgen.sizing (python -m jujgen.sizing); not a signoff row.
+* Used by jujgen.analysis.sizing (python -m jujgen.analysis.sizing); not a signoff row.
 * Device values are BSIM4 operating-point values of the kit's inner device
 * m.<instance>.x<NAME>.msky130_fd_pr__<n|p>fet_g5v0d10v5 (needs signoff sim --schematic).
 *

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from jujgen import coupling
+from jujgen.checks import coupling
 
 CASES = Path(__file__).parent / "cases"
 

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from jujgen import mcsummary
+from jujgen.analysis import mcsummary
 
 HEAD = "row,where,value,unit,netlist\n"
 

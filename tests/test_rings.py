@@ -3,7 +3,7 @@ with one gap, a missing ring, and a missing or garbled GDS fail."""
 import klayout.db as kdb
 import pytest
 
-from jujgen import rings
+from jujgen.checks import rings
 from jujgen.cells.single import single
 from jujgen.device import mos
 from jujgen.part import label_ports

@@ -1,4 +1,4 @@
-"""jujgen.sizing: the ring-oscillator theory, the large-swing prediction, and the parser of
+"""jujgen.analysis.sizing: the ring-oscillator theory, the large-swing prediction, and the parser of
 signoff sim's printed lines."""
 import cmath
 import math
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from jujgen import sizing
+from jujgen.analysis import sizing
 
 # Captured from `signoff sim signoff/neuron.toml op --schematic --corner tt_5v0_cold
 # --at iin_ua=5` (2026-12-25), one line, the op bench of the shaper stage.
@@ -169,7 +169,7 @@ def test_main_prints_the_table(monkeypatch, capsys):
 def test_main_fails_on_a_missing_figure_or_a_failed_run(monkeypatch, capsys, fi_text):
     monkeypatch.setattr(sizing, "signoff_sim", _fake_sim(fi_text))
     assert sizing.main(["--corner", "tt_5v0_cold"]) == 1
-    assert "jujgen.sizing: fi:" in capsys.readouterr().err
+    assert "jujgen.analysis.sizing: fi:" in capsys.readouterr().err
 
 
 def test_signoff_nonzero_exit_fails(monkeypatch):
@@ -266,4 +266,4 @@ def test_main_extracted(monkeypatch, capsys, tmp_path):
 def test_main_extracted_fails(monkeypatch, capsys, tmp_path, cells, extracted):
     monkeypatch.setattr(sizing, "signoff_sim", _fake_extracted_sim(cells))
     assert sizing.main(["--extracted", str(extracted), "--out", str(tmp_path)]) == 1
-    assert "jujgen.sizing:" in capsys.readouterr().err
+    assert "jujgen.analysis.sizing:" in capsys.readouterr().err

@@ -1,7 +1,7 @@
-"""jujgen.stagecheck: the comparison of the stage product with the loop figure."""
+"""jujgen.analysis.stagecheck: the comparison of the stage product with the loop figure."""
 import pytest
 
-from jujgen import stagecheck as sc
+from jujgen.analysis import stagecheck as sc
 
 TAGS = [tag for tag, _ in sc.CURRENTS]
 

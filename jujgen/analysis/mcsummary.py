@@ -1,4 +1,4 @@
-"""python -m jujgen.mcsummary VALUES.CSV: the synapse's Monte Carlo figures per corner.
+"""python -m jujgen.analysis.mcsummary VALUES.CSV: the synapse's Monte Carlo figures per corner.
 
 Reads the spec/values.csv that `signoff sim signoff/neuron.toml mc` leaves and
 prints, for each corner, the mean, sigma and RMS of the code-1 error
@@ -77,7 +77,7 @@ def table(corners):
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: python -m jujgen.mcsummary VALUES.CSV", file=sys.stderr)
+        print("usage: python -m jujgen.analysis.mcsummary VALUES.CSV", file=sys.stderr)
         return 2
     try:
         corners = read(argv[0])

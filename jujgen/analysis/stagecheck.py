@@ -1,6 +1,6 @@
 """Stage-product check of the loop figure: H^5 of one stage against the loop bench.
 
-    python -m jujgen.stagecheck [--corner C ...] [--config signoff/neuron.toml]
+    python -m jujgen.analysis.stagecheck [--corner C ...] [--config signoff/neuron.toml]
 
 The loop bench solves a chain of five stages whose DC gain reaches 1e26, while
 the stage bench solves one stage of at most a few 1e5.  At each current the
@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
-from jujgen.sizing import SimError, parse_sim
+from jujgen.analysis.sizing import SimError, parse_sim
 
 # (tag in the figure names, I_in in uA), as benches/loop_post.py and stage_post.py print them
 CURRENTS = (("0p5", 0.5), ("5", 5.0), ("20", 20.0))
@@ -128,7 +128,7 @@ def figures_at(text, bench, corner):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(
-        prog="python -m jujgen.stagecheck", description=__doc__.splitlines()[0],
+        prog="python -m jujgen.analysis.stagecheck", description=__doc__.splitlines()[0],
         epilog="A current where the loop bench gave no figure is reported as 'not judged'. "
                "The exit is 1 on any miss or missing stage figure, and also unless at least "
                "one current at every corner was compared.")
@@ -150,11 +150,11 @@ def main(argv=None):
         cmd_stage, text_stage = run_bench(a.config, "stage", corners, Path(a.out) / "stage", jobs,
                                           not a.extracted)
     except SimError as e:
-        print(f"jujgen.stagecheck: {e}", file=sys.stderr)
+        print(f"jujgen.analysis.stagecheck: {e}", file=sys.stderr)
         return 1
 
     view = "extracted" if a.extracted else "schematic"
-    print(f"# jujgen.stagecheck, {view}, {date.today().isoformat()}")
+    print(f"# jujgen.analysis.stagecheck, {view}, {date.today().isoformat()}")
     print(f"# loop: {' '.join(cmd_loop)}")
     print(f"# stage: {' '.join(cmd_stage)}")
     print()
@@ -174,7 +174,7 @@ def main(argv=None):
         state = "fails" if corner in failed else "passes"
         print(f"{corner}: {state}, {len(judged)} of {len(CURRENTS)} currents compared")
     if failed:
-        print(f"jujgen.stagecheck: failed at {', '.join(failed)}", file=sys.stderr)
+        print(f"jujgen.analysis.stagecheck: failed at {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,6 +1,6 @@
 """Ring-oscillator theory of the neuron: start condition, and the large-swing frequency of the shaper stage.
 
-    python -m jujgen.sizing [--corner C] [--config signoff/neuron.toml] [--op-config CONFIG]
+    python -m jujgen.analysis.sizing [--corner C] [--config signoff/neuron.toml] [--op-config CONFIG]
                             [--extracted build/extracted/neuron.spice]
 
 runs the `op` bench (benches/op.sp) through `signoff sim CONFIG op --schematic --corner C
@@ -47,7 +47,7 @@ from datetime import date
 from pathlib import Path
 
 from jujgen.cells.neuron import check_n  # the ring rule: odd, >= 3
-from jujgen.coupling import CouplingError, farads, statements
+from jujgen.checks.coupling import CouplingError, farads, statements
 
 # The 18 points of the fi bench, in uA, in its order: 16 log-spaced from 0.5 to 20 uA,
 # then 1.0 and 10.0 uA (architecture, Benches and rows, row 1 swing).
@@ -447,7 +447,7 @@ def deck_wiring(out, corner, n):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m jujgen.sizing", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m jujgen.analysis.sizing", description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt_5v0_cold", help="one signoff corner (default tt_5v0_cold)")
     ap.add_argument("--config", default="signoff/neuron.toml", help="signoff configuration with op and fi")
     ap.add_argument("--op-config", help="configuration for op alone (default: --config)")
@@ -471,7 +471,7 @@ def main(argv=None):
         at = "iin_ua=" + ",".join("%.6g" % i for i in pts)
         stages = op_stages(parse_sim(signoff_sim(op_config, "op", a.corner, out / "op", at), "op", a.corner), pts)
         wired = None if wire is None else [s.with_wiring(wire_mean["a"], wire_mean["c"]) for s in stages]
-        print(f"# jujgen.sizing, corner {a.corner}, {n} stages, fi on the {view}, {date.today().isoformat()}")
+        print(f"# jujgen.analysis.sizing, corner {a.corner}, {n} stages, fi on the {view}, {date.today().isoformat()}")
         print(f"# op: signoff sim {op_config} op --schematic --corner {a.corner} --at iin_ua=<the 18 fi points>")
         print()
         print(stage_table(stages))
@@ -514,7 +514,7 @@ def main(argv=None):
             print("note: fi reads 0 MHz (the ring stopped) at I_in = "
                   + ", ".join("%.3g uA" % i for i in stopped), file=sys.stderr)
     except (SimError, ValueError) as e:
-        print(f"jujgen.sizing: {e}", file=sys.stderr)
+        print(f"jujgen.analysis.sizing: {e}", file=sys.stderr)
         return 1
     return 0
 

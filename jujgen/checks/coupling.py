@@ -223,7 +223,7 @@ def check(path, n=5):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python -m jujgen.coupling",
+    parser = argparse.ArgumentParser(prog="python -m jujgen.checks.coupling",
                                      description=f"Couplings that close a loop in the extracted {CELL}.")
     parser.add_argument("netlist")
     parser.add_argument("--stages", type=int, default=5)

@@ -1,6 +1,6 @@
 """The project's own guard-ring check (design review R1).
 
-    python -m jujgen.rings build/gds/CELL.gds [...]
+    python -m jujgen.checks.rings build/gds/CELL.gds [...]
 
 LVS cannot see a missing guard ring: the substrate is one node, and inner
 taps keep Magic's 15 um rule (LU.2) without a ring.  This check reads the
@@ -121,7 +121,7 @@ def check(path):
 
 def main(argv):
     if not argv:
-        print("usage: python -m jujgen.rings CELL.gds [...]", file=sys.stderr)
+        print("usage: python -m jujgen.checks.rings CELL.gds [...]", file=sys.stderr)
         return 2
     bad = 0
     for path in argv:

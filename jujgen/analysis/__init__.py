@@ -1,0 +1,1 @@
+"""Readers of bench results: sizing, stage check, Monte Carlo summary."""

@@ -1,1 +1,0 @@
-"""Views written from the cells: LEF abstracts, xschem symbols, model parameters (not built yet)."""

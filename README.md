@@ -19,7 +19,7 @@ read from its geometry, so LVS compares two independent things.
 | `make signoff` | one whole `signoff run signoff/neuron.toml` |
 | `make test` | the tests: `pytest -q tests` |
 | `make check-rings` | the project's own guard-ring check on every built cell |
-| `make mc N=300 SEED=s` | more Monte Carlo samples of the `mc` bench (not in CI), summarised by `python -m jujgen.mcsummary` |
+| `make mc N=300 SEED=s` | more Monte Carlo samples of the `mc` bench (not in CI), summarised by `python -m jujgen.analysis.mcsummary` |
 | `make check-coupling` | extracts `neuron_open` and fails on a coupling that would close a loop inside its open chain |
 | `.ci/run` | what CI runs: install, `make all`, `make check-rings`, `make check-coupling`, `make test`, `make signoff`, print `signoff/pending` |
 
@@ -60,13 +60,13 @@ specification on the netlists that Magic extracts from the layouts.
 | `startup.sp`, `startup_post.py` | 1 startup | `swing_pct` |
 | `supply.sp` | 4 supply | `idd_ua` |
 | `enable.sp` | the project's own enable rows | `out_low_max_pct`, `idle_na`, `start_periods`, `restart_pct`, `state_dev_pct` |
-| `stage.sp`, `stage_post.py` | none: one stage's H, whose fifth power `python -m jujgen.stagecheck` compares with the loop figure | `gain5_180` |
-| `op.sp` | none: the bias point for `python -m jujgen.sizing` | small-signal values of stage 1 |
+| `stage.sp`, `stage_post.py` | none: one stage's H, whose fifth power `python -m jujgen.analysis.stagecheck` compares with the loop figure | `gain5_180` |
+| `op.sp` | none: the bias point for `python -m jujgen.analysis.sizing` | small-signal values of stage 1 |
 | `mc.sp` | 5 ratio, 5 ratio_sigma (40 samples at the tt corners); the project's own code1_err and code15_err at all 20 corners | `unit_err_sq`, `unit_err_pct`, `code15_err_pct` |
 | `headroom.sp` | none: the synapse's IOUT against its voltage at codes 1 and 15 | knee voltages |
 
-`python -m jujgen.sizing --corner tt_5v0_cold` prints the ring-oscillator
-theory's prediction of f against the `fi` bench (Theory of the neuron, `docs/theory.md`).
+`python -m jujgen.analysis.sizing --corner tt_5v0_cold` prints the ring-oscillator
+theory's prediction of f against the `fi` bench (Theory of the neuron, `doc/theory.md`).
 
-The findings of the design reviews and what covers each are in the review table (`docs/review.md`).
+The findings of the design reviews and what covers each are in the review table (`doc/review.md`).
 What is not met or not built yet is in `signoff/pending`.

@@ -9,7 +9,7 @@ with the part that will cover it. A row says only what has been run here.
 
 | id | finding, in brief | covered by | state |
 |---|---|---|---|
-| R1 | LVS cannot see a missing guard ring | `jujgen/rings.py`, run by `make check-rings` on every built cell in `.ci/run`; faults `ring_removed_mirror_ptap`, `ring_removed_neuron_ptap`, `ring_removed_neuron_nwell`, `ring_removed_synapse_ptap` and `ring_removed_synapse_nwell`; `tests/test_rings.py`: closed rings pass, a ring with a gap, a missing p+ ring, a missing n-well ring, a ring on the wrong net, a missing, garbled or non-GDS file fail | built for the mirror, the neuron and the synapse (`make check-rings` covers `neuron`, `neuron_open`, `neuron_stage` and `synapse`); ring faults of the tile not built yet (`todo:fault:ring_removed:*`) |
+| R1 | LVS cannot see a missing guard ring | `jujgen/checks/rings.py`, run by `make check-rings` on every built cell in `.ci/run`; faults `ring_removed_mirror_ptap`, `ring_removed_neuron_ptap`, `ring_removed_neuron_nwell`, `ring_removed_synapse_ptap` and `ring_removed_synapse_nwell`; `tests/test_rings.py`: closed rings pass, a ring with a gap, a missing p+ ring, a missing n-well ring, a ring on the wrong net, a missing, garbled or non-GDS file fail | built for the mirror, the neuron and the synapse (`make check-rings` covers `neuron`, `neuron_open`, `neuron_stage` and `synapse`); ring faults of the tile not built yet (`todo:fault:ring_removed:*`) |
 | R2 | the loop cannot be broken at `fb` in the extracted neuron | cell `neuron_open` from the neuron's cell function, `fb` cut at stage 5's output (FBO, FBI), PBIAS brought out; `tests/test_neuron.py` checks the cut and that the devices equal the closed ring's | built: `neuron_open` is drawn by the neuron's layout function with the same placement and routes, and passes DRC, LVS and extraction in `signoff run` |
 | R3 | biasing the open chain from a source saturates it | `benches/loop.sp`: DC closed by LBIG, AC through CBIG, bias lines held by sources VHN and VHP, the ring seeded from one stage at V* | built; on the extracted `neuron_open` it gives a figure at all 20 corners and three currents (signoff run of 2026-12-25); on the schematic it gave 14 of 20 with LBIG at 1e16 H, and with 1e40 H it gives all 20 (`signoff sim signoff/neuron.toml loop --schematic`, 2026-12-25; Theory of the neuron, "The loop bench on the 15-inversion chain") |
 | R4 | the phase reads 180 degrees already at DC | `benches/loop_post.py` and `tests/test_loop_post.py`: DC phase checked to 1 degree, figure where the unwrapped phase first reaches 0 | built |
@@ -32,10 +32,10 @@ with the part that will cover it. A row says only what has been run here.
 
 | id | finding, in brief | covered by | state |
 |---|---|---|---|
-| N1 | a late-to-early coupling in the extracted `neuron_open` closes a loop inside the chain | `neuron_open` is cut at stage 5's output, so FBO holds stage 5 and the buffer and the long return wire is FBI; each stage has its own column, 18.66 um wide; `python -m jujgen.coupling` counts the late-to-early couplings in the extracted netlist (`make check-coupling`, in CI; `tests/test_coupling.py`) | built; the count is zero on the extracted `neuron_open` (`make check-coupling`, 2026-12-25: 313 coupling capacitors read, 103 between signal nets judged, none) |
+| N1 | a late-to-early coupling in the extracted `neuron_open` closes a loop inside the chain | `neuron_open` is cut at stage 5's output, so FBO holds stage 5 and the buffer and the long return wire is FBI; each stage has its own column, 18.66 um wide; `python -m jujgen.checks.coupling` counts the late-to-early couplings in the extracted netlist (`make check-coupling`, in CI; `tests/test_coupling.py`) | built; the count is zero on the extracted `neuron_open` (`make check-coupling`, 2026-12-25: 313 coupling capacitors read, 103 between signal nets judged, none) |
 | N2 | a clamp on one ring node cannot make code 0 idle | every stage's first shaper inverter is gated (foot on EN, head on the stage's own enb, one reset device), so EN low forces one consistent pattern with stage 5 the single defect; `tests/test_neuron.py` derives the forced pattern for 3, 5 and 7 stages; `benches/enable.sp` at 20 corners: OUT low, idle current, restart | built on the schematic; the tile's code 15-0-1 bench waits for the tile (`todo:cell:tile`) |
 | N3 | the DC point of the 15-inversion ring is not secured | the loop, op and stage benches seed every ring node by `.nodeset` from one open stage at V*, found by five DC sweeps to about 1e-9 V | the op bench solved in all 60 runs (20 corners, 0.5, 5 and 20 uA) and the stage bench at all 20 corners; the loop bench, with LBIG at 1e40 H, gives a figure at all 20 corners and three currents on the schematic (`signoff sim signoff/neuron.toml loop --schematic`, 2026-12-25) and on the extracted `neuron_open` (`signoff sim signoff/neuron.toml loop`, same day; least gain_180 6.19e10 at ff_5v0_hot); `loop_post.py` refuses a sweep whose DC point is not the closed chain's own (Theory of the neuron, "The loop bench on the 15-inversion chain") |
-| N4 | a kick check cannot disagree with the loop figure | `neuron_stage` and `benches/stage.sp` give one stage's H; `python -m jujgen.stagecheck` compares H^5 with the loop figure (factor 1.5, frequency 10 %) | `python -m jujgen.stagecheck` on the schematic at all 20 corners (2026-12-25): 60 of 60 currents pass, stage / loop 0.998 to 1.000 in gain and frequency; on the extracted netlists it still misses at the 3.0 V cold corners (`miss:stagecheck_extracted`; Theory of the neuron, "Stage product against the loop bench") |
+| N4 | a kick check cannot disagree with the loop figure | `neuron_stage` and `benches/stage.sp` give one stage's H; `python -m jujgen.analysis.stagecheck` compares H^5 with the loop figure (factor 1.5, frequency 10 %) | `python -m jujgen.analysis.stagecheck` on the schematic at all 20 corners (2026-12-25): 60 of 60 currents pass, stage / loop 0.998 to 1.000 in gain and frequency; on the extracted netlists it still misses at the 3.0 V cold corners (`miss:stagecheck_extracted`; Theory of the neuron, "Stage product against the loop bench") |
 
 ## Runs inside the ranges
 

@@ -239,7 +239,7 @@ check therefore finds them on no net of the right name, and reports them too.
 
 Row 5 is judged at the four tt corners with 40 samples each.
 `make mc N=40 SEED=1 J=3` (`signoff sim signoff/neuron.toml mc --samples 40
---seed 1 -j 3`, then `python -m jujgen.mcsummary`) gave, on 2026-12-25:
+--seed 1 -j 3`, then `python -m jujgen.analysis.mcsummary`) gave, on 2026-12-25:
 
 | corner | mean e1 (%) | sigma e1 (%) | RMS e1 (%) | mean of max(e1^2, e15^2) (%^2) |
 |---|---|---|---|---|
@@ -281,7 +281,7 @@ limit.
 
 The same bench on the extracted synapse (and the extracted neuron) was run
 with `signoff sim signoff/neuron.toml mc --samples 40 --seed 1 -j 3 --corner
-tt_3v0_cold,tt_5v0_hot --out build/mc_ext`, then `python -m jujgen.mcsummary
+tt_3v0_cold,tt_5v0_hot --out build/mc_ext`, then `python -m jujgen.analysis.mcsummary
 build/mc_ext/spec/values.csv`, on 2026-12-25 (3 min 41 s on three cores):
 
 | corner | netlist | e1 without mismatch (%) | mean e1 (%) | sigma e1 (%) | RMS e1 (%) | mean of max(e1^2, e15^2) (%^2) |

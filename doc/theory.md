@@ -2,8 +2,8 @@
 
 The neuron is a ring of N = 5 stages (jujgen/cells/neuron.py).
 Each stage is a starved inverter that drives only its slow node a, loaded by two MOS capacitors, and a shaper of two inverters that passes a sharp edge on to the next stage.
-`jujgen/sizing.py` holds the formulas below as functions.
-`python -m jujgen.sizing` evaluates them from the DC point of the `op` bench (`benches/op.sp`) and prints the prediction against the `fi` bench.
+`jujgen/analysis/sizing.py` holds the formulas below as functions.
+`python -m jujgen.analysis.sizing` evaluates them from the DC point of the `op` bench (`benches/op.sp`) and prints the prediction against the `fi` bench.
 All simulation goes through `signoff sim`.
 
 ## The circuit
@@ -93,7 +93,7 @@ EN, IIN, the pfet bias net and the return wire cross the block, and are shared o
 The return wire runs from a stub beside stage 5's output to stage 1's input.
 In `neuron_open` the stub is the port FBI and its neighbour, 0.5 um away, is FBO (stage 5's output and the buffer's input).
 In `neuron` a met1 bridge joins the two stubs into fb.
-`python -m jujgen.coupling` reads the extracted `neuron_open` and fails on any coupling between nets of stages two or more apart, or between the buffer or OUT and stages 1 to 4 (`make check-coupling`, run in CI).
+`python -m jujgen.checks.coupling` reads the extracted `neuron_open` and fails on any coupling between nets of stages two or more apart, or between the buffer or OUT and stages 1 to 4 (`make check-coupling`, run in CI).
 
 ## The ring as a feedback loop (small swing)
 
@@ -190,7 +190,7 @@ C_a,top and C_a,bottom are read on the seed stage with its input held at a rail,
 The DC point has no easy Newton start, so the bench seeds it from one open stage as the `loop` bench does (the deck's comments give the method).
 Values at 5 of the 18 points, from the op runs of the next section.
 
-tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/sizing_tt_5v0_cold`, 2026-12-25, after the input diode became four units):
+tt_5v0_cold (`python -m jujgen.analysis.sizing --corner tt_5v0_cold --out build/sizing_tt_5v0_cold`, 2026-12-25, after the input diode became four units):
 
 | I_in (uA) | I_n, I_p (uA) | I stage (uA) | V* (V) | V_trip (V) | V_c (V) | C_a bottom, trip, top (fF) | C_gd in, shaper (fF) | G_sh (uS) | C_c (fF) | t_sh fall, rise (ns) | ramps fall, rise (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -200,7 +200,7 @@ tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/sizing_tt
 | 1 | 0.259, 0.262 | 0.255 | 3.751 | 2.242 | 2.236 | 41.8, 52.8, 44.9 | 0.74, 0.31 | 94.0 | 4.74 | 6.78, 7.5 | 536.1, 421.8 |
 | 10 | 2.56, 2.57 | 2.52 | 3.296 | 2.240 | 2.288 | 41.8, 50.8, 44.9 | 0.74, 0.31 | 93.9 | 4.73 | 2.14, 2.32 | 53.26, 42.08 |
 
-tt_3v0_cold (`python -m jujgen.sizing --corner tt_3v0_cold --out build/sizing_tt_3v0_cold`, 2026-12-25, after the input diode became four units):
+tt_3v0_cold (`python -m jujgen.analysis.sizing --corner tt_3v0_cold --out build/sizing_tt_3v0_cold`, 2026-12-25, after the input diode became four units):
 
 | I_in (uA) | I_n, I_p (uA) | I stage (uA) | V* (V) | V_trip (V) | V_c (V) | C_a bottom, trip, top (fF) | C_gd in, shaper (fF) | G_sh (uS) | C_c (fF) | t_sh fall, rise (ns) | ramps fall, rise (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -223,11 +223,11 @@ At ff_3v0_cold and 0.5 uA the seed search stopped after four of its five sweeps,
 
 ## Prediction against simulation
 
-Each table comes from one run of `python -m jujgen.sizing` on the schematic netlist.
+Each table comes from one run of `python -m jujgen.analysis.sizing` on the schematic netlist.
 It ran `signoff sim signoff/neuron.toml op --schematic --corner C --at iin_ua=...` at the 18 points, then `signoff sim signoff/neuron.toml fi --schematic --corner C`.
 "f simulated" is the fi bench's `fmhz_<I>`: 4 divided by the time of the last 4 measured periods of OUT.
 
-tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/sizing_tt_5v0_cold`, 2026-12-25, after the input diode became four units):
+tt_5v0_cold (`python -m jujgen.analysis.sizing --corner tt_5v0_cold --out build/sizing_tt_5v0_cold`, 2026-12-25, after the input diode became four units):
 
 | I_in (uA) | f slow node (MHz) | f shaper stage (MHz) | f simulated (MHz) | sim / slow node | sim / shaper stage |
 |---|---|---|---|---|---|
@@ -250,7 +250,7 @@ tt_5v0_cold (`python -m jujgen.sizing --corner tt_5v0_cold --out build/sizing_tt
 | 1 | 0.1974 | 0.2057 | 0.196 | 0.993 | 0.953 |
 | 10 | 2.02 | 2.004 | 1.871 | 0.926 | 0.934 |
 
-tt_3v0_cold (`python -m jujgen.sizing --corner tt_3v0_cold --out build/sizing_tt_3v0_cold`, 2026-12-25, after the input diode became four units):
+tt_3v0_cold (`python -m jujgen.analysis.sizing --corner tt_3v0_cold --out build/sizing_tt_3v0_cold`, 2026-12-25, after the input diode became four units):
 
 | I_in (uA) | f slow node (MHz) | f shaper stage (MHz) | f simulated (MHz) | sim / slow node | sim / shaper stage |
 |---|---|---|---|---|---|
@@ -289,7 +289,7 @@ The net names are the schematic's, so the ring nodes can be read by name.
 
 ### Wiring on the ring nodes
 
-`python -m jujgen.sizing --extracted build/extracted/neuron.spice` sums, for each ring node, every capacitor line that has the node on either side, whatever the other net.
+`python -m jujgen.analysis.sizing --extracted build/extracted/neuron.spice` sums, for each ring node, every capacitor line that has the node on either side, whatever the other net.
 A capacitor between two ring nodes (a1 to c1 is 0.61 fF) counts on both, and we ignore that its far side moves.
 The mean over the five stages of a is added to C_a, at V_trip and at both rails, because wiring capacitance does not depend on the voltage.
 The mean of c is added to C_c.
@@ -313,7 +313,7 @@ fb carries the return wire across the block, so it has nearly six times the wiri
 ### Frequency
 
 "schematic" is `signoff sim signoff/neuron.toml fi --schematic --corner C -j 2`.
-"extracted" and both predictions come from `python -m jujgen.sizing --corner C --extracted build/extracted/neuron.spice --out build/sizing/ext_m4`, which ran the op bench on the schematic and then `signoff sim signoff/neuron.toml fi --corner C` on the extracted neuron.
+"extracted" and both predictions come from `python -m jujgen.analysis.sizing --corner C --extracted build/extracted/neuron.spice --out build/sizing/ext_m4`, which ran the op bench on the schematic and then `signoff sim signoff/neuron.toml fi --corner C` on the extracted neuron.
 All runs are of 2026-12-25, with the input diode simulated as four units (below).
 The fi bench has no point at 5 uA, so that row is interpolated between its points at 4.57 and 5.85 uA, with log f linear in log I_in, and the predictions the same way.
 
@@ -343,7 +343,7 @@ Not run: the other 18 corners, the op bench on the extracted netlist (it reads d
 
 Before the shaper was added, each starved inverter drove the next one directly.
 Each stage's input then slewed as slowly as its output, both starve sources fought while the input was mid-rail, and the output moved at the full current only once the input was near the far rail.
-That span is VDD less a Vgs that grows with the current, so f / I_in rose with I_in (0.366 MHz/uA at 0.5 uA and 0.405 MHz/uA at 20 uA, tt_5v0_cold, `python -m jujgen.sizing --corner tt_5v0_cold`, 2026-12-25).
+That span is VDD less a Vgs that grows with the current, so f / I_in rose with I_in (0.366 MHz/uA at 0.5 uA and 0.405 MHz/uA at 20 uA, tt_5v0_cold, `python -m jujgen.analysis.sizing --corner tt_5v0_cold`, 2026-12-25).
 The plain ring missed row 3 (linearity, at most 10 %) with 17.7 % at fs_3v0_hot in the signoff run of 2026-12-25, with 6 of 20 corners outside, all at 3.0 V.
 
 ## The loop bench on the 15-inversion chain
@@ -387,11 +387,11 @@ One wrong figure passed every guard under the old deck: at ff_3v0_cold, 5 uA, th
 
 ## Stage product against the loop bench
 
-The loop bench solves the five stages in one matrix, so we check its figure against a bench that solves one stage. `benches/stage.sp` closes `neuron_stage` on itself for DC and measures H = v(OUT)/v(IN) at the ring's DC point, with the bias lines held AC-quiet by 1 F capacitors (one stage's gain is small enough for them). At DC the five stages are the same circuit, so the loop gain is close to H^5. `benches/stage_post.py` forms abs(H)^5 and the phase 5 (u - 180) + 180, where u is the unwrapped phase of H, and finds the crossing by the rules of `loop_post.py`. `python -m jujgen.stagecheck` runs both benches and compares them at each current: the stage product must give the loop's gain_180 within a factor of 1.5 and its fosc within 10 %. A current where the loop bench gives no figure is not judged, and a corner with no current compared fails.
+The loop bench solves the five stages in one matrix, so we check its figure against a bench that solves one stage. `benches/stage.sp` closes `neuron_stage` on itself for DC and measures H = v(OUT)/v(IN) at the ring's DC point, with the bias lines held AC-quiet by 1 F capacitors (one stage's gain is small enough for them). At DC the five stages are the same circuit, so the loop gain is close to H^5. `benches/stage_post.py` forms abs(H)^5 and the phase 5 (u - 180) + 180, where u is the unwrapped phase of H, and finds the crossing by the rules of `loop_post.py`. `python -m jujgen.analysis.stagecheck` runs both benches and compares them at each current: the stage product must give the loop's gain_180 within a factor of 1.5 and its fosc within 10 %. A current where the loop bench gives no figure is not judged, and a corner with no current compared fails.
 
 The stage's gain at 1 mHz is 179 to 2.72e5 over the 20 corners and three currents, and the stage bench solves at every corner (`signoff sim signoff/neuron.toml stage --schematic -j 4`, 2026-12-25).
 
-`python -m jujgen.stagecheck --corner tt_3v0_cold tt_5v0_cold` (2026-12-25, the committed loop deck with LBIG at 1e40 H) passes both corners at all three currents:
+`python -m jujgen.analysis.stagecheck --corner tt_3v0_cold tt_5v0_cold` (2026-12-25, the committed loop deck with LBIG at 1e40 H) passes both corners at all three currents:
 
 | corner | I_in (uA) | gain_180 loop | gain5_180 stage | stage / loop | fosc loop (MHz) | fosc5 stage (MHz) | stage / loop |
 |---|---|---|---|---|---|---|---|
@@ -406,7 +406,7 @@ The same command at all 20 corners (`-j 3`, 4 min 43 s wall) compared all 60 cur
 
 ### Stage product on the extracted netlists
 
-On the extracted netlists `python -m jujgen.stagecheck --extracted` (run of 2026-12-25) passes tt_5v0_cold but fails tt_3v0_cold, ss_3v0_cold, ff_3v0_cold and fs_3v0_cold, with the stage product's crossing 12 to 66 % below the loop's. A rerun with the loop deck's LBIG at 1e40 H (same day) gave the same ratios to the three digits printed, so the solve is not the cause there.
+On the extracted netlists `python -m jujgen.analysis.stagecheck --extracted` (run of 2026-12-25) passes tt_5v0_cold but fails tt_3v0_cold, ss_3v0_cold, ff_3v0_cold and fs_3v0_cold, with the stage product's crossing 12 to 66 % below the loop's. A rerun with the loop deck's LBIG at 1e40 H (same day) gave the same ratios to the three digits printed, so the solve is not the cause there.
 We traced this at tt_3v0_cold and ss_3v0_cold to the coupling between neighbouring slow nodes, a{k} to a{k+1}, which Magic extracts as 1.73 to 1.78 aF (1.76 aF between a1 and a2 of `neuron_stage`).
 Neither the AC solve nor the wiring of `neuron_stage` is the main cause.
 
@@ -414,7 +414,7 @@ The runs started from `signoff sim signoff/neuron.toml loop --corner tt_3v0_cold
 For each variant we copied a run's `run.sp` and `cells.spice`, deleted capacitor lines from `neuron_open` or `neuron_stage` (the seed stage of the loop deck kept its own), and ran `ngspice -b run.sp` in the copy on one thread, with `SPICE_USERINIT_DIR` set to the run's `spice` folder.
 `benches/loop_post.py` and `benches/stage_post.py` then read the copy with `SIGNOFF_DIR` set to it.
 The loop copies also wrote each stage's own ratio inside the chain, v(n{k})/v(n{k-1}) with n0 = FBI and n5 = FBO.
-Classes of nets are those of `jujgen.coupling`, and for `neuron_stage` IN, OUT and nl count as the outputs of stages 0, 1 and 2.
+Classes of nets are those of `jujgen.checks.coupling`, and for `neuron_stage` IN, OUT and nl count as the outputs of stages 0, 1 and 2.
 
 | corner | capacitor lines removed | gain5_180 / gain_180 (0.5, 5, 20 uA) | fosc5 / fosc (0.5, 5, 20 uA) | fosc loop / stage (kHz) |
 |---|---|---|---|---|
@@ -453,6 +453,6 @@ Note that neither bench then holds the closed ring, whose stages are all alike, 
 The wiring of `neuron_stage` differs in places from the ring's (c1 to ps2 is 55.9 aF against 16.6 to 93.9 aF for c{k} to ps{k+1} in the ring, c2 to nl is 582 aF against 214 to 254 aF for c{k} to n{k}), and together with the chain's ends this accounts for what remains without the a{k} to a{k+1} lines (up to 16 % in gain and 5 % in frequency).
 We then tried a layout that moves a{k} away from a{k+1}: the gated shaper inverter placed right after the MOS loads (slots MN, MC, MF, ME, MEI, MR, MG, with MF and ME mirrored), so that a{k} ends about 12 um before a{k+1} begins.
 Magic then extracted no capacitor between neighbouring slow nodes, and DRC and LVS passed once the router also kept via.2 between vias of one net from different searches.
-With `python -m jujgen.stagecheck --extracted --corner tt_3v0_cold tt_5v0_cold` (2026-12-25) the gains agreed within 8 %, but the stage product's frequency came 11 to 15 % below the loop's at both corners, so tt_5v0_cold, which passed before, failed as well.
+With `python -m jujgen.analysis.stagecheck --extracted --corner tt_3v0_cold tt_5v0_cold` (2026-12-25) the gains agreed within 8 %, but the stage product's frequency came 11 to 15 % below the loop's at both corners, so tt_5v0_cold, which passed before, failed as well.
 We kept the committed layout, and took over only the router's via check (the committed cells are unchanged by it).
 Not run: ff_3v0_cold, fs_3v0_cold, the 5.0 V corners other than tt_5v0_cold, and a stage bench with more stages after its load.

@@ -1,0 +1,412 @@
+Review table
+============
+
+The plan of the tile went through four reviews: the design review of the plan
+(R1 to R10), its second review (S1 to S3), the review of the revised neuron
+(N1 to N4) and the review of the rest of the release (P1 to P6). The table
+gives each finding with the case that fails without its fix, its severity, the
+fix, and the test or run in this repository that covers it today. Where that
+part is not built yet, the last column says so and names the part that will
+cover it. The failing cases are the reviews' own, worked by hand or in small
+runs on sketch or patched circuits, so only the last column reports what was
+run here.
+
+``tests/test_design_review.py`` parses this file and fails on an empty cell, a
+severity other than high, medium or low, and an id that is missing or listed
+twice.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 4 14 24 6 22 30
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+
+   * - R1
+     - A missing guard ring cannot be seen by LVS in a composite or wide block.
+     - With the tile's p+ ring left out (``ring_removed_tile_ptap``), the rings
+       of the neuron and the synapse still tie the one substrate node, so LVS
+       still matches. A block wider than about 30 um also needs inner taps
+       (Magic's latch-up rules want a tap within 15 um), so its ring is not its
+       only tie.
+     - high
+     - The project's own ring check runs on the built GDS of every block
+       (``make check-rings``), and every ring fault runs it as its command.
+     - ``jujgen/checks/rings.py``, run by ``make check-rings`` on every built
+       cell in ``.ci/run``, and by the faults ``ring_removed_mirror_ptap``,
+       ``ring_removed_neuron_ptap``, ``ring_removed_neuron_nwell``,
+       ``ring_removed_synapse_ptap`` and ``ring_removed_synapse_nwell``.
+       ``tests/test_rings.py`` passes closed rings and fails a ring with a gap,
+       a missing p+ ring, a missing n-well ring, a ring on the wrong net, and a
+       missing, garbled or non-GDS file. Built for the mirror, the neuron and
+       the synapse (``make check-rings`` covers ``neuron``, ``neuron_open``,
+       ``neuron_stage`` and ``synapse``). The tile's ring faults are not built
+       yet and come with the tile (``todo:fault:ring_removed:*``).
+
+   * - R2
+     - The loop cannot be broken at ``fb`` in the extracted neuron.
+     - The benches get the neuron from signoff flat, with its ports only, so a
+       deck can probe ``fb`` but cannot cut it.
+     - high
+     - A cell ``neuron_open`` from the same cell function, with ``fb`` cut and
+       its ends brought out as the ports FBO and FBI, checked and extracted
+       like every cell.
+     - ``neuron_open`` is drawn by the neuron's layout function with the same
+       placement and routes, cut at stage 5's output (FBO, FBI) and with PBIAS
+       brought out. It passes DRC, LVS and extraction in ``signoff run``.
+       ``tests/test_neuron.py`` checks the cut and that its devices equal the
+       closed ring's. Built.
+
+   * - R3
+     - Biasing the open chain from a source saturates it.
+     - In a sketch chain, 0.25 uV of bias error moved stage 5 by 0.86 V, and
+       46 uV gave a loop figure of 0.011 for a ring that oscillates.
+     - high
+     - DC is closed by a large inductor from FBO to FBI, and the AC is
+       injected through a large capacitor.
+     - ``benches/loop.sp`` closes DC by LBIG, injects the AC through CBIG,
+       holds the bias lines by the sources VHN and VHP, and seeds the ring from
+       one stage at V*. On the extracted ``neuron_open`` it gives a figure at
+       all 20 corners and three currents (signoff run of 2026-12-25). On the
+       schematic it gave 14 of 20 corners with LBIG at 1e16 H, and with 1e40 H
+       it gives all 20 (``signoff sim signoff/neuron.toml loop --schematic``,
+       2026-12-25, and Theory of the neuron, "The loop bench on the
+       15-inversion chain"). Built.
+
+   * - R4
+     - "The phase reaches 180 degrees" already holds at DC.
+     - An odd inverting chain reads 180 degrees at 1 kHz, where the gain is
+       still the DC gain (4.4e5 against 9.3e4 at the real crossing), so a ring
+       with a gain of 1.2 per stage would pass.
+     - high
+     - The figure is abs(T) where the unwrapped phase first reaches 0 degrees,
+       which is where the frequency-dependent phase reaches 180 degrees, and
+       the DC phase is checked to 1 degree.
+     - ``benches/loop_post.py`` checks the DC phase to 1 degree and takes the
+       figure where the unwrapped phase first reaches 0. In
+       ``tests/test_loop_post.py`` three ideal stages of gain 2 give 1 at
+       sqrt(3) w0, five stages of gain 1.2 give 0.86, and a DC phase 1.5
+       degrees off fails. Built.
+
+   * - R5
+     - The synapse mirror has a systematic ratio error from unequal drain
+       voltages.
+     - A plain pfet unit at 5.0 V errs by +3.7 to +4.8 % at W/L 4/4 um and by
+       +2.5 % at 2/8 um before any mismatch, so the mean e^2 is at least
+       6.3 %^2 against a limit of 4.
+     - high
+     - A low-voltage pfet cascode on the reference and on every bit, a replica
+       switch in the reference branch, and units of W 2 um, L 8 um.
+     - Every branch of ``synapse`` is a self-cascode (cascode L 4 um, gate on
+       IREF) with its bit switch between unit and cascode, and the reference
+       has a replica switch that is always on. The ``mc`` bench judges the rows
+       ratio and ratio_sigma at the tt corners, and its rows ``code1_err`` and
+       ``code15_err`` judge codes 1 and 15 without mismatch at all 20 corners.
+       Built. The figures are in The synapse, "Ratio into the neuron" and
+       "Monte Carlo".
+
+   * - R6
+     - The ratio was judged at one output voltage.
+     - The neuron's input moves from 0.84 V at 1.25 uA to 1.43 V at 18.75 uA,
+       and the error moves by 1.4 to 3.5 points over that span.
+     - medium
+     - The ``mc`` bench feeds IOUT into the extracted neuron's IIN through a
+       0 V source and judges codes 1 and 15.
+     - ``benches/mc.sp`` feeds IOUT into the extracted neuron's IIN through a
+       0 V source with EN high, so IOUT sits at the neuron's own input
+       voltage. ``benches/headroom.sp`` sweeps IOUT's voltage at codes 1 and
+       15. Built.
+
+   * - R7
+     - The ends of the linearity range are never simulated.
+     - The 16 points skip 1.0 and 10.0 uA. A curve f ~ I^0.87 reads 9.95 % on
+       the 10 inner points and 10.19 % with the ends.
+     - medium
+     - ``fi`` adds 1.0 and 10.0 uA, and the fit uses the 12 points in the
+       range.
+     - ``benches/fi.sp`` runs 1.0 and 10.0 uA besides the 16 sweep points, and
+       ``tests/test_fi_post.py`` has a case just past 10 %. Built.
+
+   * - R8
+     - Start-up eats the ``fi`` window, so rows 1 to 3 read false.
+     - The first edge came after 7.8 predicted periods at 0.5 uA, so a stop at
+       14 predicted periods left about 6 of the 12 periods wanted.
+     - medium
+     - The ring is kicked by ``.ic`` n1 = VDD, the run stops at 16 predicted
+       periods, and the last 4 measured periods are judged, with at least 8
+       rising crossings.
+     - ``benches/fi.sp`` has the ``.ic`` kick, 16 predicted periods (about 12
+       of its own periods at the slowest schematic point), the last 4 periods
+       and at least 8 rising crossings. Built on the schematic. The case after
+       extraction (ss_3v0_cold, 0.5 uA) has no result written down here yet.
+
+   * - R9
+     - CI ran ``signoff run`` twice.
+     - ``make`` reached signoff and ``.ci/run`` called it again, about 82 min
+       on 2 cores.
+     - medium
+     - ``make all`` only builds, ``make signoff`` runs signoff once, and the
+       faults' builds are ``python -m jujgen.build``.
+     - In the ``Makefile`` the target ``all`` only builds and ``signoff`` runs
+       ``signoff run`` once. The faults' build is ``python -m jujgen.build``,
+       and ``.ci/run`` prints each step's time. Built.
+
+   * - R10
+     - The signoff budget had no 2-core figure and a one-core floor.
+     - Each fault gets one core, and ``unit_w_cut`` ran 160 Monte Carlo runs
+       again, about 11 min on one core.
+     - medium
+     - A budget of at most 45 min on 2 cores, with ``unit_w_cut`` listed
+       first.
+     - ``.ci/run`` prints each step's time. On a clean clone with an empty
+       HOME (8 cores, 2026-12-25) the steps took: venv 20 s, ``make all`` 1 s,
+       ``make check-rings`` 0 s, ``make test`` 4 s, ``make signoff`` 48 s, and
+       the whole CI 73 s. ``unit_w_cut`` is listed first among the faults. The
+       CI times of the latest run are in the closing notes of the issues. No
+       2-core run was made.
+
+   * - S1
+     - The ring check ran only on copies with a planted fault.
+     - A ring dropped from the real layout would pass CI, and the ring faults
+       would still count as caught.
+     - high
+     - ``.ci/run`` runs ``make check-rings`` on the unpatched build after
+       ``make all`` and fails on a miss. Each ring fault's ``says`` names its
+       cell and ring (``mirror: ptap ring missing``), and the check prints the
+       cell's name on each miss.
+     - The ``check-rings`` step of ``.ci/run`` on the unpatched build, and the
+       ring faults in ``signoff/neuron.toml`` with their ``says``. Fixed.
+
+   * - S2
+     - The synapse was simulated only at tt.
+     - At ss, 3.0 V and -40 C the pfet stack over a neuron input near 1.5 V
+       may leave saturation at code 15.
+     - medium
+     - The stack is sized at ss_3v0_cold over the neuron's own input voltage
+       there, and codes 1 and 15 are judged into the neuron at all 20 corners.
+     - The op bench at 18.75 uA gives v(IIN) = 1.257 V at ss_3v0_cold and
+       1.233 V at tt_5v0_cold (``signoff sim signoff/neuron.toml op --schematic
+       --corner C --at iin_ua=18.75``, 2026-12-25), so the stack has 1.74 V at
+       that corner, not 1.5 V. The headroom bench keeps code 15 within 1 % up
+       to 2.54 V at ss_3v0_cold (The synapse, "Sizing at the worst corner").
+       The ``mc`` bench's rows ``code1_err`` and ``code15_err`` judge codes 1
+       and 15 into the neuron within 2 % at all 20 corners without mismatch.
+       Built for the synapse into the neuron. The tile's own layout is not
+       built yet (``todo:cell:tile``).
+
+   * - S3
+     - Code 0 leaves the ring starved.
+     - OUT is undefined, and the unstarved buffer may draw crossover current.
+     - medium
+     - Code 0 gives OUT static low, by an enable that holds the buffer's input
+       at a rail when all bits are low, and a tile bench steps the codes 15,
+       0 and 1 for OUT's level and the idle supply current.
+     - One run on the neuron's schematic at tt and 5.0 V, with I_in stepped
+       from 18.75 to 0 to 1.25 uA (a transient of 2.06 ms, deck not kept, run
+       of 2026-12-25). With I_in = 0 the supply current fell to 1.2 nA at
+       125 C and 45 pA at -40 C, so no crossover current was seen. OUT rested
+       high (5.0 V) and the ring node fb at 4.6 V (125 C) and 4.9 V (-40 C),
+       so at code 0 OUT's level is set by leakage and is not the defined low.
+       The ring restarted at 1.25 uA. The neuron now has EN, and with EN low
+       OUT is held low and the idle current is leakage (``benches/enable.sp``,
+       see N2). The tile, which drives EN from the code bits, and its code
+       15-0-1 bench are not built yet (``todo:cell:tile``).
+
+   * - N1
+     - A late-to-early coupling in the extracted ``neuron_open`` closes a loop
+       inside the chain, and its DC phase check fails.
+     - Cut at stage 1's gate, the end of FBO lies about 1 um from a1. A
+       coupling of 1 aF there closes a loop of about 9e6 inside the chain at
+       1e-7 Hz (tt_3v0_cold, 0.5 uA), because a1 is about 3.6e10 ohm and a1
+       to FBO gains about 4e20.
+     - high
+     - The chain is cut at stage 5's output, so the long return wire is FBI,
+       which is harmless because CBIG holds it and T divides by v(FBI). Stages
+       two or more apart, and the buffer and OUT, are kept more than 8 um from
+       the early stages, and a script counts the late-to-early couplings in
+       the extracted netlist and fails on any.
+     - ``neuron_open`` is cut at stage 5's output, so FBO holds stage 5 and
+       the buffer, and the long return wire is FBI. Each stage has its own
+       column, 18.66 um wide. ``python -m jujgen.checks.coupling`` counts the
+       late-to-early couplings in the extracted netlist (``make
+       check-coupling``, in CI, and ``tests/test_coupling.py``). Built. The
+       count is zero on the extracted ``neuron_open`` (``make check-coupling``,
+       2026-12-25, with 313 coupling capacitors read and 103 between signal
+       nets judged).
+
+   * - N2
+     - An enable that clamps one ring node cannot make code 0 idle, and it
+       fights the ring.
+     - From code 15 to 0 at ff_5v0_cold the starve sources stop and each a_k
+       freezes, and an a_k frozen inside the shaper's window keeps that
+       inverter conducting. A clamp of fb low at 10 uA meets stage 5's shaper
+       driving it high with hundreds of uA.
+     - high
+     - EN gates the first shaper inverter of every stage, which forces one
+       consistent pattern with stage 5 the single defect and fb and OUT low,
+       so no gate conducts whatever a_k holds.
+     - Every stage's first shaper inverter is gated (a foot on EN, a head on
+       the stage's own enb, one reset device), so EN low forces one consistent
+       pattern with stage 5 the single defect. ``tests/test_neuron.py``
+       derives the forced pattern for 3, 5 and 7 stages, and
+       ``benches/enable.sp`` judges OUT low, the idle current and the restart
+       at 20 corners. Built on the schematic. The tile's code 15-0-1 bench
+       waits for the tile (``todo:cell:tile``).
+
+   * - N3
+     - The DC point of the 15-inversion ring is not secured.
+     - The cell's record showed a failed DC phase check or an operating point
+       that did not converge at 10 of 20 corners, and the stronger bias hold
+       was shown at only one of 60 corner and current cases.
+     - high
+     - The loop, op and related decks seed the ring by ``.nodeset`` from one
+       stage closed on itself, because identical stages share the DC point.
+     - The loop, op and stage benches seed every ring node by ``.nodeset``
+       from one open stage at V*, found by five DC sweeps to about 1e-9 V. The
+       op bench solved in all 60 runs (20 corners at 0.5, 5 and 20 uA) and the
+       stage bench at all 20 corners. The loop bench, with LBIG at 1e40 H,
+       gives a figure at all 20 corners and three currents on the schematic
+       (``signoff sim signoff/neuron.toml loop --schematic``, 2026-12-25) and
+       on the extracted ``neuron_open`` (``signoff sim signoff/neuron.toml
+       loop``, the same day, with the least ``gain_180`` 6.19e10 at
+       ff_5v0_hot). ``loop_post.py`` refuses a sweep whose DC point is not the
+       closed chain's own (Theory of the neuron, "The loop bench on the
+       15-inversion chain").
+
+   * - N4
+     - A kick check from the DC point cannot disagree with the loop figure.
+     - With a gain of 1e13 at 180 degrees the ring grows from ngspice's own
+       residual, so a missing, reversed or misplaced kick still grows, and
+       signs compared with 13 decades of margin catch no factor of 2.
+     - medium
+     - The kick check is replaced. One stage closed at DC and loaded by a copy
+       of the next stage's input gives H(jw), and H^5 must match T at the
+       crossing within a factor of 1.5 and the crossing frequency within 10 %.
+     - ``neuron_stage`` and ``benches/stage.sp`` give one stage's H, and
+       ``python -m jujgen.analysis.stagecheck`` compares H^5 with the loop
+       figure (factor 1.5, frequency 10 %). On the schematic at all 20 corners
+       (2026-12-25) 60 of 60 currents pass, with stage / loop at 0.998 to
+       1.000 in gain and frequency. On the extracted netlists it still misses
+       at the 3.0 V cold corners (``miss:stagecheck_extracted``, and Theory of
+       the neuron, "Stage product on the extracted netlists").
+
+   * - P1
+     - The supply-current candidates as first listed cannot meet
+       ``supply_low``.
+     - At tt_5v0_cold and 1 uA a starved receiver moves the slow crossing to
+       the second shaper inverter (56.6 uA). A receiver starved from a larger
+       branch reaches about 9 uA by hand, and feedback alone into an unstarved
+       receiver only halves today's 37 uA (18.3 uA in a second deck on the
+       neuron's schematic).
+     - medium
+     - Lead with every gate starved and the shaper inverters starved at four
+       times the stage's current (2.6 uA at 1 uA with row 3 at 1.1 % at
+       tt_5v0_cold, and 1.5 uA with 1.2 % at tt_3v0_hot, in the second deck),
+       and size out a second mode at ss_5v0_cold. The regenerative candidate
+       is taken only under P6, and each attempt is estimated by hand before it
+       counts.
+     - Not built yet. The supply-current study of a later issue will cover it,
+       with the rows ``supply_low`` and ``energy`` at 20 corners after
+       extraction and a table of the attempts in the theory notes. Today
+       ``benches/supply.sp`` judges only row 4, the mean supply current at
+       10 uA, on the stage whose shaper is not starved.
+
+   * - P2
+     - ``code_linearity`` in percent of reading fails where the neuron meets
+       row 3.
+     - The codes are evenly spaced from 1.25 to 18.75 uA, so the line is held
+       at the top and its error falls on code 1. Curves that give row 3 at 6.1
+       and 7.24 % read 16 to 34 % at code 1 (ss_3v0_hot).
+     - medium
+     - The row takes the deviation from the least-squares line through codes
+       1 to 15 in percent of the code-15 reading, at most 5 %.
+     - Not built yet. The tile's code bench will cover it (``code.sp``, with
+       the rows ``code_rising`` and ``code_linearity`` at 20 corners on the
+       extracted tile and a test of its post script just past 5 %). It comes
+       with the tile (``todo:cell:tile``).
+
+   * - P3
+     - A straight-line model cannot meet the model row.
+     - A least-squares line through the 16 points misses 0.5 uA by 30 to 45 %
+       at tt_3v0_hot.
+     - medium
+     - The include file tables the extracted f at the 16 points for each tt
+       corner, and the model interpolates in log I_in.
+     - Not built yet. The Verilog-A model (``todo:view:veriloga``) and its
+       bench at the tt corners (``todo:bench:model``, with the row ``model``
+       open as ``neuron:spec:model``) will cover it, together with a hand check
+       of one interpolated value at 5 uA.
+
+   * - P4
+     - The jitter cross-check passes a factor-2 sizing slip and fails a correct
+       bench.
+     - At tt_5v0_cold and 5 uA a one-sided against two-sided slip moves the
+       jitter by 1.41, inside a factor-2 window. A ``.noise`` run at V* counts
+       both branches and reads 1.41 times high, and the hand figure used F
+       where sqrt(F) belongs.
+     - medium
+     - ``.noise`` with one branch conducting, S_i checked against 2 q I_s F
+       within 30 %, and the jitter against sqrt(q F / (2 N C V_trip)) within
+       30 %.
+     - Not built yet. The noise and jitter benches at the tt corners
+       (``todo:bench:noise``, ``todo:bench:jitter``) will cover it, with tests
+       of the trnoise sizing that hold a case just past each bound.
+
+   * - P5
+     - The tile's area target cannot be met with its floorplan.
+     - The neuron above the synapse is 114.0 x 95.2 um = 10853 um2 before any
+       logic or outer ring, against a target of 11000 um2.
+     - low
+     - A target of 12000 um2, with the logic in the strip beside the narrower
+       synapse, or the target set again from the floorplan once the stage is
+       final.
+     - Not built yet. The tile's area, the LVS figure ``tile.area_um2`` of row
+       6, comes with the tile (``todo:cell:tile``, and row 6 is open as
+       ``neuron:spec:area``). ``python -m jujgen.build`` (2026-12-25) draws the
+       neuron at 113.99 x 29.67 um and the synapse at 109.98 x 65.47 um.
+
+   * - P6
+     - The supply-current candidate with a feedback capacitor in each stage
+       fails row 1's loop figure.
+     - The project's loop bench on the schematic patched with a shaper L of
+       4 um and 25 fF from n_k to a_k shows one right-half-plane pole a stage
+       in the open chain. At tt_3v0_hot and 5 uA the phase rises from 180
+       through 360 degrees near 5 Hz with abs(T) near 5e26, and
+       ``loop_post.py``, which refuses a rising crossing, reads 3.5e-9 at
+       0.5 GHz (4.0e-9 at tt_5v0_cold).
+     - high
+     - A regenerative stage only with the loop rule derived again for
+       right-half-plane poles, a rising crossing taken only where the stage
+       product confirms it, and that rule put to a review before it is built.
+       Otherwise the stages have no local regeneration.
+     - No regenerative stage is adopted, so today's loop rule stands.
+       ``benches/loop_post.py`` refuses a rising crossing, and in
+       ``tests/test_loop_post.py`` a phase led through 360 degrees by three
+       right-half-plane poles is not taken for the crossing. The loop bench
+       and the stage product at 20 corners on the stage that the supply-current
+       study adopts are not built yet.
+
+Runs inside the ranges
+----------------------
+
+The 20 corners hold the ends of each range. The fi bench was also run at tt, sf
+and fs at 4.0 V and 27 C, where no corner looks (``signoff sim
+signoff/inside.toml fi --schematic``, 2026-12-25, schematic). Nothing stopped
+or missed there.
+
+================  ================  ============  =============
+corner            swing (% of VDD)  rising steps  linearity (%)
+================  ================  ============  =============
+tt, 4.0 V, 27 C   101.2             15            1.90
+sf, 4.0 V, 27 C   101.2             15            3.61
+fs, 4.0 V, 27 C   101.3             15            0.40
+================  ================  ============  =============
+
+Passives crossing
+-----------------
+
+The crossing run of ``signoff/crossings.toml`` is not made yet.

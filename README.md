@@ -31,8 +31,8 @@ read from its geometry, so LVS compares two independent things.
   that failed is on the open-items list, `signoff/pending`.
 - Magic, Netgen and ngspice (signoff calls them), and the sky130A kit under
   `$PDK_ROOT`.
-- Python 3.11; `make venv` installs klayout, numpy, scipy, matplotlib and
-  pytest into `.venv`.
+- Python 3.11; `make venv` installs klayout, numpy, scipy, matplotlib,
+  pytest and docutils into `.venv`.
 
 ## Cells
 
@@ -68,5 +68,5 @@ specification on the netlists that Magic extracts from the layouts.
 `python -m jujgen.analysis.sizing --corner tt_5v0_cold` prints the ring-oscillator
 theory's prediction of f against the `fi` bench (Theory of the neuron, `doc/theory.md`).
 
-The findings of the design reviews and what covers each are in the review table (`doc/review.md`).
+The findings of the design reviews, their severities and what covers each are in the review table (`doc/design_review.rst`).
 What is not met or not built yet is in `signoff/pending`.

@@ -1,5 +1,5 @@
 fi: neuron f against I_in, 18 points; benches/fi_post.py measures swing, rising steps and linearity
-* Rows 1 swing, 2 rising, 3 linearity (architecture, Benches and rows; design review R7, R8).
+* Rows 1 swing, 2 rising, 3 linearity (architecture, Benches and rows; the review table, R7 and R8).
 * Points: k = 0..15, I_k = 0.5 uA * 40^(k/15) (0.5 to 20 uA), then k = 16 at 1.0 uA and
 * k = 17 at 10.0 uA, the ends of the linearity range (R7).  fi_post.py holds the same list.
 * Each point writes fi_pt<k>.dat in the run folder: time, v(out), i(vsrc) (= -I_in, so the

@@ -15,7 +15,7 @@ once, `name = value`:
 | lin_dev_pct | % | largest abs(f - fit) / f of the least-squares line over the 12 points with 1 <= I_in <= 10 uA (row 3) |
 | fmhz_<I> | MHz | f at each point; I as '%.3g' of I_in in uA, '.' as 'p' (fmhz_0p5 .. fmhz_20) |
 
-At each point (design review R8): the rising crossings of OUT through VDD / 2, by
+At each point (the review table, R8): the rising crossings of OUT through VDD / 2, by
 linear interpolation between samples.  With fewer than 8 of them the ring is taken as
 stopped: swing 0, f undefined.  Otherwise the window is the last 4 measured periods,
 from the 5th-last to the last rising crossing: f = 4 / window length, swing = (max -

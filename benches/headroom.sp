@@ -1,7 +1,7 @@
 headroom: synapse output current against the IOUT voltage, codes 1 and 15
 * The output is swept from 0 V to VDD by vout; IREF is an ideal 1.25 uA sink.
 * e1_pct and e15_pct are the errors about the ideal ratio with IOUT at vin_v, the
-* neuron's input voltage at 18.75 uA at ss_3v0_cold (1.257 V, Review table, S2).
+* neuron's input voltage at 18.75 uA at ss_3v0_cold (1.257 V, the review table, S2).
 * vknee1_v and vknee15_v are the highest IOUT voltages where the current still lies
 * within 1 % of its value at 0.5 V.  The op at code 1 with IOUT at vin_v gives the
 * unit's bias point for the hand estimate of its mismatch (The synapse, Mismatch); its

@@ -1,4 +1,4 @@
-loop: loop gain T = v(fbo)/v(fbi) of the neuron's ring, cut at stage 5's output (design review R2, R3, R4)
+loop: loop gain T = v(fbo)/v(fbi) of the neuron's ring, cut at stage 5's output (the review table, R2 to R4)
 * neuron_open is the neuron with fb cut: FBO is stage 5's output and the
 * buffer's input, FBI the return wire to stage 1's gate.  The loop is closed
 * for DC only, so the chain sits at the closed ring's own operating point,

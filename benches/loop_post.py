@@ -1,6 +1,6 @@
 """Post script of the loop bench: the loop gain where the phase turns 180 degrees.
 
-Row 1 loop (design review R3, R4).  benches/loop.sp writes, in $SIGNOFF_DIR,
+Row 1 loop (the review table, R3 and R4).  benches/loop.sp writes, in $SIGNOFF_DIR,
 one file a current, loop_<I>ua.txt, with the columns frequency (Hz), mag
 (abs T, V/V) and ph (degrees, -180 to 180) of T = v(fbo)/v(fbi).
 

@@ -1,5 +1,5 @@
 mc: synapse unit-ratio error at codes 1 and 15, IOUT into the running neuron's input
-* Row 5 ratio and ratio_sigma (architecture, Benches and rows; design review R5, R6).
+* Row 5 ratio and ratio_sigma (architecture, Benches and rows; the review table, R5 and R6).
 * IOUT feeds the neuron's IIN through vsense (0 V), EN is high, and IREF is a
 * separate 1.25 uA sink, so e = 100 (I / (code I_ref) - 1) counts a systematic
 * error as well as mismatch.  signoff supplies the mismatch sample.

@@ -93,7 +93,7 @@ def test_line_fit_just_past_and_just_under_10_pct(d, over):
 
 
 def test_figures_fit_uses_the_12_points_in_range():
-    # f = I^0.87 MHz: design review R7 reads 10.19 % on the 12 points, 9.95 % on the 10 inner ones
+    # f = I^0.87 MHz: the review table, R7, reads 10.19 % on the 12 points, 9.95 % on the 10 inner ones
     pts = [full(1e6 * i ** 0.87) for i in fp.POINTS_UA]
     out, notes = fp.figures(pts, VDD)
     assert notes == []

@@ -1,5 +1,5 @@
 """benches/loop_post.py on ideal loop gains whose figures follow in closed form
-(design review R4; Oscillators and PLLs slides, "Ring oscillators")."""
+(the review table, R4; Oscillators and PLLs slides, "Ring oscillators")."""
 import importlib.util
 import math
 import os

@@ -1,4 +1,4 @@
-"""The guard-ring check (design review R1): a closed ring passes; a ring
+"""The guard-ring check (the review table, R1): a closed ring passes; a ring
 with one gap, a missing ring, and a missing or garbled GDS fail."""
 import klayout.db as kdb
 import pytest

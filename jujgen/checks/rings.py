@@ -1,4 +1,4 @@
-"""The project's own guard-ring check (design review R1).
+"""The project's own guard-ring check (the review table, R1).
 
     python -m jujgen.checks.rings build/gds/CELL.gds [...]
 

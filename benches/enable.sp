@@ -1,46 +1,35 @@
-enable: neuron stopped by EN at five ring phases, idle current at I_in = 0, and restart
-* ngspice keeps one max step over a whole transient, so we cut the sequence where the
-* neuron rests with EN low and I_in = 10 uA.  The idle and start runs begin at that
-* operating point, and state_dev_pct, the largest distance of the slow and logic nodes
-* from it at the end of each disabled run (% of VDD), shows that every run ends there.
-* The kick .ic n1 = VDD also holds in those operating points, where EN low forces n1
-* high anyway.
-*
-* Each phase run replays the ring from the kick, and EN falls at OUT's third rising
-* edge plus k/5 of the period (k = 0..4), the period being taken from rising edges 2 to
-* 5.  EN moves in 1 ns and I_in in 10 ns.  OUT is read from 50 ns after each fall for 2
-* predicted periods, and over the whole idle run.  idle_na is the mean current into VDD
-* from 100 to 200 us after I_in stops.  v(IIN) is still discharging through MIN then,
-* so at -40 C the figure holds a residual bias current of about 0.01 nA on top of a
-* floor near 0.02 nA per volt of VDD, which follows ngspice's gmin rather than the
-* devices.  start_periods runs from EN at 50 % to the end of OUT's first full swing
-* (through 90 % of VDD rising, then 10 % falling), in periods of the EN-high ring, and
-* restart_pct is the period after the restart (rising edges 2 to 4) in % of that
-* period.  Several edges in the ring would read far below 100.
-*
-* Max step is the predicted period / 200 in the period, phase and start runs, and 1 us
-* in the idle run, where the ring is stopped.  Predicted f = kf * I_in with kf = kv / VDD
-* and kv = 1.0 MHz V/uA as in fi.sp, which gives 300 ns at 3.0 V and 500 ns at 5.0 V,
-* shorter than the measured periods.  The period run stops at 8 predicted periods, so a
-* ring slower than about 1.6 predicted periods misses rising edge 5 and voids the run.
+enable: neuron stop, idle and restart by EN
+
+* predicted period
+* tpred comes from kv as in fi.sp (300 ns at 3.0 V, 500 ns at 5.0 V) and is shorter
+* than the measured periods.
 .param kv_hz_v_per_ua = 1.0e6
 .param iin_ua = 10
 .csparam tpred = {vdd / (kv_hz_v_per_ua * iin_ua)}
 .csparam iin_a = {iin_ua * 1e-6}
 .csparam vdd_v = {vdd}
 
+* neuron and sources
 xdut vdd 0 iin en out neuron
 vdd vdd 0 {vdd}
 vsrc vb 0 {vdd}
 iin vb iin pwl(0 {iin_ua * 1e-6})
 ven en 0 pwl(0 {vdd})
 cout out 0 50f
+
+* ring kick
+* The kick still holds in the operating points with EN low, where EN forces n1 high
+* anyway.
 .ic v(xdut.n1)={vdd}
 
 .control
 set num_threads=1
-* rest below holds one entry per node of this list (21)
+
+* slow and logic nodes
+* rest below holds one entry for each of these 21 nodes.
 set checked = ( xdut.a1 xdut.a2 xdut.a3 xdut.a4 xdut.a5 xdut.c1 xdut.c2 xdut.c3 xdut.c4 xdut.c5 xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.fb xdut.b1 xdut.enb1 xdut.enb5 out iin xdut.pbias )
+
+* levels and times
 let tmax = tpred / 200
 let vmid = vdd_v / 2
 let vhigh = 0.9 * vdd_v
@@ -50,7 +39,8 @@ let settle = 50e-9
 let hold = 2 * tpred
 
 * results, kept in the const plot
-* A result that no run sets reads as a failure: 1 A idle, 1e6 periods to start.
+* idle and start begin at failing values (1 A, 1e6 periods), so a run that never
+* sets them fails its row.
 let out_low_max = -vdd_v
 let state_dev = 0
 let rest = vector(21)
@@ -61,6 +51,10 @@ let start = 1e6
 let restart = 0
 
 * rest point with EN low
+* ngspice keeps one max step over a whole transient, so we split the sequence into
+* runs that meet where the neuron rests with EN low and I_in = 10 uA.  The idle and
+* restart runs begin at this operating point, and state_dev_pct shows that every
+* disabled run ends there.
 alter @ven[pwl] = [ 0 0 ]
 op
 let node_index = 0
@@ -71,6 +65,8 @@ end
 destroy all
 
 * period with EN high
+* This run stops at 8 predicted periods.  A ring slower than about 1.6 predicted
+* periods misses rising edge 5 and voids the run.
 alter @ven[pwl] = [ 0 $&vdd_v ]
 let tstop = 8 * tpred
 tran $&tmax $&tstop 0 $&tmax
@@ -82,6 +78,8 @@ let const.tref = rise3
 destroy all
 
 * EN falls at five phases
+* Each run replays the ring from the kick and drops EN at the third rising edge of OUT
+* plus k/5 of the period.
 let phase = 0
 while phase < 5
   let tfall = tref + phase * period / 5
@@ -107,7 +105,12 @@ while phase < 5
   let phase = phase + 1
 end
 
-* idle: I_in off for 200 us, then back on
+* idle, I_in off for 200 us
+* The max step is 1 us here because the ring is stopped.  v(IIN) is still discharging
+* through MIN over the window, so at -40 C idle_na holds a residual bias current on top
+* of a floor that grows with VDD and follows ngspice's gmin rather than the devices.
+* idle_na read 0.135 nA at tt_5v0_cold (signoff sim signoff/neuron.toml enable --schematic
+* --corner tt_5v0_cold, 2026-12-25).
 alter @ven[pwl] = [ 0 0 ]
 let toff = tpred
 let toff_end = toff + 10e-9
@@ -135,6 +138,7 @@ end
 destroy all
 
 * restart from rest
+* A ring that restarts with more than one edge in it reads far below 100 % here.
 alter @iin[pwl] = [ 0 $&iin_a ]
 let trise = 10e-9
 let trise_end = trise + edge

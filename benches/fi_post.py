@@ -1,51 +1,20 @@
-"""Post script of the fi bench: swing, rising steps, linearity and f at each point.
-
-Run by signoff after benches/fi.sp, from the project's root:
-
-    post = "python3 benches/fi_post.py"
-
-It reads fi_pt<k>.dat (k = 0..17) in $SIGNOFF_DIR, three columns each: time (s),
-v(out) (V), i(vsrc) (A, = -I_in), and VDD (V) from $SIGNOFF_VDD.  It prints, each
-once, `name = value`:
-
-| figure | unit | what |
-|---|---|---|
-| swing_min_pct | % of VDD | least swing over the 18 points (row 1 swing) |
-| rising_steps | steps | of the 15 steps of the 16-point sweep, those where f rises strictly (row 2) |
-| lin_dev_pct | % | largest abs(f - fit) / f of the least-squares line over the 12 points with 1 <= I_in <= 10 uA (row 3) |
-| fmhz_<I> | MHz | f at each point; I as '%.3g' of I_in in uA, '.' as 'p' (fmhz_0p5 .. fmhz_20) |
-
-At each point (design review R8): the rising crossings of OUT through VDD / 2, by
-linear interpolation between samples.  With fewer than 8 of them the ring is taken as
-stopped: swing 0, f undefined.  Otherwise the window is the last 4 measured periods,
-from the 5th-last to the last rising crossing: f = 4 / window length, swing = (max -
-min of OUT over the samples in the window) / VDD * 100.
-
-Undefined f (a stopped ring):
-- rising_steps counts both steps next to that point as not rising;
-- lin_dev_pct is LIN_DEV_STOPPED (1000 %) when any of the 12 points in the linearity
-  range has undefined f: no line can be fitted, and the row must fail; a note goes to
-  stderr;
-- fmhz_<I> prints 0 (no oscillation measured), with a note on stderr.
-
-A missing or garbled point file, a file whose current is not the point's, or a missing
-SIGNOFF_DIR or SIGNOFF_VDD: the reason goes to stderr and the script exits 1, printing
-no figure.
-"""
+"""Swing, rising steps, linearity and f of each point of the fi bench."""
 import math
 import os
 import sys
 
 import numpy as np
 
-# The 18 points, in uA, in the order of benches/fi.sp (k = 0..17).
+# points in uA, as in fi.sp
 SWEEP_UA = [0.5 * 40 ** (k / 15) for k in range(16)]
 POINTS_UA = SWEEP_UA + [1.0, 10.0]
-MIN_RISING = 8          # fewer rising crossings: the ring is taken as stopped (R8)
-WINDOW_PERIODS = 4      # the last 4 measured periods
+
+# measurement rules
+MIN_RISING = 8
+WINDOW_PERIODS = 4
 LIN_RANGE_UA = (1.0, 10.0)
 LIN_DEV_STOPPED = 1000.0
-CURRENT_TOL = 1e-3      # relative; i(vsrc) must be -I_in of the point within this
+CURRENT_TOL = 1e-3
 
 
 class BenchError(Exception):
@@ -57,6 +26,7 @@ def point_file(k):
 
 
 def fig_name(i_ua):
+    """fmhz_0p5 for 0.5 uA, fmhz_20 for 20 uA."""
     return "fmhz_" + ("%.3g" % i_ua).replace(".", "p")
 
 
@@ -73,8 +43,12 @@ def point_figures(t, v, vdd):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     c = crossings(t, v, vdd / 2)
+
+    # With fewer than 8 rising crossings we take the ring as stopped.
     if len(c) < MIN_RISING:
         return None, 0.0
+
+    # last 4 measured periods
     t0, t1 = c[-1 - WINDOW_PERIODS], c[-1]
     w = (t >= t0) & (t <= t1)
     f = WINDOW_PERIODS / (t1 - t0)
@@ -102,9 +76,15 @@ def figures(points, vdd, currents_ua=POINTS_UA):
     per = [point_figures(t, v, vdd) for t, v in points]
     f = [p[0] for p in per]
     notes = []
+
+    # swing and rising steps
     out = {"swing_min_pct": min(p[1] for p in per)}
     nsweep = len(SWEEP_UA)
     out["rising_steps"] = rising_steps(f[:nsweep])
+
+    # linearity over 1 to 10 uA
+    # A stopped ring anywhere in the range leaves no line to fit.  We print 1000 % then,
+    # so that the row fails, and say why on stderr.
     lo, hi = LIN_RANGE_UA
     sel = [k for k, i in enumerate(currents_ua) if lo <= i <= hi]
     if any(f[k] is None for k in sel):
@@ -114,6 +94,8 @@ def figures(points, vdd, currents_ua=POINTS_UA):
                      + ", ".join("%.3g uA" % currents_ua[k] for k in sel if f[k] is None))
     else:
         out["lin_dev_pct"] = line_fit_dev([currents_ua[k] for k in sel], [f[k] for k in sel])
+
+    # f of each point, 0 for a stopped ring
     for i, fk in zip(currents_ua, f):
         if fk is None:
             notes.append(f"{fig_name(i)} = 0: the ring stopped at I_in = {i:.3g} uA "
@@ -145,6 +127,8 @@ def read_point(path, i_ua):
         raise BenchError(f"{path}: values not finite")
     if np.any(np.diff(a[:, 0]) < 0):
         raise BenchError(f"{path}: time goes backwards")
+
+    # file belongs to this point
     i_read = -a[:, 2].mean() * 1e6
     if abs(i_read - i_ua) > CURRENT_TOL * i_ua:
         raise BenchError(f"{path}: I_in reads {i_read:.6g} uA, the point is {i_ua:.6g} uA")
@@ -177,6 +161,8 @@ def main():
     except BenchError as e:
         print(f"fi_post: {e}", file=sys.stderr)
         return 1
+
+    # notes to stderr, figures to stdout
     for n in notes:
         print(f"fi_post: note: {n}", file=sys.stderr)
     for name, value in out.items():

@@ -1,17 +1,16 @@
 headroom: synapse output current against the IOUT voltage, codes 1 and 15
-* The output is swept from 0 V to VDD by vout; IREF is an ideal 1.25 uA sink.
-* e1_pct and e15_pct are the errors about the ideal ratio with IOUT at vin_v, the
-* neuron's input voltage at 18.75 uA at ss_3v0_cold (1.257 V, Review table, S2).
-* vknee1_v and vknee15_v are the highest IOUT voltages where the current still lies
-* within 1 % of its value at 0.5 V.  The op at code 1 with IOUT at vin_v gives the
-* unit's bias point for the hand estimate of its mismatch (The synapse, Mismatch); its
-* @m values need --schematic while the synapse has a layout.
+
+* reference and input level
+* vin_v is the neuron's input voltage at 18.75 uA and ss_3v0_cold, from signoff sim
+* signoff/neuron.toml op --schematic --corner ss_3v0_cold --at iin_ua=18.75 on
+* 2026-12-25.
 .param iref_ua = 1.25
 .param vin_v = 1.257
 .csparam iref_a = {iref_ua * 1e-6}
 .csparam vin = {vin_v}
 .csparam vdd_v = {vdd}
 
+* synapse at code 1, ideal reference sink
 xdut vdd 0 iref b0 b1 b2 b3 iout synapse
 vdd vdd 0 {vdd}
 iref iref 0 dc {iref_ua * 1e-6}
@@ -26,6 +25,9 @@ set num_threads=1
 let vstep = vdd_v / 500
 
 * unit bias point
+* These figures feed the hand estimate of the unit's mismatch (The synapse, Mismatch).
+* The @m names are those of the schematic netlist, so this bench must run with
+* --schematic while the synapse has a layout.
 alter vout dc = $&vin
 op
 let unit_gm_id = @m.xdut.xmu0_0.msky130_fd_pr__pfet_g5v0d10v5[gm] / abs(@m.xdut.xmu0_0.msky130_fd_pr__pfet_g5v0d10v5[id])
@@ -38,6 +40,8 @@ let cascode_vsd_v = v(xdut.v0) - v(iout)
 print unit_gm_id unit_gds_id cascode_gm_id unit_vsg_v unit_vsd_v unit_vdsat_v cascode_vsd_v
 
 * code 1
+* The knee is the highest IOUT voltage where the current is still within 1 % of its
+* value at 0.5 V.
 dc vout 0 $&vdd_v $&vstep
 meas dc i1_lo find i(vout) at=0.5
 meas dc i1_in find i(vout) at=$&vin

@@ -1,4 +1,4 @@
-"""Post script of the stage bench: the crossing of H^5, five equal stages, from one stage's H."""
+"""Crossing of H^5 for the stage bench, from the H of one of five equal stages."""
 import sys
 from pathlib import Path
 
@@ -9,7 +9,8 @@ import loop_post as lp  # noqa: E402
 
 LoopError = lp.LoopError
 STAGES = 5
-# (tag in the printed names, I_in in uA, file the deck writes)
+
+# printed tag, I_in in uA, file from stage.sp
 CURRENTS = (("0p5", 0.5, "stage_0.5ua.txt"),
             ("5", 5.0, "stage_5ua.txt"),
             ("20", 20.0, "stage_20ua.txt"))
@@ -27,8 +28,8 @@ def crossing5(f, mag, ph):
     f = np.asarray(f, dtype=float)
     phase5 = product(ph)
 
-    # np.unwrap inside loop_post would fold a product step over 180 degrees
-    # back into range, so the steps are judged here first
+    # Judge the phase steps here, before loop_post sees them.  Its np.unwrap would fold
+    # a product step over 180 degrees back into range and hide it.
     below = np.nonzero(phase5 <= 0.0)[0]
     end = int(below[0]) if below.size else len(phase5) - 1
     steps = np.abs(np.diff(phase5[:end + 1]))

@@ -1,21 +1,4 @@
-"""The router: Manhattan routes on met1 (horizontal) and met2 (vertical) on a
-track grid, via1 where a route changes layer, obstacles from placed shapes.
-
-    r = Router(cell, area)            # area: the DBox the routes stay inside
-    r.obstacle("met1", box, net)      # shapes already drawn, with their nets
-    r.connect(net, pins)              # pins: [(metal, DBox)], joined in order
-    r.connect(net, pins, area=box)    # this net's routes stay inside box
-    r.slow("met1", box, 8.0)          # runs inside box cost 8 times their length
-
-Tracks are a lattice of `pitch` um plus the centre lines of every pin, so a
-route can land on a narrow device column.  A track point is free on a layer
-when a via pad (0.32 um square: 0.085 um round the via, rule via.5a and m2.5)
-centred there keeps the spacing rule (m1.2, m2.2: 0.14 um) from every shape
-of another net; a wire (0.26 um: via.4a and m2.4 round a 0.15 um via) between
-two points must keep it too.  The search is A* over the track points; a net
-that finds no path raises RouteError.  Every wire and via drawn becomes an
-obstacle for the nets that follow, so routes keep the spacing by construction.
-"""
+"""Grid router on met1 (horizontal) and met2 (vertical), via1 between them."""
 import heapq
 from bisect import bisect_left, bisect_right
 
@@ -26,7 +9,8 @@ from klayout.db import DBox
 from jujgen.shapes import box, snap
 from jujgen.tech import rule
 
-BUCKET = 2.0      # um, side of the squares that index the obstacles
+# sizes in um
+BUCKET = 2.0      # side of the squares that index the obstacles
 WIRE = 0.26       # via 0.15 + 2 x 0.055 (via.4a, m2.4)
 PAD = 0.32        # via 0.15 + 2 x 0.085 (via.5a, m2.5)
 VIA = 0.15        # via.1a
@@ -55,6 +39,10 @@ def _touch(a, b):
 
 
 class Router:
+    """Routes nets one at a time into cell, inside the DBox area.  Every wire and via
+    drawn becomes an obstacle for the nets that follow, so the routes keep the spacing
+    rules by construction."""
+
     def __init__(self, cell, area, pitch=0.5):
         self.cell = cell
         self.area = area
@@ -84,6 +72,7 @@ class Router:
         return [(i, j) for i in range(i0, i1 + 1) for j in range(j0, j1 + 1)]
 
     def obstacle(self, metal, b, net):
+        """A shape of net already drawn.  Layers other than met1 and met2 are ignored."""
         if metal in self.shapes:
             self.shapes[metal].append((b, net))
             for key in self._buckets(b):
@@ -104,17 +93,21 @@ class Router:
             for metal, b in pins:
                 self.obstacle(metal, b, net)
 
-    # -- the track grid -------------------------------------------------
+    # track grid
     def _tracks(self, pins, area):
-        """Track lines: the centre lines of the narrowest pins first, then
-        the other pins' lines, then the lattice.  Two lines closer than a via and its spacing
-        would let two vias of one net break via.2, so the later one is dropped."""
+        """Track lines: the centre lines of the narrowest pins first, then the other
+        pins' lines, then a lattice of the pitch.  The pin lines let a route land on a
+        narrow device column.  Two lines closer than a via and its spacing would let two
+        vias of one net break via.2, so the later one is dropped."""
         a, p = area, self.pitch
         apart = VIA + rule("via.2 (spacing)")
-        # (line, slack): a pin no wider than a pad must be met on its centre line
+
+        # (line, slack), where a pin no wider than a pad must be met on its centre line
         fixed_x = [(snap(b.center().x), b.width() - PAD) for _, b in pins]
         fixed_y = [(snap(b.center().y), b.height() - PAD) for _, b in pins]
-        for _, b in pins:          # pins wider than a pad: a point at each end too
+
+        # a point near each end of a wide pin
+        for _, b in pins:
             if b.width() > PAD + p:
                 fixed_x += [(snap(b.left + PAD / 2), p), (snap(b.right - PAD / 2), p)]
             if b.height() > PAD + p:
@@ -137,9 +130,9 @@ class Router:
         return axis(a.left, a.right, fixed_x), axis(a.bottom, a.top, fixed_y)
 
     def _clear(self, metal, shape, net):
-        """A new shape keeps the spacing from every shape on its layer: one of
-        another net must stay `space` away; one of the same net must either
-        touch it or stay as far (the rule knows no nets)."""
+        """True when a new shape keeps the spacing on its layer.  A shape of another
+        net must stay `space` away, and one of the same net must touch it or stay as
+        far, because the rule knows no nets."""
         halo = _grow(shape, self.space[metal])
         for b, n in self._near(metal, halo):
             if _hits(halo, b) and (n != net or not _touch(shape, b)):
@@ -147,6 +140,7 @@ class Router:
         return True
 
     def _free_point(self, metal, x, y, net):
+        """True when a via pad centred at (x, y) keeps the spacing on metal."""
         pad = DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         return self._clear(metal, pad, net)
 
@@ -162,9 +156,9 @@ class Router:
         return True
 
     def _free_wire(self, metal, x0, y0, x1, y1, net):
-        """A wire piece between two track points.  A shape of its own net
-        just beyond either end is allowed: the run goes on into it, since
-        every point where a run stops (pin, via) is checked as a pad."""
+        """True when a wire piece between two track points keeps the spacing.  A
+        shape of its own net just beyond either end is allowed, because the run goes
+        on into it and every point where a run stops (pin, via) is checked as a pad."""
         w = DBox(min(x0, x1) - WIRE / 2, min(y0, y1) - WIRE / 2,
                  max(x0, x1) + WIRE / 2, max(y0, y1) + WIRE / 2)
         sp = self.space[metal]
@@ -181,13 +175,14 @@ class Router:
             return False
         return True
 
-    # -- one connection ---------------------------------------------------
+    # one connection
     def _points(self, pins, xs, ys, net):
         """The free track points (metal, i, j) where a route may land on pins."""
         out = set()
 
         def span(axis, lo, hi):
             return range(bisect_left(axis, lo - 1e-9), bisect_right(axis, hi + 1e-9))
+
         for m, b in pins:
             if m not in METALS:
                 continue
@@ -205,6 +200,7 @@ class Router:
         return out
 
     def _search(self, net, src, dst, area):
+        """A* over the track points from the src pins to the dst pins."""
         xs, ys = self._tracks(src + dst, area)
         starts = sorted(self._points(src, xs, ys, net))
         goals = self._points(dst, xs, ys, net)
@@ -214,6 +210,7 @@ class Router:
 
         def h(i, j):
             return near.query((xs[i], ys[j]), p=1)[0]
+
         free = {}
 
         def ok(node):
@@ -221,6 +218,7 @@ class Router:
                 m, i, j = node
                 free[node] = self._free_point(m, xs[i], ys[j], net)
             return free[node]
+
         via_cost = 1.0
         heap = [(h(i, j), 0.0, n) for n in starts for (_, i, j) in [n]]
         heapq.heapify(heap)
@@ -235,6 +233,8 @@ class Router:
                 return xs, ys, path[::-1]
             if c > cost.get(node, 1e18) + 1e-12:
                 continue
+
+            # along the layer, or a via to the other
             m, i, j = node
             nbrs = []
             if m == "met1":
@@ -268,7 +268,8 @@ class Router:
             box(self.cell, metal, b.left, b.bottom, b.right, b.top)
             self.obstacle(metal, b, net)
             drawn.append((metal, b))
-        # merge runs on one layer into wires; a via at each change of layer
+
+        # runs on one layer become wires, with a via at each change of layer
         run = [path[0]]
         last = None
         for node in path[1:] + [None]:
@@ -287,10 +288,11 @@ class Router:
                 for key in self._buckets(cut):
                     self.vias.setdefault(key, []).append(cut)
                 pad = DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-                # Two vias on tracks closer than a pad and its spacing leave a
-                # notch between their pads on the run's layer and a gap on the
-                # other.  Fill it on both: the fill lies inside the halos
-                # that both pads were checked with.
+
+                # Two vias on tracks closer than a pad and its spacing leave a notch
+                # between their pads on the run's layer and a gap on the other.  We
+                # fill it on both layers, which is safe because the fill lies inside
+                # the halos that both pads were checked with.
                 gap = 0.0
                 if last is not None:
                     gap = abs(x - last.center().x) + abs(y - last.center().y) - PAD
@@ -300,14 +302,14 @@ class Router:
                         add(mm, last + pad)
                 last = pad
                 run = [node]
-        # a lone point: a pad, so the route end meets the area rules
         return drawn
 
     def connect(self, net, pins, area=None):
-        """Join all pins of one net; pins that already touch count as one.
-        Groups are joined in the order of their first pin; returns the
-        shapes drawn.  area (a DBox) keeps this net's routes inside it."""
+        """Join all pins of one net and return the shapes drawn.  Pins that already
+        touch count as one group, and groups are joined in the order of their first
+        pin.  area (a DBox) keeps this net's routes inside it."""
         area = area or self.area
+
         groups = _groups(pins)
         if len(groups) < 2:
             return []
@@ -324,12 +326,12 @@ class Router:
 def route_all(top, bounds, pitch, nets, orders, keepout=(), slow=()):
     """Route nets into top, trying each order in turn.
 
-    nets: {net: pins}; an order is [(net, area or None)]; keepout holds
-    (metal, DBox, net) shapes of other nets and slow the met1 boxes a route
-    crosses at 8 times the cost.  Each order is routed into a scratch cell,
-    and only the first that routes every net is copied into top.  Returns
-    that order's Router (its shapes are every pin and route).  RouteError,
-    naming top and the last order's failures, if no order routes every net."""
+    nets maps each net to its pins, and an order is a list of (net, area or None).
+    keepout holds (metal, DBox, net) shapes of other nets, and slow holds met1 boxes
+    that a route crosses at 8 times the cost.  Each order is routed into a scratch
+    cell, and only the first that routes every net is copied into top.  Returns that
+    order's Router, whose shapes are every pin and route.  If no order routes every
+    net, the RouteError names top and the failures of the last order."""
     ly = top.layout()
     failed = []
     for order in orders:

@@ -47,7 +47,7 @@ from datetime import date
 from pathlib import Path
 
 from jujgen.cells.neuron import check_n  # the ring rule: odd, >= 3
-from jujgen.checks.coupling import CouplingError, farads, statements
+from jujgen.checks import extracted
 
 # The 18 points of the fi bench, in uA, in its order: 16 log-spaced from 0.5 to 20 uA,
 # then 1.0 and 10.0 uA (architecture, Benches and rows, row 1 swing).
@@ -284,45 +284,21 @@ def ring_nodes(n):
             "n": [f"n{k}" for k in range(1, n)] + ["fb"]}
 
 
-def read_capacitors(path, cell="neuron", text=None):
-    """Capacitor lines of the flat extracted CELL as (net, net, farads), from the file or
-    from text read from it.  SimError for a file that cannot be read, a line that cannot
-    be parsed, or no `.subckt CELL ... .ends`."""
+def read_capacitors(path, cell="neuron", text=None, first_line=1):
+    """(net, net, farads) of every capacitor line of the flat extracted cell, from the file
+    or from text cut out of it at first_line."""
     try:
         if text is None:
-            text = Path(path).read_text()
-        lines = statements(path, text)
-    except (OSError, UnicodeDecodeError, CouplingError) as e:
-        raise SimError(f"{path}: cannot read: {e}") from None
-
-    caps = []
-    state = "before"
-    for number, line in lines:
-        tokens = line.split()
-        word = tokens[0].lower()
-        if word == ".subckt":
-            if state != "before" or len(tokens) < 2 or tokens[1] != cell:
-                raise SimError(f"{path}:{number}: {' '.join(tokens[:2])} where one flat .subckt {cell} was expected")
-            state = "inside"
-        elif word == ".ends":
-            if state != "inside" or tokens[1:] not in ([], [cell]):
-                raise SimError(f"{path}:{number}: unexpected {line}")
-            state = "after"
-        elif state != "inside":
-            raise SimError(f"{path}:{number}: cannot parse outside .subckt {cell}: {line}")
-        elif word.startswith("c"):
-            value = farads(tokens[3]) if len(tokens) == 4 else None
-            if value is None or not math.isfinite(value) or value < 0:
-                raise SimError(f"{path}:{number}: cannot parse capacitor: {line}")
-            caps.append((tokens[1], tokens[2], value))
-        elif word.startswith(("x", "m", "r", "d")):
-            if len(tokens) < 3:
-                raise SimError(f"{path}:{number}: cannot parse device: {line}")
+            netlist = extracted.read(path, cell)
         else:
-            raise SimError(f"{path}:{number}: cannot parse: {line}")
-    if state != "after":
-        raise SimError(f"{path}: no .subckt {cell} ... .ends")
-    return caps
+            netlist = extracted.parse(text, path, cell, first_line)
+    except extracted.NetlistError as e:
+        raise SimError(str(e)) from None
+
+    for cap in netlist.capacitors:
+        if cap.value < 0:
+            raise SimError(f"{path}:{cap.line}: negative capacitor {cap.name} = {cap.value:g} F")
+    return [(cap.net1, cap.net2, cap.value) for cap in netlist.capacitors]
 
 
 def wiring(caps, n):
@@ -443,7 +419,9 @@ def deck_wiring(out, corner, n):
     end = re.search(r"^\.ends\b.*$", text[start.end():], re.M | re.I) if start else None
     if not end:
         raise SimError(f"{cells}: no .subckt neuron ... .ends")
-    return wiring(read_capacitors(cells, text=text[start.start():start.end() + end.end()]), n)
+    first_line = text.count("\n", 0, start.start()) + 1
+    return wiring(read_capacitors(cells, text=text[start.start():start.end() + end.end()],
+                                  first_line=first_line), n)
 
 
 def main(argv=None):

@@ -4,14 +4,12 @@ import re
 import sys
 from collections import defaultdict
 from functools import cache
-from pathlib import Path
+
+from jujgen.checks import extracted
 
 CELL = "neuron_open"
 SHARED = ("VDD", "VSS", "IIN", "EN", "PBIAS", "FBI")
 BUFFER = "buffer"
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(f)?", re.I)
 
 
 class CouplingError(Exception):
@@ -113,78 +111,6 @@ def closes_loop(a, b, n):
 
 # netlist
 
-def farads(text):
-    m = VALUE.fullmatch(text)
-    if not m:
-        return None
-    # as in SPICE, a bare F is femto (1F is 1e-15) and only 2fF names the unit
-    return float(m[1]) * (SCALE[m[2].lower()] if m[2] else 1.0)
-
-
-def statements(path, text):
-    """(line number, statement) with continuations joined, comments and blanks dropped."""
-    out = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise CouplingError(f"{path}:{number}: continuation with no statement before it")
-            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
-            continue
-        out.append((number, line))
-    return out
-
-
-def read_netlist(path):
-    """The cell's nets and its capacitors as (name, net, net, farads, line)."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise CouplingError(f"{path}: cannot read: {e}") from None
-
-    nets, caps = set(), []
-    state = "before"
-    for number, line in statements(path, text):
-        tokens = line.split()
-        word = tokens[0].lower()
-
-        if word == ".subckt":
-            # a second subcircuit means the netlist is not flat, and its couplings are hidden
-            if state != "before" or len(tokens) < 2 or tokens[1] != CELL:
-                raise CouplingError(f"{path}:{number}: {' '.join(tokens[:2])} where "
-                                    f"one flat .subckt {CELL} was expected")
-            nets.update(tokens[2:])
-            state = "inside"
-        elif word == ".ends":
-            if state != "inside" or tokens[1:] not in ([], [CELL]):
-                raise CouplingError(f"{path}:{number}: unexpected {line}")
-            state = "after"
-        elif state != "inside":
-            raise CouplingError(f"{path}:{number}: cannot parse outside .subckt {CELL}: {line}")
-        elif word.startswith("c"):
-            value = farads(tokens[3]) if len(tokens) == 4 else None
-            if value is None:
-                raise CouplingError(f"{path}:{number}: cannot parse capacitor: {line}")
-            nets.update(tokens[1:3])
-            caps.append((tokens[0], tokens[1], tokens[2], value, number))
-        elif word.startswith("x"):
-            terminals = [t for t in tokens[1:] if "=" not in t]
-            params = tokens[1 + len(terminals):]
-            model = terminals.pop() if terminals else ""
-            if (len(terminals) < 2 or not model.startswith("sky130_fd_pr__")
-                    or any("=" not in t for t in params)):
-                raise CouplingError(f"{path}:{number}: cannot parse device: {line}")
-            nets.update(terminals)
-        else:
-            raise CouplingError(f"{path}:{number}: cannot parse: {line}")
-
-    if state != "after":
-        raise CouplingError(f"{path}: no .subckt {CELL} ... .ends")
-    return nets, caps
-
-
 def net_class(name, classes, ports):
     """The class of a netlist net; Magic may write a port in other case."""
     if name in classes:
@@ -204,22 +130,26 @@ def describe(name, group):
 def check(path, n=5):
     """Lines for the loop-closing couplings, and the counts read and judged."""
     classes, ports = circuit_classes(n)
-    nets, caps = read_netlist(path)
     try:
-        found = {net: net_class(net, classes, ports) for net in sorted(nets)}
+        netlist = extracted.read(path, CELL)
+    except extracted.NetlistError as e:
+        raise CouplingError(str(e)) from None
+    try:
+        found = {net: net_class(net, classes, ports) for net in sorted(netlist.nets())}
     except CouplingError as e:
         raise CouplingError(f"{path}: {e}") from None
 
     misses, judged = [], 0
-    for name, a, b, value, number in caps:
+    for cap in netlist.capacitors:
+        a, b = cap.net1, cap.net2
         if found[a] is None or found[b] is None or a == b:
             continue
         judged += 1
         # any value counts, and a negative one couples as well as a positive one
-        if value != 0 and closes_loop(found[a], found[b], n):
-            misses.append(f"{name}: {describe(a, found[a])} to {describe(b, found[b])}, "
-                          f"{value * 1e18:g} aF (line {number})")
-    return misses, len(caps), judged
+        if cap.value != 0 and closes_loop(found[a], found[b], n):
+            misses.append(f"{cap.name}: {describe(a, found[a])} to {describe(b, found[b])}, "
+                          f"{cap.value * 1e18:g} aF (line {cap.line})")
+    return misses, len(netlist.capacitors), judged
 
 
 def main(argv):

@@ -1,11 +1,4 @@
-"""python -m jujgen.analysis.mcsummary VALUES.CSV: the synapse's Monte Carlo figures per corner.
-
-Reads the spec/values.csv that `signoff sim signoff/neuron.toml mc` leaves and
-prints, for each corner, the mean, sigma and RMS of the code-1 error
-(mc.unit_err_pct, rows ratio_mean and ratio_sigma) and the mean of the larger
-squared error (mc.unit_err_sq, row ratio).  signoff's sigma is the sample
-sigma (n - 1), so RMS^2 = mean^2 + sigma^2 (n - 1) / n.
-"""
+"""Synapse Monte Carlo figures per corner from a values.csv of the mc bench."""
 import csv
 import math
 import re
@@ -61,6 +54,7 @@ def read(path):
         n = entry["samples"]
         if n < 2:
             raise SummaryError(f"{path}: {corner}: {n} sample gives no sigma")
+        # signoff gives the sample sigma (n - 1), so RMS^2 = mean^2 + sigma^2 (n - 1) / n
         entry["err_rms"] = math.sqrt(entry["err_mean"] ** 2 + entry["err_sigma"] ** 2 * (n - 1) / n)
     return corners
 

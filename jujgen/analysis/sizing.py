@@ -1,42 +1,4 @@
-"""Ring-oscillator theory of the neuron: start condition, and the large-swing frequency of the shaper stage.
-
-    python -m jujgen.analysis.sizing [--corner C] [--config signoff/neuron.toml] [--op-config CONFIG]
-                            [--extracted build/extracted/neuron.spice]
-
-runs the `op` bench (benches/op.sp) through `signoff sim CONFIG op --schematic --corner C
---at iin_ua=...` at the 18 currents of the `fi` bench, predicts f at each, then runs
-`signoff sim CONFIG fi --schematic --corner C` and prints prediction against simulation.
-All simulation goes through `signoff sim`; this module parses what it prints.  A failed
-run, an unparsed line or a missing figure ends the script with exit 1 and the reason.
-
-With --extracted the fi run drops --schematic, so signoff simulates the extracted neuron,
-and the prediction also adds the layout's wiring.  The op bench stays on the schematic,
-because it reads device parameters by name.  From the extracted netlist we sum, for every
-ring node, each capacitor line that has the node on either side (to any net), and average
-over the stages: a1..aN, c1..cN, and n1..n(N-1) with fb.  The mean of a is added to C_a
-(at V_trip and at both rails, since wiring does not depend on the voltage) and the mean of
-c to C_c.  Only capacitor lines count: the MOS capacitances are already in the op values.
-Magic also gives the extracted devices their junction areas (ad, pd), which the schematic
-leaves at 0; that drain capacitance is not added.
-
-Theory (Theory of the neuron; Lecture 27, Oscillators, "Negative feedback gain with triple
-pole"; Oscillators and PLLs slides, "Ring Oscillators", Figure 14.8):
-
-| quantity | formula | unit |
-|---|---|---|
-| loop gain of n stages | H(s) = -A0^n / (1 + s/w0)^n | - |
-| least stage gain | A0 >= 1 / cos(pi/n) | - |
-| small-swing frequency | w_osc = tan(pi/n) w0 | rad/s |
-| one large-swing edge | Td = C dV / I | s |
-| large swing, equal edges | f = 1 / (2 n Td), Td = C V_trip / I | Hz |
-| slow node, both edges | 1/f = n (C_a (VDD - V_trip) / I_n + C_a V_trip / I_p) | Hz |
-| shaper stage | 1/f = n (Q_fall / I_n + t_sh,fall + Q_rise / I_p + t_sh,rise) | Hz |
-| shaper delay | t_sh = sqrt(2 C_c dV_c / (G_sh S)), S = I / C_a | s |
-
-Q_fall, Q_rise: charge that the starve source moves on the slow node a from a rail to
-V_trip, with C_a taken as the mean of its values at the rail and at V_trip, and the
-gate-drain charge that the input edge and the shaper's output put onto a.
-"""
+"""Ring-oscillator theory of the neuron, and its prediction against the fi bench."""
 import argparse
 import math
 import re
@@ -49,11 +11,10 @@ from pathlib import Path
 from jujgen.cells.neuron import check_n  # the ring rule: odd, >= 3
 from jujgen.checks import extracted
 
-# The 18 points of the fi bench, in uA, in its order: 16 log-spaced from 0.5 to 20 uA,
-# then 1.0 and 10.0 uA (architecture, Benches and rows, row 1 swing).
+# fi bench points in uA, in its order: 16 log-spaced from 0.5 to 20, then 1 and 10
 FI_POINTS_UA = [0.5 * 40 ** (k / 15) for k in range(16)] + [1.0, 10.0]
 
-# Figures that benches/op.sp prints, each in the unit its name ends with.
+# figures of benches/op.sp, each in the unit its name ends with
 OP_FIGURES = (
     "vstar_v", "vn_v", "vtrip_v", "vc_v", "vdd_v", "vin_v",
     "id_mnm_ua", "id_mpd_ua", "id_mn1_ua",
@@ -67,7 +28,8 @@ class SimError(Exception):
     """A signoff sim run failed, or what it printed cannot be read."""
 
 
-# ---------------------------------------------------------------- the theory
+# theory (Theory of the neuron; Lecture 27, Oscillators, "Negative feedback gain with
+# triple pole"; Oscillators and PLLs slides, "Ring Oscillators", Figure 14.8)
 
 def loop_gain(s, a0, w0, n):
     """Loop gain of n identical inverting stages, each of DC gain a0 and pole w0 (rad/s):
@@ -204,7 +166,7 @@ def stage_from_op(i_in_ua, fig):
         g_sh=(fig["gm_mfn1_us"] + fig["gm_mfp1_us"]) * u, c_c=fig["cc_ff"] * f)
 
 
-# ---------------------------------------------------------------- signoff sim's output
+# signoff sim's printed lines
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _ITEM = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*)=({_NUM})$")
@@ -273,7 +235,11 @@ def op_stages(runs, points_ua):
     return out
 
 
-# ---------------------------------------------------------------- wiring of the extracted neuron
+# wiring of the extracted neuron
+#
+# Only capacitor lines count, because the MOS capacitances are already in the op figures.
+# Magic also gives the extracted drains their junction areas (ad, pd), which the schematic
+# leaves at 0. That junction capacitance is not added.
 
 def ring_nodes(n):
     """Ring nodes of the n-stage neuron by class: a and c of every stage, and n between
@@ -336,7 +302,7 @@ def wiring_table(sums):
     return "\n".join(rows)
 
 
-# ---------------------------------------------------------------- running signoff sim
+# running signoff sim
 
 def signoff_sim(config, bench, corner, out, at=None, schematic=True):
     """Run `signoff sim CONFIG BENCH --schematic --corner C` (2 cores); return its stdout.
@@ -446,6 +412,8 @@ def main(argv=None):
             wire = wiring(read_capacitors(a.extracted), n)
             wire_mean = wiring_means(wire)
 
+        # op stays on the schematic even with --extracted, because it reads device
+        # parameters by instance name and signoff renumbers the extracted devices
         at = "iin_ua=" + ",".join("%.6g" % i for i in pts)
         stages = op_stages(parse_sim(signoff_sim(op_config, "op", a.corner, out / "op", at), "op", a.corner), pts)
         wired = None if wire is None else [s.with_wiring(wire_mean["a"], wire_mean["c"]) for s in stages]

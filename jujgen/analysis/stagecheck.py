@@ -1,12 +1,4 @@
-"""Stage-product check of the loop figure: H^5 of one stage against the loop bench.
-
-    python -m jujgen.analysis.stagecheck [--corner C ...] [--config signoff/neuron.toml]
-
-The loop bench solves a chain of five stages whose DC gain reaches 1e26, while
-the stage bench solves one stage of at most a few 1e5.  At each current the
-stage bench's H^5 must give the loop bench's gain at the 180 degree crossing
-within a factor of 1.5 and its frequency within 10 %.
-"""
+"""Stage-product check of the loop figure: H^5 of one stage against the loop bench."""
 import argparse
 import subprocess
 import sys
@@ -18,6 +10,10 @@ from jujgen.analysis.sizing import SimError, parse_sim
 
 # (tag in the figure names, I_in in uA), as benches/loop_post.py and stage_post.py print them
 CURRENTS = (("0p5", 0.5), ("5", 5.0), ("20", 20.0))
+
+# The loop bench solves five stages in one matrix with a DC gain up to 1e26, while the
+# stage bench solves one stage of a few 1e5 at most. We check the loop's gain and
+# frequency at the 180 degree crossing against the stage bench's H^5.
 GAIN_RATIO = 1.5
 FREQ_TOL = 0.10
 DEFAULT_CORNERS = ("tt_3v0_cold", "tt_5v0_cold")

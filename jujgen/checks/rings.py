@@ -1,28 +1,10 @@
-"""The project's own guard-ring check (design review R1).
-
-    python -m jujgen.checks.rings build/gds/CELL.gds [...]
-
-LVS cannot see a missing guard ring: the substrate is one node, and inner
-taps keep Magic's 15 um rule (LU.2) without a ring.  This check reads the
-built GDS of a block and fails unless
-
-1. every diffusion (65/20) lies in the hole of a closed p+ tap ring
-   (tap 65/44 under psdm 94/20, outside n-well) whose net is VSS, and
-2. every p-diffusion in an n-well lies in the hole of a closed n+ tap ring
-   (tap under nsdm 93/44, in n-well) whose net is VDD.
-
-A ring's net is found by connectivity tap - licon - li1 - mcon - met1 - via -
-met2 and the met1/met2 labels.  Each miss prints one line
-
-    CELL: ptap ring missing: diffusion at (x, y) um lies in no closed p+ tap ring on VSS
-
-and the command exits 1.  A GDS that is missing, cannot be read, or has no
-single top cell exits 2 with its reason.  A block with no diffusion passes.
-"""
+"""Guard-ring check of the built GDS of a block."""
 import sys
 
 import klayout.db as kdb
 
+# LVS cannot see a missing guard ring, because the substrate is one node and inner taps
+# keep Magic's 15 um rule (LU.2) without a ring. We look for the rings in the GDS instead.
 L = {"diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "psdm": (94, 20),
      "nsdm": (93, 44), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
      "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
@@ -94,6 +76,7 @@ def check(path):
     psdm, nsdm, licon = region("psdm"), region("nsdm"), region("licon")
     if diff.is_empty():
         return []
+    # p+ rings outside n-well on VSS, n+ rings in n-well on VDD
     l2n, lay = _connectivity(ly, top)
     ptap = ((tap & psdm) - nwell).merged()
     ntap = (tap & nsdm & nwell).merged()

@@ -28,11 +28,11 @@ signoff:
 test:
 	$(PY) -m pytest -q tests
 
-# the project's own guard-ring check on every built block (the review table, R1)
+# the project's own guard-ring check on every built block 
 check-rings:
 	$(PY) -m jujgen.checks.rings $(GDS)
 
-# couplings that would close a loop inside the extracted open chain (the review table, N1)
+# couplings that would close a loop inside the extracted open chain
 check-coupling:
 	signoff extract signoff/neuron.toml neuron_open
 	$(PY) -m jujgen.checks.coupling build/extracted/neuron_open.spice

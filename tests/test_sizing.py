@@ -1,27 +1,44 @@
-"""jujgen.analysis.sizing: the ring-oscillator theory, the large-swing prediction, and the parser of
-signoff sim's printed lines."""
+"""jujgen.analysis.sizing: the ring-oscillator theory, the large-swing prediction, and the op and fi
+figures read from values.csv."""
 import cmath
 import math
 from pathlib import Path
 
 import pytest
 
-from jujgen.analysis import sizing
+from jujgen.analysis import sizing, values
+
+FIXTURES = Path(__file__).parent / "fixtures"
+HEAD = "row,where,value,unit,netlist\n"
 
 # Captured from `signoff sim signoff/neuron.toml op --schematic --corner tt_5v0_cold
-# --at iin_ua=5` (2026-12-25), one line, the op bench of the shaper stage.
-OP_LINE = ("op tt_5v0_cold iin_ua=5.0: vstar_v=3.5323, vn_v=3.5323, vtrip_v=2.2411, vc_v=2.265, vdd_v=5, "
-           "vin_v=1.0544, id_mnm_ua=1.1389, id_mpd_ua=1.1466, id_mn1_ua=1.1222, cg_mcn1_ff=23.563, "
-           "cg_mcp1_ff=23.005, cg_mfn1_ff=1.1201, cg_mfp1_ff=2.0597, cd_mn1_ff=1.3999, cd_mp1_ff=0.59328, "
-           "ca_top_ff=44.853, ca_bot_ff=41.753, cgd_in_ff=0.7392, cgd_sh_ff=0.31258, gm_mfn1_us=51.139, "
-           "gm_mfp1_us=42.804, cc_ff=4.7279")
+# --at iin_ua=5` (2026-12-25), the op bench of the shaper stage, to the five digits printed then.
+OP_5UA = {"vstar_v": 3.5323, "vn_v": 3.5323, "vtrip_v": 2.2411, "vc_v": 2.265, "vdd_v": 5, "vin_v": 1.0544,
+          "id_mnm_ua": 1.1389, "id_mpd_ua": 1.1466, "id_mn1_ua": 1.1222, "cg_mcn1_ff": 23.563,
+          "cg_mcp1_ff": 23.005, "cg_mfn1_ff": 1.1201, "cg_mfp1_ff": 2.0597, "cd_mn1_ff": 1.3999,
+          "cd_mp1_ff": 0.59328, "ca_top_ff": 44.853, "ca_bot_ff": 41.753, "cgd_in_ff": 0.7392,
+          "cgd_sh_ff": 0.31258, "gm_mfn1_us": 51.139, "gm_mfp1_us": 42.804, "cc_ff": 4.7279}
 
-# The fi line in the form signoff sim prints (as the op line above), figures as
-# benches/fi_post.py names them; the values are made up for the test.
+# fi figures as benches/fi_post.py names them; the values are made up for the test
 FI_NAMES = [sizing.fi_name(i) for i in sizing.FI_POINTS_UA]
-FI_LINE = ("fi tt_5v0_cold: swing_min_pct=99.1, rising_steps=15, lin_dev_pct=2.5, "
-           + ", ".join(f"{n}={0.8 * k + 0.4:g}" for k, n in enumerate(FI_NAMES)))
-FOOT = "Not a sign-off. Schematic of neuron; runs in build/sizing/tt_5v0_cold/fi/spec"
+FI_FIGS = {"swing_min_pct": 99.1, "rising_steps": 15, "lin_dev_pct": 2.5,
+           **{n: float(f"{0.8 * k + 0.4:g}") for k, n in enumerate(FI_NAMES)}}
+OTHER = "supply,tt_5v0_cold,51.7,uA,schematic\n"
+
+
+def rows(bench, figs, where="tt_5v0_cold"):
+    """values.csv lines of figs as rows BENCH_FIGURE at one where."""
+    return "".join(f"{bench}_{name},{where},{value!r},-,schematic\n" for name, value in figs.items())
+
+
+def op_rows(figs=OP_5UA, points=(5.0,)):
+    return "".join(rows("op", figs, f"tt_5v0_cold iin_ua={i!r}") for i in points)
+
+
+def runs_of(tmp_path, text, bench):
+    path = tmp_path / f"{bench}.csv"
+    path.write_text(text)
+    return values.bench_figures(values.read(path), bench, "tt_5v0_cold")
 
 
 @pytest.mark.parametrize("n,ratio,a0", [(3, math.sqrt(3), 2.0), (5, math.tan(math.radians(36)), 1.236)])
@@ -79,9 +96,8 @@ def test_bad_n_raises(n):
             f()
 
 
-def test_stage_from_captured_op_line():
-    runs = sizing.parse_sim(OP_LINE + "\n" + FOOT, "op", "tt_5v0_cold")
-    (s,) = sizing.op_stages(runs, [5.0])
+def test_stage_from_captured_op_figures(tmp_path):
+    (s,) = sizing.op_stages(runs_of(tmp_path, HEAD + OTHER + op_rows(), "op"), [5.0])
     # C_a = 23.563 + 23.005 + 1.1201 + 2.0597 + 1.3999 + 0.59328 fF = 51.74098 fF
     assert s.c_a == pytest.approx(51.74098e-15, rel=1e-9)
     # slow node: fall 51.74098f * (5 - 2.2411) / 1.1389u = 125.339 ns, rise 51.74098f * 2.2411
@@ -104,72 +120,113 @@ def test_stage_from_captured_op_line():
     assert "| 3.22, 3.52 | 120.9, 95.34 |" in table
 
 
-def test_op_line_off_v_star_fails():
-    line = OP_LINE.replace("vn_v=3.5323", "vn_v=3.5423")
+def test_op_off_v_star_fails(tmp_path):
+    figs = dict(OP_5UA, vn_v=3.5423)
     with pytest.raises(sizing.SimError, match="V\\*"):
-        sizing.op_stages(sizing.parse_sim(line, "op", "tt_5v0_cold"), [5.0])
+        sizing.op_stages(runs_of(tmp_path, HEAD + op_rows(figs), "op"), [5.0])
 
 
-def test_parser_good_sample():
-    runs = sizing.parse_sim("some other line\n" + FI_LINE + "\n" + FOOT, "fi", "tt_5v0_cold")
+def test_real_op_file():
+    # tests/fixtures: the op rows at 1 and 10 uA from the sizing run at tt_5v0_cold, whose
+    # table read V* 3.751 and 3.296 V, C_a at V_trip 52.8 and 50.8 fF, G_sh 94.0 and 93.9 uS
+    runs = values.bench_figures(values.read(FIXTURES / "values_op_tt_5v0_cold.csv"), "op", "tt_5v0_cold")
+    one, ten = sizing.op_stages(runs, [1.0, 10.0])
+    assert round(one.v_star, 3) == 3.751 and round(ten.v_star, 3) == 3.296
+    assert round(one.c_a * 1e15, 1) == 52.8 and round(ten.c_a * 1e15, 1) == 50.8
+    assert round(one.g_sh * 1e6, 1) == 94.0 and round(ten.g_sh * 1e6, 1) == 93.9
+
+
+def test_real_fi_file():
+    # the fi rows of the same run; its table read 0.09948 MHz at 0.5 uA and 3.626 MHz at 20 uA
+    runs = values.bench_figures(values.read(FIXTURES / "values_fi_tt_5v0_cold.csv"), "fi", "tt_5v0_cold")
+    f = sizing.fi_frequencies(runs[None])
+    assert len(f) == 18
+    assert f"{f[0]:.4g}" == "0.09948" and f"{f[15]:.4g}" == "3.626"
+
+
+def test_fi_figures_good_sample(tmp_path):
+    runs = runs_of(tmp_path, HEAD + OTHER + rows("fi", FI_FIGS), "fi")
     f = sizing.fi_frequencies(runs[None])
     assert len(f) == 18
     assert f[0] == pytest.approx(0.4) and f[17] == pytest.approx(0.8 * 17 + 0.4)
     assert FI_NAMES[:2] == ["fmhz_0p5", "fmhz_0p639"] and FI_NAMES[15] == "fmhz_20"
     assert FI_NAMES[16:] == ["fmhz_1", "fmhz_10"]
+    assert sizing.FI_FIGURES == tuple(FI_NAMES)
 
 
-def test_parser_missing_figure_fails():
-    line = FI_LINE.replace(", fmhz_0p639=1.2", "")
-    runs = sizing.parse_sim(line, "fi", "tt_5v0_cold")
-    with pytest.raises(sizing.SimError, match="fmhz_0p639"):
-        sizing.fi_frequencies(runs[None])
+def test_missing_figure_fails(tmp_path):
+    figs = dict(FI_FIGS)
+    del figs["fmhz_0p639"]
+    with pytest.raises(values.ValuesError, match="fmhz_0p639"):
+        sizing.fi_frequencies(runs_of(tmp_path, HEAD + rows("fi", figs), "fi")[None])
+    figs = dict(OP_5UA)
+    del figs["cc_ff"]
     with pytest.raises(sizing.SimError, match="cc_ff"):
-        sizing.op_stages(sizing.parse_sim(OP_LINE.replace(", cc_ff=4.7279", ""), "op", "tt_5v0_cold"), [5.0])
+        sizing.op_stages(runs_of(tmp_path, HEAD + op_rows(figs), "op"), [5.0])
 
 
-@pytest.mark.parametrize("text", [
-    FI_LINE.replace("fmhz_1=", "fmhz_1:"),                      # garbled item
-    FI_LINE.replace("fmhz_10=14", "fmhz_10=14.0.1"),            # garbled number
-    FI_LINE.replace("fmhz_10=14", "fmhz_10=nan"),               # not a number
-    "fi tt_5v0_cold: ngspice: Error: no such vector fmhz_0p5; see run.log",   # a failed run
-    FOOT,                                                       # no line for the bench
+@pytest.mark.parametrize("text,match", [
+    (HEAD + rows("fi", FI_FIGS).replace("fi_fmhz_1,tt_5v0_cold,", "fi_fmhz_1,tt_5v0_cold"), "fields"),
+    (HEAD + rows("fi", FI_FIGS).replace(",14.0,", ",14.0.1,"), "not a number"),
+    (HEAD + rows("fi", FI_FIGS).replace(",14.0,", ",nan,"), "not finite"),
+    (HEAD + OTHER, "no row for fmhz_0p5"),      # a failed run: signoff leaves out its rows
+    (None, "no such file"),                      # signoff left no values.csv
 ])
-def test_parser_garbled_or_absent_fails(text):
-    with pytest.raises(sizing.SimError):
-        sizing.fi_frequencies(sizing.parse_sim(text, "fi", "tt_5v0_cold")[None])
+def test_garbled_or_absent_fails(tmp_path, text, match):
+    path = tmp_path / "values.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(values.ValuesError, match=match):
+        sizing.fi_frequencies(values.bench_figures(values.read(path), "fi", "tt_5v0_cold").get(None, {}))
 
 
-def test_op_point_not_run_fails():
-    runs = sizing.parse_sim(OP_LINE, "op", "tt_5v0_cold")
+def test_op_point_not_run_fails(tmp_path):
     with pytest.raises(sizing.SimError, match="no run"):
-        sizing.op_stages(runs, [5.0, 10.0])
+        sizing.op_stages(runs_of(tmp_path, HEAD + op_rows(), "op"), [5.0, 10.0])
 
 
 def _fake_sim(fi_text):
-    """signoff_sim stand-in: the captured op line at every fi point, and fi_text for fi."""
+    """signoff_sim stand-in: the captured op figures at every fi point, and fi_text as the
+    fi run's values.csv (None: the run left none)."""
     def run(config, bench, corner, out, at=None, schematic=True):
+        path = Path(out) / "spec" / "values.csv"
+        path.parent.mkdir(parents=True, exist_ok=True)
         if bench == "op":
-            return "\n".join(OP_LINE.replace("iin_ua=5.0", "iin_ua=%.6g" % i) for i in sizing.FI_POINTS_UA)
-        return fi_text
+            path.write_text(HEAD + op_rows(points=[float("%.6g" % i) for i in sizing.FI_POINTS_UA]))
+        elif fi_text is not None:
+            path.write_text(fi_text)
+        return path
     return run
 
 
-def test_main_prints_the_table(monkeypatch, capsys):
-    monkeypatch.setattr(sizing, "signoff_sim", _fake_sim(FI_LINE + "\n" + FOOT))
-    assert sizing.main(["--corner", "tt_5v0_cold"]) == 0
+def test_main_prints_the_table(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(sizing, "signoff_sim", _fake_sim(HEAD + OTHER + rows("fi", FI_FIGS)))
+    assert sizing.main(["--corner", "tt_5v0_cold", "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     # I_in 0.5 uA: f slow node 0.8831 MHz, shaper stage 0.8971 MHz (the captured op values at
     # every point), sim 0.4 MHz: 0.453 and 0.446
     assert "| 0.5 | 0.8831 | 0.8971 | 0.4 | 0.453 | 0.446 |" in out
+    assert "# op: signoff sim signoff/analysis.toml op --schematic" in out
 
 
-@pytest.mark.parametrize("fi_text", [FI_LINE.replace(", fmhz_20=12.4", ""), FOOT,
-                                     "fi tt_5v0_cold: fi_post: fi_pt3.dat: missing"])
-def test_main_fails_on_a_missing_figure_or_a_failed_run(monkeypatch, capsys, fi_text):
+@pytest.mark.parametrize("fi_text", [
+    HEAD + rows("fi", {k: v for k, v in FI_FIGS.items() if k != "fmhz_20"}),    # one figure missing
+    HEAD + OTHER,                                                              # no row of the bench
+    None,                                                                      # a failed run, no file
+    HEAD + rows("fi", FI_FIGS).replace(",14.0,", ",x,"),                       # a garbled value
+])
+def test_main_fails_on_a_missing_figure_or_a_failed_run(monkeypatch, capsys, tmp_path, fi_text):
     monkeypatch.setattr(sizing, "signoff_sim", _fake_sim(fi_text))
-    assert sizing.main(["--corner", "tt_5v0_cold"]) == 1
+    assert sizing.main(["--corner", "tt_5v0_cold", "--out", str(tmp_path)]) == 1
     assert "jujgen.analysis.sizing: fi:" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_missing_op_file(monkeypatch, capsys, tmp_path):
+    def run(config, bench, corner, out, at=None, schematic=True):
+        return Path(out) / "spec" / "values.csv"
+    monkeypatch.setattr(sizing, "signoff_sim", run)
+    assert sizing.main(["--corner", "tt_5v0_cold", "--out", str(tmp_path)]) == 1
+    assert "op/spec/values.csv: no such file" in capsys.readouterr().err
 
 
 def test_signoff_nonzero_exit_fails(monkeypatch):
@@ -177,7 +234,19 @@ def test_signoff_nonzero_exit_fails(monkeypatch):
         returncode, stdout, stderr = 1, "op tt_5v0_cold: ngspice: Error: x", ""
     monkeypatch.setattr(sizing.subprocess, "run", lambda *a, **k: P())
     with pytest.raises(sizing.SimError, match="exited 1"):
-        sizing.signoff_sim("signoff/neuron.toml", "op", "tt_5v0_cold", "build/x")
+        sizing.signoff_sim("signoff/analysis.toml", "op", "tt_5v0_cold", "build/x")
+
+
+def test_signoff_sim_gives_its_values_file(monkeypatch):
+    seen = []
+
+    class P:
+        returncode, stdout, stderr = 0, "", ""
+    monkeypatch.setattr(sizing.subprocess, "run", lambda cmd, **k: seen.append(cmd) or P())
+    path = sizing.signoff_sim("signoff/analysis.toml", "op", "tt_5v0_cold", "build/x", at="iin_ua=1")
+    assert path == Path("build/x/spec/values.csv")
+    assert seen[0][:4] == ["signoff", "sim", "signoff/analysis.toml", "op"]
+    assert seen[0][-2:] == ["--at", "iin_ua=1"]
 
 
 # wiring of the extracted neuron
@@ -200,8 +269,8 @@ def test_wiring_hand_calculation():
     assert means["n"] == pytest.approx(2.0e-15, rel=1e-9)
 
 
-def test_wiring_added_to_the_stage():
-    (s,) = sizing.op_stages(sizing.parse_sim(OP_LINE, "op", "tt_5v0_cold"), [5.0])
+def test_wiring_added_to_the_stage(tmp_path):
+    (s,) = sizing.op_stages(runs_of(tmp_path, HEAD + op_rows(), "op"), [5.0])
     t = s.with_wiring(2.2e-15, 1.0e-15)
     # C_a 53.94098 fF, top 47.053, bottom 43.953, C_c 5.7279 fF.  Fall 2.7589 * (47.053 + 53.94098)
     # / 2 + 3.696 + 0.70799 = 143.7206 fC, 126.192 ns; rise 2.2411 * (43.953 + 53.94098) / 2 + 3.696
@@ -243,7 +312,7 @@ def _fake_extracted_sim(cells_text):
             folder = Path(out) / "spec" / "fi" / corner
             folder.mkdir(parents=True)
             (folder / "cells.spice").write_text("* The cells of bench fi\n* neuron\n" + cells_text)
-        return _fake_sim(FI_LINE + "\n" + FOOT)(config, bench, corner, out, at)
+        return _fake_sim(HEAD + rows("fi", FI_FIGS))(config, bench, corner, out, at)
     return run
 
 

@@ -1,9 +1,14 @@
 """jujgen.analysis.stagecheck: the comparison of the stage product with the loop figure."""
+import shutil
+from pathlib import Path
+
 import pytest
 
 from jujgen.analysis import stagecheck as sc
 
 TAGS = [tag for tag, _ in sc.CURRENTS]
+FIXTURES = Path(__file__).parent / "fixtures"
+HEAD = "row,where,value,unit,netlist\n"
 
 
 def figs(gain_name, fosc_name, gain, f, skip):
@@ -105,15 +110,61 @@ def test_unequal_currents_in_both_orders(order):
     assert verdicts(rows) == [sc.FAIL, sc.FAIL, sc.PASS]
 
 
-def test_figures_at_reads_a_line_and_a_failed_run():
-    text = ("loop tt_3v0_cold: gain_180=1.3e+23, gain_180_0p5ua=1.3e+23, fosc_0p5ua_mhz=0.000456\n"
-            "loop tt_5v0_cold: loop_post: error: loop_5ua.txt: phase step 120.0 deg\n")
-    figs, note = sc.figures_at(text, "loop", "tt_3v0_cold")
-    assert figs["fosc_0p5ua_mhz"] == pytest.approx(0.000456) and note == ""
-    figs, note = sc.figures_at(text, "loop", "tt_5v0_cold")
-    assert figs == {} and "unparsed" in note
-    figs, note = sc.figures_at(text, "loop", "ss_3v0_cold")
-    assert figs == {} and "no line" in note
+def put(folder, text):
+    """A run folder whose values.csv holds text (None: no values.csv)."""
+    path = Path(folder) / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    if text is not None:
+        path.write_text(text)
+    return Path(folder)
+
+
+def fixture_figures(tmp_path, bench):
+    """figures_at on the fixture of bench at tt_5v0_cold."""
+    folder = put(tmp_path / bench, (FIXTURES / f"values_{bench}_tt_5v0_cold.csv").read_text())
+    return sc.figures_at(folder, bench, "tt_5v0_cold")
+
+
+def test_figures_at_reads_a_file_and_a_failed_run(tmp_path):
+    good = put(tmp_path / "good", (FIXTURES / "values_loop_tt_5v0_cold.csv").read_text())
+    figs, note = sc.figures_at(good, "loop", "tt_5v0_cold")
+    assert figs["fosc_0p5ua_mhz"] == pytest.approx(0.127113) and note == ""
+    assert figs["gain_180_20ua"] == pytest.approx(5.22404e13)
+
+    # a failed run: signoff leaves out the rows, and may keep the others
+    failed = put(tmp_path / "failed", HEAD + "supply,tt_5v0_cold,51.7,uA,schematic\n")
+    figs, note = sc.figures_at(failed, "loop", "tt_5v0_cold", 1)
+    assert figs == {} and note.startswith("signoff sim exit 1, no row in") and "values.csv" in note
+
+    # the same file read for another corner
+    figs, note = sc.figures_at(good, "loop", "ss_3v0_cold")
+    assert figs == {} and "no row in" in note
+
+    figs, note = sc.figures_at(put(tmp_path / "none", None), "loop", "tt_5v0_cold", 2)
+    assert figs == {} and note.startswith("signoff sim exit 2, ") and "no such file" in note
+
+    figs, note = sc.figures_at(put(tmp_path / "garbled", HEAD + "loop_gain_180_5ua,tt_5v0_cold,1e2x,V/V,schematic\n"),
+                               "loop", "tt_5v0_cold")
+    assert figs == {} and "not a number" in note
+
+
+def test_figures_at_one_row_missing(tmp_path):
+    text = (FIXTURES / "values_stage_tt_5v0_cold.csv").read_text()
+    text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("stage_fosc5_5ua_mhz,"))
+    figs, note = sc.figures_at(put(tmp_path / "cut", text), "stage", "tt_5v0_cold")
+    assert "fosc5_5ua_mhz" not in figs and "gain5_180_5ua" in figs and "no row in" in note
+    loop, _ = fixture_figures(tmp_path, "loop")
+    rows = sc.compare("tt_5v0_cold", loop, figs, stage_note=note)
+    assert verdicts(rows) == [sc.PASS, sc.FAIL, sc.PASS]
+
+
+def test_real_files_pass(tmp_path):
+    # both benches at tt_5v0_cold (tests/fixtures), whose table read stage / loop 1.000 throughout
+    loop, _ = fixture_figures(tmp_path, "loop")
+    stage, _ = fixture_figures(tmp_path, "stage")
+    rows = sc.compare("tt_5v0_cold", loop, stage)
+    assert verdicts(rows) == [sc.PASS] * 3
+    assert "| tt_5v0_cold | 5 | 3.857e+14 | 3.856e+14 | 1.000 | 0.8906 | 0.8904 | 1.000 | pass |" in sc.table(rows)
 
 
 def test_table_names_every_row():
@@ -127,8 +178,66 @@ def test_run_bench_picks_the_netlist(schematic, monkeypatch):
     seen = []
 
     class Done:
-        stdout, stderr = "", ""
+        returncode, stdout, stderr = 0, "", ""
 
     monkeypatch.setattr(sc.subprocess, "run", lambda cmd, **kw: seen.append(cmd) or Done())
-    sc.run_bench("signoff/neuron.toml", "loop", ["tt_3v0_cold"], "build/x", 1, schematic)
+    assert sc.run_bench("signoff/analysis.toml", "loop", "tt_3v0_cold", "build/x", schematic) == 0
     assert ("--schematic" in seen[0]) == schematic
+    assert seen[0][-6:] == ["--corner", "tt_3v0_cold", "-j", "1", "--out", "build/x"]
+
+
+def test_run_bench_without_signoff_fails(monkeypatch):
+    def run(cmd, **kw):
+        raise FileNotFoundError(cmd[0])
+    monkeypatch.setattr(sc.subprocess, "run", run)
+    with pytest.raises(sc.SimError, match="not on PATH"):
+        sc.run_bench("signoff/analysis.toml", "loop", "tt_3v0_cold", "build/x")
+
+
+def fake_runs(files):
+    """run_bench stand-in: the run of (bench, corner) leaves files[bench, corner] as its
+    values.csv (a fixture's name, or text) and exits 1 when that is None."""
+    def run(config, bench, corner, out, schematic=True):
+        text = files.get((bench, corner))
+        if text is not None and text.endswith(".csv"):
+            text = (FIXTURES / text).read_text()
+        put(out, text)
+        return 0 if text is not None else 1
+    return run
+
+
+GOOD = {("loop", "tt_5v0_cold"): "values_loop_tt_5v0_cold.csv",
+        ("stage", "tt_5v0_cold"): "values_stage_tt_5v0_cold.csv"}
+
+
+def test_main_passes_on_real_files(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(sc, "run_bench", fake_runs(GOOD))
+    assert sc.main(["--corner", "tt_5v0_cold", "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "tt_5v0_cold: passes, 3 of 3 currents compared" in out
+    assert f"signoff sim signoff/analysis.toml loop --schematic --corner C -j 1 --out {tmp_path}/loop/C" in out
+
+
+def test_main_keeps_a_corner_whose_neighbour_failed(monkeypatch, capsys, tmp_path):
+    # the loop run at tt_3v0_cold leaves no row, and tt_5v0_cold is still judged
+    files = dict(GOOD)
+    files["loop", "tt_3v0_cold"] = HEAD
+    files["stage", "tt_3v0_cold"] = (FIXTURES / "values_stage_tt_5v0_cold.csv").read_text().replace(
+        "tt_5v0_cold", "tt_3v0_cold")
+    monkeypatch.setattr(sc, "run_bench", fake_runs(files))
+    assert sc.main(["--corner", "tt_3v0_cold", "tt_5v0_cold", "--out", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "tt_3v0_cold: fails, 0 of 3 currents compared" in captured.out
+    assert "tt_5v0_cold: passes, 3 of 3 currents compared" in captured.out
+    assert "not judged: loop gave no figure (no row in" in captured.out
+    assert "failed at tt_3v0_cold" in captured.err
+
+
+def test_main_fails_on_a_missing_stage_run(monkeypatch, capsys, tmp_path):
+    files = dict(GOOD)
+    files["stage", "tt_5v0_cold"] = None
+    monkeypatch.setattr(sc, "run_bench", fake_runs(files))
+    assert sc.main(["--corner", "tt_5v0_cold", "--out", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert out.count("FAIL: stage gave no figure (signoff sim exit 1, ") == 3
+    assert "tt_5v0_cold: fails, 3 of 3 currents compared" in out

@@ -8,6 +8,7 @@ from dataclasses import dataclass, replace
 from datetime import date
 from pathlib import Path
 
+from jujgen.analysis import values
 from jujgen.cells.neuron import check_n  # the ring rule: odd, >= 3
 from jujgen.checks import extracted
 
@@ -25,7 +26,7 @@ OP_FIGURES = (
 
 
 class SimError(Exception):
-    """A signoff sim run failed, or what it printed cannot be read."""
+    """A signoff sim run failed, or its figures cannot be read."""
 
 
 # theory (Theory of the neuron; Lecture 27, Oscillators, "Negative feedback gain with
@@ -152,7 +153,7 @@ def stage_from_op(i_in_ua, fig):
     """Stage from the figures of one op run (names and units as benches/op.sp prints)."""
     missing = [k for k in OP_FIGURES if k not in fig]
     if missing:
-        raise SimError(f"op at I_in = {i_in_ua:.3g} uA: figure(s) {', '.join(missing)} not printed")
+        raise SimError(f"op at I_in = {i_in_ua:.3g} uA: no row for {', '.join(missing)}")
     if abs(fig["vn_v"] - fig["vstar_v"]) > 1e-3:
         raise SimError(f"op at I_in = {i_in_ua:.3g} uA: v(n1) = {fig['vn_v']} V is not at V* = {fig['vstar_v']} V")
     u, f = 1e-6, 1e-15
@@ -166,72 +167,28 @@ def stage_from_op(i_in_ua, fig):
         g_sh=(fig["gm_mfn1_us"] + fig["gm_mfp1_us"]) * u, c_c=fig["cc_ff"] * f)
 
 
-# signoff sim's printed lines
-
-_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_ITEM = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*)=({_NUM})$")
-
-
-def parse_sim(text, bench, corner):
-    """Figures of one bench at one corner from what `signoff sim` printed.
-
-    signoff prints one line a run: `BENCH CORNER[ NAME=VALUE]: fig=value, fig=value, ...`.
-    Returns {at: {figure: float}}, at the float of the --at value or None without --at.
-    SimError for a line of this bench and corner that is not all `name=number` (a failed
-    run prints its error there), or when no such line was printed."""
-    head = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: ([A-Za-z_]\w*)=(\S+))?: (.*)$")
-    runs = {}
-    for line in text.splitlines():
-        m = head.match(line.strip())
-        if not m:
-            continue
-        at = None
-        if m.group(1):
-            try:
-                at = float(m.group(2))
-            except ValueError:
-                raise SimError(f"unparsed --at value in: {line.strip()}")
-        figs = {}
-        for item in m.group(3).split(","):
-            im = _ITEM.match(item.strip())
-            if not im:
-                raise SimError(f"{bench} at {corner}{'' if at is None else f', {m.group(1)} = {at:g}'}: "
-                               f"unparsed: {item.strip()[:200]!r} in: {line.strip()[:300]}")
-            v = float(im.group(2))
-            if not math.isfinite(v):
-                raise SimError(f"{bench} at {corner}: {im.group(1)} = {v} is not finite")
-            if im.group(1) in figs:
-                raise SimError(f"{bench} at {corner}: {im.group(1)} printed twice")
-            figs[im.group(1)] = v
-        if at in runs:
-            raise SimError(f"{bench} at {corner}: two lines for the same run")
-        runs[at] = figs
-    if not runs:
-        raise SimError(f"signoff sim printed no line for bench {bench} at corner {corner}")
-    return runs
-
-
 def fi_name(i_ua):
     """Name of the fi bench's figure of f at I_in = i_ua uA: fmhz_ and '%.3g' with '.' as 'p'."""
     return "fmhz_" + ("%.3g" % i_ua).replace(".", "p")
 
 
+FI_FIGURES = tuple(fi_name(i) for i in FI_POINTS_UA)
+
+
 def fi_frequencies(figs, points_ua=FI_POINTS_UA):
-    """f in MHz at each fi point from the fi figures; SimError naming every missing one."""
-    missing = [fi_name(i) for i in points_ua if fi_name(i) not in figs]
-    if missing:
-        raise SimError(f"fi: figure(s) {', '.join(missing)} not printed")
-    return [figs[fi_name(i)] for i in points_ua]
+    """f in MHz at each fi point from the fi figures; ValuesError naming every missing one."""
+    return values.need(figs, [fi_name(i) for i in points_ua], "fi")
 
 
 def op_stages(runs, points_ua):
-    """Stage at each point from parse_sim's result of an op sweep over iin_ua."""
+    """Stage at each point from the op figures of an --at sweep over iin_ua (values.bench_figures)."""
     out = []
     for i in points_ua:
-        hit = [at for at in runs if at is not None and abs(at - i) <= 1e-4 * i]
-        if not hit:
-            raise SimError(f"op: no run printed at I_in = {i:.6g} uA")
-        out.append(stage_from_op(i, runs[hit[0]]))
+        try:
+            figs = values.at_point(runs, "iin_ua", i)
+        except values.ValuesError as e:
+            raise SimError(f"op: {e}") from None
+        out.append(stage_from_op(i, figs))
     return out
 
 
@@ -305,9 +262,9 @@ def wiring_table(sums):
 # running signoff sim
 
 def signoff_sim(config, bench, corner, out, at=None, schematic=True):
-    """Run `signoff sim CONFIG BENCH --schematic --corner C` (2 cores); return its stdout.
-    Without schematic the run drops --schematic and simulates the extracted cells.
-    SimError with the printed lines when it exits non-zero."""
+    """Run `signoff sim CONFIG BENCH --schematic --corner C` (2 cores); return the path of
+    the values.csv it leaves.  Without schematic the run drops --schematic and simulates the
+    extracted cells.  SimError with what signoff printed when it exits non-zero."""
     cmd = ["signoff", "sim", str(config), bench] + (["--schematic"] if schematic else []) + [
            "--corner", corner, "-j", "2", "--out", str(out)]
     if at:
@@ -318,7 +275,13 @@ def signoff_sim(config, bench, corner, out, at=None, schematic=True):
         raise SimError("signoff is not on PATH")
     if p.returncode != 0:
         raise SimError(f"{' '.join(cmd)} exited {p.returncode}:\n{(p.stdout + p.stderr).strip()}")
-    return p.stdout
+    return Path(out) / "spec" / "values.csv"
+
+
+def bench_runs(config, bench, corner, out, at=None, schematic=True):
+    """{point: {figure: value}} of one bench at one corner, through signoff_sim."""
+    return values.bench_figures(values.read(signoff_sim(config, bench, corner, out, at, schematic)),
+                                bench, corner)
 
 
 def ring_stages():
@@ -393,7 +356,8 @@ def deck_wiring(out, corner, n):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m jujgen.analysis.sizing", description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt_5v0_cold", help="one signoff corner (default tt_5v0_cold)")
-    ap.add_argument("--config", default="signoff/neuron.toml", help="signoff configuration with op and fi")
+    ap.add_argument("--config", default="signoff/analysis.toml",
+                    help="signoff configuration with rows for the op and fi figures")
     ap.add_argument("--op-config", help="configuration for op alone (default: --config)")
     ap.add_argument("--out", default="build/sizing", help="folder for signoff's run folders")
     ap.add_argument("--extracted", metavar="SPICE",
@@ -415,7 +379,7 @@ def main(argv=None):
         # op stays on the schematic even with --extracted, because it reads device
         # parameters by instance name and signoff renumbers the extracted devices
         at = "iin_ua=" + ",".join("%.6g" % i for i in pts)
-        stages = op_stages(parse_sim(signoff_sim(op_config, "op", a.corner, out / "op", at), "op", a.corner), pts)
+        stages = op_stages(bench_runs(op_config, "op", a.corner, out / "op", at), pts)
         wired = None if wire is None else [s.with_wiring(wire_mean["a"], wire_mean["c"]) for s in stages]
         print(f"# jujgen.analysis.sizing, corner {a.corner}, {n} stages, fi on the {view}, {date.today().isoformat()}")
         print(f"# op: signoff sim {op_config} op --schematic --corner {a.corner} --at iin_ua=<the 18 fi points>")
@@ -437,10 +401,9 @@ def main(argv=None):
         print(f"least predicted f / I_in: {kf:.4g} MHz/uA slow node, {kfs:.4g} MHz/uA shaper stage")
         print()
         try:
-            fi = parse_sim(signoff_sim(a.config, "fi", a.corner, out / "fi", schematic=not a.extracted),
-                           "fi", a.corner)
+            fi = bench_runs(a.config, "fi", a.corner, out / "fi", schematic=not a.extracted)
             f_sim = fi_frequencies(fi.get(None, {}), pts)
-        except SimError as e:
+        except (SimError, values.ValuesError) as e:
             print(f_table(pts, stages, n, wired=wired))
             raise SimError(f"fi: {e}")
 
@@ -459,7 +422,7 @@ def main(argv=None):
         if stopped:
             print("note: fi reads 0 MHz (the ring stopped) at I_in = "
                   + ", ".join("%.3g uA" % i for i in stopped), file=sys.stderr)
-    except (SimError, ValueError) as e:
+    except (SimError, values.ValuesError, ValueError) as e:
         print(f"jujgen.analysis.sizing: {e}", file=sys.stderr)
         return 1
     return 0

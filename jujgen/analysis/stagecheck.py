@@ -2,14 +2,18 @@
 import argparse
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
-from jujgen.analysis.sizing import SimError, parse_sim
+from jujgen.analysis import values
+from jujgen.analysis.sizing import SimError
 
 # (tag in the figure names, I_in in uA), as benches/loop_post.py and stage_post.py print them
 CURRENTS = (("0p5", 0.5), ("5", 5.0), ("20", 20.0))
+LOOP_FIGURES = tuple(name for tag, _ in CURRENTS for name in (f"gain_180_{tag}ua", f"fosc_{tag}ua_mhz"))
+STAGE_FIGURES = tuple(name for tag, _ in CURRENTS for name in (f"gain5_180_{tag}ua", f"fosc5_{tag}ua_mhz"))
 
 # The loop bench solves five stages in one matrix with a DC gain up to 1e26, while the
 # stage bench solves one stage of a few 1e5 at most. We check the loop's gain and
@@ -96,30 +100,47 @@ def table(rows):
     return "\n".join(out)
 
 
-def run_bench(config, bench, corners, out, jobs, schematic=True):
-    """Run signoff sim for one bench at the corners; (command, stdout).
+def run_bench(config, bench, corner, out, schematic=True):
+    """Run signoff sim for one bench at one corner on one core; its exit code.
 
-    A non-zero exit is not raised here, because a failed corner still leaves
-    the others' lines, and parse_sim then reports the failed one."""
+    A non-zero exit is not raised here, because figures_at reads what the run
+    left and says why a figure is missing."""
     cmd = ["signoff", "sim", str(config), bench] + (["--schematic"] if schematic else []) + [
-        "--corner", ",".join(corners), "-j", str(jobs), "--out", str(out)]
+        "--corner", corner, "-j", "1", "--out", str(out)]
     try:
         p = subprocess.run(cmd, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimError("signoff is not on PATH")
-    return cmd, p.stdout + p.stderr
+    return p.returncode
 
 
-def figures_at(text, bench, corner):
-    """(figures, note) of one bench at one corner; note says why there are none."""
+def run_all(config, corners, out, jobs, schematic=True):
+    """Both benches at every corner, up to jobs runs at once; {(bench, corner): exit code}.
+
+    One signoff sim a corner, because signoff drops a row at every corner of the run
+    when a single run of it fails."""
+    pairs = [(bench, corner) for bench in ("loop", "stage") for corner in corners]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = {pair: pool.submit(run_bench, config, pair[0], pair[1], Path(out) / pair[0] / pair[1], schematic)
+                for pair in pairs}
+        return {pair: future.result() for pair, future in done.items()}
+
+
+def figures_at(out, bench, corner, code=0):
+    """(figures, note) of one bench at one corner from the values.csv of its run in out.
+    The note says why a figure is missing: signoff leaves out a row whose run failed."""
+    path = Path(out) / "spec" / "values.csv"
+    exit_note = f"signoff sim exit {code}, " if code else ""
     try:
-        runs = parse_sim(text, bench, corner)
-    except SimError as e:
-        return {}, str(e)
-    figs = runs.get(None)
-    if figs is None:
-        return {}, f"{bench} at {corner}: no line without --at"
-    return figs, ""
+        runs = values.bench_figures(values.read(path), bench, corner)
+    except values.ValuesError as e:
+        return {}, f"{exit_note}{e}"
+
+    figs = runs.get(None, {})
+    names = LOOP_FIGURES if bench == "loop" else STAGE_FIGURES
+    if all(name in figs for name in names):
+        return figs, ""
+    return figs, f"{exit_note}no row in {path}"
 
 
 def main(argv=None):
@@ -130,10 +151,11 @@ def main(argv=None):
                "one current at every corner was compared.")
     ap.add_argument("--corner", nargs="+", action="extend",
                     help=f"signoff corners (default {' '.join(DEFAULT_CORNERS)})")
-    ap.add_argument("--config", default="signoff/neuron.toml",
-                    help="signoff configuration with the loop and stage benches")
+    ap.add_argument("--config", default="signoff/analysis.toml",
+                    help="signoff configuration with rows for the loop and stage figures")
     ap.add_argument("--out", default="build/stagecheck", help="folder for signoff's run folders")
-    ap.add_argument("-j", "--jobs", type=int, default=3, help="cores for each signoff sim (default 3)")
+    ap.add_argument("-j", "--jobs", type=int, default=3,
+                    help="signoff sim runs at once, each one corner on one core (default 3)")
     ap.add_argument("--extracted", action="store_true",
                     help="run both benches on the extracted netlists (default: the schematic)")
     a = ap.parse_args(argv)
@@ -141,24 +163,22 @@ def main(argv=None):
     jobs = max(1, min(a.jobs, len(corners)))
 
     try:
-        cmd_loop, text_loop = run_bench(a.config, "loop", corners, Path(a.out) / "loop", jobs,
-                                        not a.extracted)
-        cmd_stage, text_stage = run_bench(a.config, "stage", corners, Path(a.out) / "stage", jobs,
-                                          not a.extracted)
+        runs = run_all(a.config, corners, a.out, jobs, not a.extracted)
     except SimError as e:
         print(f"jujgen.analysis.stagecheck: {e}", file=sys.stderr)
         return 1
 
     view = "extracted" if a.extracted else "schematic"
     print(f"# jujgen.analysis.stagecheck, {view}, {date.today().isoformat()}")
-    print(f"# loop: {' '.join(cmd_loop)}")
-    print(f"# stage: {' '.join(cmd_stage)}")
+    for bench in ("loop", "stage"):
+        print(f"# {bench} at each corner C: signoff sim {a.config} {bench}{'' if a.extracted else ' --schematic'} "
+              f"--corner C -j 1 --out {Path(a.out) / bench / 'C'}")
     print()
     rows = []
     failed = []
     for corner in corners:
-        loop, loop_note = figures_at(text_loop, "loop", corner)
-        stage, stage_note = figures_at(text_stage, "stage", corner)
+        loop, loop_note = figures_at(Path(a.out) / "loop" / corner, "loop", corner, runs["loop", corner])
+        stage, stage_note = figures_at(Path(a.out) / "stage" / corner, "stage", corner, runs["stage", corner])
         here = compare(corner, loop, stage, loop_note, stage_note)
         rows += here
         if not corner_passes(here):

@@ -67,6 +67,14 @@ specification on the netlists that Magic extracts from the layouts.
 
 `python -m jujgen.analysis.sizing --corner tt_5v0_cold` prints the ring-oscillator
 theory's prediction of f against the `fi` bench (Theory of the neuron, `doc/theory.md`).
+`python -m jujgen.analysis.stagecheck --corner tt_5v0_cold` compares the stage bench's
+H^5 with the loop figure.
+Both run their benches with `signoff sim signoff/analysis.toml` and read the figures
+from the values.csv that each run leaves in its `--out` folder. signoff writes a figure
+to values.csv only when a row uses it, so `signoff/analysis.toml` is
+`signoff/neuron.toml` plus a stretch row (named BENCH_FIGURE) for every figure that the
+two scripts read. CI and `signoff run` do not use it. `python -m jujgen.analysis.config`
+writes it, and a test fails when the committed file is out of step.
 
 The findings of the design reviews, their severities and what covers each are in the review table (`doc/design_review.rst`).
 What is not met or not built yet is in `signoff/pending`.

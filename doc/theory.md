@@ -224,8 +224,12 @@ At ff_3v0_cold and 0.5 uA the seed search stopped after four of its five sweeps,
 ## Prediction against simulation
 
 Each table comes from one run of `python -m jujgen.analysis.sizing` on the schematic netlist.
-It ran `signoff sim signoff/neuron.toml op --schematic --corner C --at iin_ua=...` at the 18 points, then `signoff sim signoff/neuron.toml fi --schematic --corner C`.
+The script runs `signoff sim signoff/analysis.toml op --schematic --corner C --at iin_ua=...` at the 18 points, then `signoff sim signoff/analysis.toml fi --schematic --corner C`, and reads the figures from the values.csv of each run.
 "f simulated" is the fi bench's `fmhz_<I>`: 4 divided by the time of the last 4 measured periods of OUT.
+
+The tables here were made while the script still read the lines that signoff prints, which carry five digits.
+A rerun at tt_5v0_cold through values.csv (`python -m jujgen.analysis.sizing --corner tt_5v0_cold --out build/sizing_after`, 2026-12-25) printed the same tables except for the last digit in seven cells, for example 0.1261 in place of 0.126 MHz simulated at 0.639 uA and 314 in place of 314.1 ns at 1.71 uA.
+With its values rounded to five digits, both tables come out as before.
 
 tt_5v0_cold (`python -m jujgen.analysis.sizing --corner tt_5v0_cold --out build/sizing_tt_5v0_cold`, 2026-12-25, after the input diode became four units):
 
@@ -313,7 +317,7 @@ fb carries the return wire across the block, so it has nearly six times the wiri
 ### Frequency
 
 "schematic" is `signoff sim signoff/neuron.toml fi --schematic --corner C -j 2`.
-"extracted" and both predictions come from `python -m jujgen.analysis.sizing --corner C --extracted build/extracted/neuron.spice --out build/sizing/ext_m4`, which ran the op bench on the schematic and then `signoff sim signoff/neuron.toml fi --corner C` on the extracted neuron.
+"extracted" and both predictions come from `python -m jujgen.analysis.sizing --corner C --extracted build/extracted/neuron.spice --out build/sizing/ext_m4`, which ran the op bench on the schematic and then the fi bench without `--schematic`, on the extracted neuron.
 All runs are of 2026-12-25, with the input diode simulated as four units (below).
 The fi bench has no point at 5 uA, so that row is interpolated between its points at 4.57 and 5.85 uA, with log f linear in log I_in, and the predictions the same way.
 
@@ -388,6 +392,7 @@ One wrong figure passed every guard under the old deck: at ff_3v0_cold, 5 uA, th
 ## Stage product against the loop bench
 
 The loop bench solves the five stages in one matrix, so we check its figure against a bench that solves one stage. `benches/stage.sp` closes `neuron_stage` on itself for DC and measures H = v(OUT)/v(IN) at the ring's DC point, with the bias lines held AC-quiet by 1 F capacitors (one stage's gain is small enough for them). At DC the five stages are the same circuit, so the loop gain is close to H^5. `benches/stage_post.py` forms abs(H)^5 and the phase 5 (u - 180) + 180, where u is the unwrapped phase of H, and finds the crossing by the rules of `loop_post.py`. `python -m jujgen.analysis.stagecheck` runs both benches and compares them at each current: the stage product must give the loop's gain_180 within a factor of 1.5 and its fosc within 10 %. A current where the loop bench gives no figure is not judged, and a corner with no current compared fails.
+The script runs each bench at each corner as a separate `signoff sim signoff/analysis.toml`, because when one run of a row fails, signoff leaves that row out of values.csv at every corner of the command. A figure is missing when its row is not in the values.csv of its run.
 
 The stage's gain at 1 mHz is 179 to 2.72e5 over the 20 corners and three currents, and the stage bench solves at every corner (`signoff sim signoff/neuron.toml stage --schematic -j 4`, 2026-12-25).
 
@@ -401,6 +406,8 @@ The stage's gain at 1 mHz is 179 to 2.72e5 over the 20 corners and three current
 | tt_5v0_cold | 0.5 | 9.858e14 | 9.858e14 | 1.000 | 0.1271 | 0.1271 | 1.000 |
 | tt_5v0_cold | 5 | 3.857e14 | 3.856e14 | 1.000 | 0.8906 | 0.8904 | 1.000 |
 | tt_5v0_cold | 20 | 5.224e13 | 5.222e13 | 1.000 | 1.063 | 1.063 | 1.000 |
+
+A rerun at tt_5v0_cold through values.csv (`python -m jujgen.analysis.stagecheck --corner tt_5v0_cold`, 2026-12-25) printed the same rows for that corner.
 
 The same command at all 20 corners (`-j 3`, 4 min 43 s wall) compared all 60 currents and passed every one, with stage / loop from 0.998 to 1.000 in gain and in frequency. This is the theory's loop gain -A0^N/(1+s/w0)^N measured stage by stage, with the stage's own poles in place of the single pole. The figures are far above 1 because the five slow nodes put five poles close together under a DC gain of about 1e12 to 1e27: the extra phase reaches 180 degrees at 0.73 of that pole, where abs(T) is still about 0.35 of the DC gain.
 

@@ -143,7 +143,7 @@ def test_point_not_run_fails():
     runs = {("iin_ua", 1.0): {"vn_v": 1.0}, None: {"vn_v": 2.0}}
     assert values.at_point(runs, "iin_ua", 1.00005) == {"vn_v": 1.0}
     for name, value in (("iin_ua", 1.00011), ("iin_ua", 0.99989), ("vdd", 1.0)):
-        with pytest.raises(values.ValuesError, match="no run at"):
+        with pytest.raises(values.ValuesError, match="no run with rows at iin_ua|no run with rows at vdd"):
             values.at_point(runs, name, value)
 
 

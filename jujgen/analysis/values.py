@@ -105,7 +105,7 @@ def at_point(runs, name, value, rel=1e-4):
     hits = [p for p in runs if p is not None and p[0] == name
             and math.isclose(p[1], value, rel_tol=rel, abs_tol=0.0)]
     if len(hits) != 1:
-        found = "no run" if not hits else f"{len(hits)} runs"
+        found = "no run with rows" if not hits else f"{len(hits)} runs"
         raise ValuesError(f"{found} at {name} = {value:.6g}")
     return runs[hits[0]]
 

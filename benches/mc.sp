@@ -1,67 +1,47 @@
-mc: synapse unit-ratio error at codes 1 and 15, IOUT into the running neuron's input
-* Row 5 ratio and ratio_sigma (architecture, Benches and rows; design review R5, R6).
-* IOUT feeds the neuron's IIN through vsense (0 V), EN is high, and IREF is a
-* separate 1.25 uA sink, so e = 100 (I / (code I_ref) - 1) counts a systematic
-* error as well as mismatch.  signoff supplies the mismatch sample.
+mc: synapse unit-ratio error at codes 1 and 15 into the neuron's input, by operating point
+* e = 100 (I / (code I_ref) - 1), I being the current through vsense into IIN.
 *
-* We read I as the mean of i(vsense) over whole ring periods of a transient.  The
-* neuron's DC point with EN high is the 15-inversion ring's metastable point, which
-* Newton does not find from zero (benches/op.sp needs a seed stage for it), while
-* v(IIN) is the input diode's alone and the ring draws no DC current from IIN.  Over
-* whole periods the charge that the ring couples into IIN cancels, so the mean is
-* the DC current at the neuron's own input.  The ring is kicked by .ic n1 = VDD as
-* in fi.sp, and the mean runs from OUT's 2nd to its 6th rising crossing (4 periods).
-* Stop at 10 predicted periods, max step = predicted period / 200, predicted
-* f = kv I / VDD with kv = 1.0 MHz V/uA (fi.sp).  That reads 1.1 to 1.3 times the
-* measured f, and the 6th crossing came by 7.5 predicted periods at most (the 20
-* corners and row 5's 160 samples, 2026-12-25).  A missing crossing fails the
-* measure, which voids the run.
-.param kv_hz_v_per_ua = 1.0e6
+* EN is held low.  With EN high the ring's only DC point is the metastable one with
+* all 15 inversions at their trip points, and Newton does not find it from zero.  EN
+* low forces every stage (stage 5 the single defect, fb and OUT low), so the op solves
+* at once.  IIN still sits where the input diode puts it, because nothing else on IIN
+* draws DC current.  mc_tran.sp reads the same figures from the running ring.
 .param iref_ua = 1.25
-.csparam kv = {kv_hz_v_per_ua}
 .csparam iref_a = {iref_ua * 1e-6}
 .csparam vdd_v = {vdd}
 
 xsyn vdd 0 iref b0 b1 b2 b3 iout synapse
 vdd vdd 0 {vdd}
 vsense iout iin 0
-xdut vdd 0 iin vdd out neuron
+xdut vdd 0 iin 0 out neuron
 iref iref 0 dc {iref_ua * 1e-6}
 vb0 b0 0 {vdd}
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
-cout out 0 50f
-.ic v(xdut.n1)={vdd}
 
 .control
 set num_threads=1
-let vmid = vdd_v / 2
 
 * code 1
-let tper = vdd_v / (kv * 1.25)
-let tstop = 10 * tper
-let tmax = tper / 200
-tran $&tmax $&tstop 0 $&tmax
-meas tran t_a when v(out)=$&vmid rise=2
-meas tran t_b when v(out)=$&vmid rise=6
-meas tran i_code1 avg i(vsense) from=t_a to=t_b
+op
+let i_code1 = i(vsense)
+let v_out = v(out)
 set p = $curplot
 setplot const
+let vout = {$p}.v_out
+if vout > 0.1 * vdd_v
+  echo Error: mc: OUT reads $&vout V with EN low, so the ring is not in its reset pattern
+  quit
+end
 let e1 = 100 * ({$p}.i_code1 / iref_a - 1)
-destroy $p
 
 * code 15
 alter vb1 dc = $&vdd_v
 alter vb2 dc = $&vdd_v
 alter vb3 dc = $&vdd_v
-let tper = vdd_v / (kv * 18.75)
-let tstop = 10 * tper
-let tmax = tper / 200
-tran $&tmax $&tstop 0 $&tmax
-meas tran t_a when v(out)=$&vmid rise=2
-meas tran t_b when v(out)=$&vmid rise=6
-meas tran i_code15 avg i(vsense) from=t_a to=t_b
+op
+let i_code15 = i(vsense)
 set p = $curplot
 setplot const
 let e15 = 100 * ({$p}.i_code15 / (15 * iref_a) - 1)

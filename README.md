@@ -62,7 +62,8 @@ specification on the netlists that Magic extracts from the layouts.
 | `enable.sp` | the project's own enable rows | `out_low_max_pct`, `idle_na`, `start_periods`, `restart_pct`, `state_dev_pct` |
 | `stage.sp`, `stage_post.py` | none: one stage's H, whose fifth power `python -m jujgen.analysis.stagecheck` compares with the loop figure | `gain5_180` |
 | `op.sp` | none: the bias point for `python -m jujgen.analysis.sizing` | small-signal values of stage 1 |
-| `mc.sp` | 5 ratio, 5 ratio_sigma (40 samples at the tt corners); the project's own code1_err and code15_err at all 20 corners | `unit_err_sq`, `unit_err_pct`, `code15_err_pct` |
+| `mc.sp` (an op with EN low) | 5 ratio, 5 ratio_sigma (40 samples at the tt corners); the project's own code1_err and code15_err at all 20 corners | `unit_err_sq`, `unit_err_pct`, `code15_err_pct` |
+| `mc_tran.sp` | none: the same figures from the running ring, to check `mc.sp` | `unit_err_pct`, `code15_err_pct` |
 | `headroom.sp` | none: the synapse's IOUT against its voltage at codes 1 and 15 | knee voltages |
 
 `python -m jujgen.analysis.sizing --corner tt_5v0_cold` prints the ring-oscillator

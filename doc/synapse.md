@@ -88,20 +88,59 @@ cascode's drain is near 1.3 V.
 
 ## Ratio into the neuron
 
-The `mc` bench feeds IOUT into the extracted neuron's IIN through a 0 V source,
-with EN high, and reads codes 1 and 15. The current is the mean over four whole
-ring periods of a transient. A DC operating point of the neuron with EN high
-would need the ring's seed stage (as in `benches/op.sp`), while v(IIN) depends
-only on the input diode, and over whole periods the charge that the ring couples
-into IIN cancels. At tt_3v0_cold without mismatch the bench gives e1 = 0.108 %,
-which lies between the DC sweep's values at 0.5 V and at 1.257 V, as expected
-for an input near 0.84 V at code 1 (Review table, Design review of the plan, R6).
+The `mc` bench feeds IOUT into the extracted neuron's IIN through a 0 V source
+(vsense) and reads codes 1 and 15 from a DC operating point with EN low. The rows
+need IOUT's DC current at the neuron's own input voltage. v(IIN) is set by the
+input diode alone, so the ring does not have to run. EN is held low because the
+ring's only DC point with EN high has all 15 inversions at their trip points.
+That point is metastable and Newton does not find it from zero (the op bench
+needs a seed stage to reach it). With EN low every stage is forced, with n1
+high and stage 5 the single defect that holds fb and OUT low, and the op
+converges at once. The bench voids the run if OUT is above 10 % of VDD.
+
+We checked in `jujgen/cells/neuron.py` what else hangs on IIN. Besides the
+input diode MIN (four starve units, drain and gate on IIN), IIN only drives
+gates, those of the bias mirror MNM and of the starve nfets MNS1 to MNS5. The
+kit's g5v0d10v5 models have gate current turned off (igcmod = igbmod = 0), so
+these gates draw no DC current with EN low or high, and the extracted neuron
+adds only capacitors to IIN. In the op at tt_5v0_cold on the schematic,
+i(vsense) and MIN's drain current differ by 4 pA at code 1 (1.258 uA) and by
+10 pA at code 15, a few ppm, of the order of the gmin conductances that ngspice
+places across the junctions.
+
+The transient bench that this replaced is kept as `benches/mc_tran.sp` (bench
+`mc_tran`). It runs the same circuit with EN high and averages i(vsense) from
+OUT's 2nd to its 6th rising crossing, so the charge that the ring couples into
+IIN cancels over the four whole periods. It judges no row, and `signoff run`
+does not simulate a bench that no row uses (its report notes them as not run),
+so it adds nothing to CI. We required the two to agree within 0.1 % of the
+current at tt_5v0_cold without mismatch. They agree within 0.005 %
+(`signoff sim signoff/neuron.toml mc --corner tt_5v0_cold --samples 0`, and the
+same for `mc_tran`, each with and without `--schematic`, 2026-12-25):
+
+| netlist | code | op, e (%) | transient, e (%) | op current against transient (%) |
+|---|---|---|---|---|
+| extracted | 1 | 0.6792 | 0.6745 | +0.0047 |
+| extracted | 15 | 0.5568 | 0.5572 | -0.0003 |
+| schematic | 1 | 0.6744 | 0.6742 | +0.0003 |
+| schematic | 15 | 0.5566 | 0.5585 | -0.0019 |
+
+Across all 20 corners, the op's currents lie within 0.012 % of those of the
+whole `signoff run` made with the transient bench on 2026-12-25, with the
+largest difference at tt_5v0_hot, code 1.
 
 The same bench checks codes 1 and 15 at all 20 corners without mismatch (rows
-`code1_err` and `code15_err`, each within 2 % either way). Run with
-`signoff sim signoff/neuron.toml mc --samples 0 -j 3` on 2026-12-25, e1 ranges
-from 0.089 to 0.711 % and e15 from -0.007 to 0.606 %. The worst corner for both is
-ff_5v0_cold, and every 5.0 V corner reads 0.4 to 0.7 %.
+`code1_err` and `code15_err`, each within 2 % either way). In
+`signoff sim signoff/neuron.toml mc -j 2` (2026-12-25, extracted netlists) e1
+ranges from 0.089 % (ss_3v0_cold) to 0.713 % (ff_5v0_cold) and e15 from 0.006 %
+to 0.587 % at the same two corners. Every 5.0 V corner reads 0.45 to 0.71 %.
+
+At tt_3v0_cold on the schematic the input sits at 0.960 V at code 1 and at
+1.253 V at code 15 (the bench's deck with v(IIN) printed, run by ngspice on
+2026-12-25). e15 = 0.028 % there matches the headroom sweep's 0.027 % at
+1.257 V. At code 1 the output sits about 0.4 V below IREF (3.0 V less the
+unit's 1.645 V of VSG in the headroom table), so the output cascode has that much
+more source-drain voltage than the reference cascode, and e1 is 0.108 %.
 
 ## Mismatch
 
@@ -127,14 +166,14 @@ values come from the headroom bench's operating point at code 1 with IOUT at
 | corner | gm/I (1/V) | gds/I (1/V) | gm_c/I (1/V) | k | unit term (%) | cascode term (%) | hand sigma(e1) (%) | Monte Carlo sigma(e1) (%) |
 |---|---|---|---|---|---|---|---|---|
 | tt_3v0_cold | 2.535 | 2.046 | 11.73 | 0.851 | 0.648 | 0.370 | 1.054 | 1.088 |
-| tt_3v0_hot | 1.746 | 1.521 | 8.80 | 0.853 | 0.447 | 0.275 | 0.742 | 0.767 |
-| tt_5v0_cold | 2.566 | 1.964 | 11.78 | 0.857 | 0.660 | 0.357 | 1.061 | 1.112 |
+| tt_3v0_hot | 1.746 | 1.521 | 8.80 | 0.853 | 0.447 | 0.275 | 0.742 | 0.768 |
+| tt_5v0_cold | 2.566 | 1.964 | 11.78 | 0.857 | 0.660 | 0.357 | 1.061 | 1.111 |
 | tt_5v0_hot | 1.768 | 1.465 | 8.84 | 0.858 | 0.455 | 0.267 | 0.746 | 0.783 |
 
 At tt_3v0_cold, for example, the unit term is 0.851 x 2.535 x 3.0 mV = 0.648 %,
 the cascode term 0.851 x 2.046 x 2.1 mV = 0.370 %, and the branch sigma their
 root sum of squares, 0.746 %. Times sqrt(2) that gives 1.054 %, against 1.088 %
-from 40 samples. The hand figures lie 3 to 5 % under the Monte Carlo's at all
+from the 40 samples of the schematic run under Monte Carlo. The hand figures lie 3 to 5 % under the Monte Carlo's at all
 four corners, well inside the 11 % uncertainty of a 40-sample sigma, so a factor
 of 2 in either would show. The switches are left out: they run at a few mV, so
 their threshold hardly moves the current.
@@ -237,90 +276,110 @@ check therefore finds them on no net of the right name, and reports them too.
 
 ## Monte Carlo
 
-Row 5 is judged at the four tt corners with 40 samples each.
-`make mc N=40 SEED=1 J=3` (`signoff sim signoff/neuron.toml mc --samples 40
---seed 1 -j 3`, then `python -m jujgen.analysis.mcsummary`) gave, on 2026-12-25:
+Row 5 is judged at the four tt corners with 40 samples each, on the extracted
+synapse and neuron. The limits are a mean of max(e1^2, e15^2) of at most 4 %^2
+(row ratio) and a sigma of e1 of at most 2 % (row ratio_sigma).
+`signoff sim signoff/neuron.toml mc -j 2` draws the rows' own samples with
+signoff's seed, and with `python -m jujgen.analysis.mcsummary` it gave on
+2026-12-25:
 
 | corner | mean e1 (%) | sigma e1 (%) | RMS e1 (%) | mean of max(e1^2, e15^2) (%^2) |
 |---|---|---|---|---|
-| tt_3v0_cold | 0.228 | 1.088 | 1.099 | 1.333 |
-| tt_3v0_hot | 0.250 | 0.767 | 0.798 | 0.707 |
-| tt_5v0_cold | 0.793 | 1.112 | 1.354 | 1.955 |
-| tt_5v0_hot | 0.723 | 0.783 | 1.058 | 1.182 |
+| tt_3v0_cold | 0.019 | 1.027 | 1.014 | 1.256 |
+| tt_3v0_hot | 0.098 | 0.731 | 0.728 | 0.637 |
+| tt_5v0_cold | 0.590 | 1.042 | 1.186 | 1.595 |
+| tt_5v0_hot | 0.577 | 0.740 | 0.931 | 0.960 |
 
-The limits are a mean of at most 4 %^2 (row ratio) and a sigma of at most 2 %
-(row ratio_sigma). The worst corner is tt_5v0_cold, where the systematic 0.7 %
-adds to the mismatch. The run took 16 min 53 s of CPU for 180 runs (160 samples
-and the 20 corners of the code rows), about 5.6 s a run. The same seed in an
-earlier run gave the same figures.
+The worst corner is tt_5v0_cold, where the systematic 0.7 % adds to the
+mismatch. `signoff run` uses the same seed. Its run of 2026-12-25 with the
+transient bench drew the same samples and read row ratio within 0.006 %^2 and
+row ratio_sigma within 0.003 % of these figures.
 
-The sign-off itself runs the bench on the extracted synapse and neuron, with
-its own seed. The `signoff run` of 2026-12-25 on the merged design gave, with
-40 samples a corner (RMS as sqrt(mean^2 + sigma^2)):
-
-| corner | mean e1 (%) | sigma e1 (%) | RMS e1 (%) | mean of max(e1^2, e15^2) (%^2) |
-|---|---|---|---|---|
-| tt_3v0_cold | 0.024 | 1.029 | 1.029 | 1.262 |
-| tt_3v0_hot | 0.103 | 0.731 | 0.738 | 0.638 |
-| tt_5v0_cold | 0.593 | 1.042 | 1.199 | 1.598 |
-| tt_5v0_hot | 0.580 | 0.741 | 0.941 | 0.963 |
-
-A larger run on the extracted netlists, `make mc N=300 SEED=7 J=3` (2026-12-25,
-162 min of CPU on three cores), gave:
+A larger run, `make mc N=300 SEED=7 J=2` (2026-12-25, 11 min of CPU on two
+cores), gave:
 
 | corner | samples | mean e1 (%) | sigma e1 (%) | RMS e1 (%) | mean of max(e1^2, e15^2) (%^2) |
 |---|---|---|---|---|---|
-| tt_3v0_cold | 300 | 0.115 | 1.145 | 1.149 | 1.531 |
-| tt_3v0_hot | 300 | 0.170 | 0.810 | 0.826 | 0.787 |
-| tt_5v0_cold | 300 | 0.680 | 1.167 | 1.349 | 2.107 |
-| tt_5v0_hot | 300 | 0.644 | 0.825 | 1.046 | 1.234 |
+| tt_3v0_cold | 300 | 0.109 | 1.145 | 1.149 | 1.530 |
+| tt_3v0_hot | 300 | 0.165 | 0.809 | 0.825 | 0.786 |
+| tt_5v0_cold | 300 | 0.677 | 1.167 | 1.348 | 2.103 |
+| tt_5v0_hot | 300 | 0.640 | 0.825 | 1.044 | 1.230 |
 
-The 300-sample sigmas lie 11 to 12 % above the 40-sample ones of the sign-off,
-about one standard error of a 40-sample sigma, and both rows keep about half their
-limit.
+The 300-sample sigmas lie 11 to 12 % above the 40-sample ones, about one
+standard error of a 40-sample sigma, and both rows keep about half their limit.
+The 300-sample means lie within 0.003 % of e1 without mismatch at each corner.
 
-The same bench on the extracted synapse (and the extracted neuron) was run
-with `signoff sim signoff/neuron.toml mc --samples 40 --seed 1 -j 3 --corner
-tt_3v0_cold,tt_5v0_hot --out build/mc_ext`, then `python -m jujgen.analysis.mcsummary
-build/mc_ext/spec/values.csv`, on 2026-12-25 (3 min 41 s on three cores):
+The schematic and the extracted netlists were run with the same seed,
+`signoff sim signoff/neuron.toml mc --samples 40 --seed 1 -j 2 --corner
+tt_3v0_cold,tt_3v0_hot,tt_5v0_cold,tt_5v0_hot`, once with `--schematic` and once
+without (2026-12-25):
 
 | corner | netlist | e1 without mismatch (%) | mean e1 (%) | sigma e1 (%) | RMS e1 (%) | mean of max(e1^2, e15^2) (%^2) |
 |---|---|---|---|---|---|---|
-| tt_3v0_cold | schematic | 0.108 | 0.228 | 1.088 | 1.099 | 1.333 |
-| tt_3v0_cold | extracted | 0.110 | 0.462 | 1.064 | 1.148 | 1.465 |
-| tt_5v0_hot | schematic | 0.637 | 0.723 | 0.783 | 1.058 | 1.182 |
-| tt_5v0_hot | extracted | 0.654 | 0.900 | 0.767 | 1.176 | 1.463 |
+| tt_3v0_cold | schematic | 0.108 | 0.226 | 1.088 | 1.098 | 1.331 |
+| tt_3v0_cold | extracted | 0.111 | 0.459 | 1.064 | 1.146 | 1.461 |
+| tt_3v0_hot | schematic | 0.161 | 0.247 | 0.768 | 0.797 | 0.705 |
+| tt_3v0_hot | extracted | 0.166 | 0.416 | 0.754 | 0.853 | 0.796 |
+| tt_5v0_cold | schematic | 0.674 | 0.792 | 1.111 | 1.353 | 1.952 |
+| tt_5v0_cold | extracted | 0.679 | 1.032 | 1.082 | 1.485 | 2.366 |
+| tt_5v0_hot | schematic | 0.635 | 0.721 | 0.783 | 1.057 | 1.180 |
+| tt_5v0_hot | extracted | 0.643 | 0.896 | 0.767 | 1.174 | 1.457 |
 
-The schematic's figures without mismatch are those of the 20-corner run under
-Ratio into the neuron. Without mismatch the layout moves e1 by 0.002 % at
-tt_3v0_cold and by 0.017 % at tt_5v0_hot, so the wiring adds no systematic error
-of note. The sigmas agree within 3 %. The means are
-0.18 to 0.23 % higher on the extracted netlist. The two runs do not draw the
-same mismatch, because the extracted netlist names its devices differently and
-holds each finger and each dummy as a device of its own, so the difference of
-the two means has a standard error of about 0.24 % at tt_3v0_cold and 0.17 % at
-tt_5v0_hot, and the shift is about one standard error. A larger run would tell
-whether it is real. Both corners meet row 5 (ratio at most 4 %^2,
-ratio_sigma at most 2 %) with about the same margin as the schematic.
+Without mismatch the layout moves e1 by 0.003 to 0.008 %, so the wiring adds no
+systematic error of note. The sigmas agree within 3 %. The extracted means are
+0.17 to 0.24 % higher, but the two runs do not draw the same mismatch, because
+the extracted netlist names its devices differently and holds each finger and
+each dummy as a device of its own. The difference of two 40-sample means has a
+standard error of about 0.24 % at the cold corners and 0.17 % at the hot ones,
+so the shift is about one standard error. It is this draw's own, since the
+300-sample means on the extracted netlists above sit on e1 without mismatch.
+Every corner meets row 5 on both netlists.
 
 Unit L 8 um meets the design aim of sigma(e1) <= 1.5 %, so no other length was
 simulated. The kit's only term is a threshold shift, so the error falls roughly
 as 1/L at a fixed current and W, and the unit's gate drive rises with L, which
 would also widen the unit's source-drain voltage at the cost of headroom.
 
+### Run time
+
+The transient bench spent about 7 s of CPU a run, and the op spends about
+0.6 s. Most of that is ngspice reading the netlists and the models, because the
+same deck with its two ops taken out still needs 0.55 s. The figures below are
+CPU seconds (user plus system, children included, from the shell's `time`)
+unless said otherwise, all from 2026-12-25.
+
+| what | transient bench | op bench |
+|---|---|---|
+| one run, tt_3v0_cold sample 1, `ngspice -b` on a copy of its run folder, range of 3 | 7.6 to 8.3 | 0.62 to 0.68 |
+| the mc bench of a whole `signoff run`, 160 samples and 20 corners | 1284 | 115 |
+| the unit_w_cut fault, 160 runs of row ratio on one core | 1135 | 86 |
+
+For the mc bench, the report of a whole `signoff run` gives seconds per check
+but none per bench, so both columns were timed with `signoff sim`. The
+transient figure is the sum of `signoff sim signoff/neuron.toml mc_tran
+--samples 40 --corner tt_3v0_cold,tt_3v0_hot,tt_5v0_cold,tt_5v0_hot -j 2` (160
+runs, 1142 s) and of the same with `--samples 0` (20 corners, 142 s). The op
+figure is `signoff sim signoff/neuron.toml mc -j 1`, whose 180 runs took 118 s
+of wall time. The transient fault figure is the spec seconds in the fault's own
+report of that `signoff run` (one core, wall time). The op fault figure was
+taken in the fault's scratch copy below, where `signoff sim
+signoff/neuron.toml mc --corner tt_3v0_cold,tt_3v0_hot,tt_5v0_cold,tt_5v0_hot
+-j 1` ran the 160 samples and the 4 corners in 89 s of wall time. The fault's
+own build (`python -m jujgen.build`, 33 s in that run) is the same for both.
+
 ## The unit_w_cut fault
 
-The fault `unit_w_cut` draws the 15 output units 10 % narrower and leaves the
-reference as it is. In a scratch copy with the patch applied and the copy's own
-build, `signoff sim signoff/neuron.toml mc --samples 5 --corner
-tt_3v0_cold,tt_5v0_hot -j 3` read a mean of 53.6 and 58.4 %^2 for row ratio
-(limit 4), and e1 of -7.8 and -7.9 % without mismatch, so the fault is caught.
-The full fault run, which simulates row ratio at 40 samples per corner, was not
-made here.
+The fault `unit_w_cut` draws the 15 output units 10 % narrower, in the circuit
+and in the unit matrix (labels B0 to B3), and leaves the reference as it is. In
+a scratch copy with the patch applied and the copy's own `python -m
+jujgen.build`, on the extracted netlists (2026-12-25):
 
-Once the synapse had a layout, the bench simulates the extracted netlist, so the
-patch now narrows the drawn units as well (labels B0 to B3 of the matrix). In a
-fresh scratch copy, LVS of the synapse still matched, and `signoff sim
-signoff/neuron.toml mc --samples 0 --corner tt_3v0_cold,tt_5v0_hot -j 3` on the
-extracted netlists read e1 = -7.80 and -7.92 % and e15 = -7.88 and -8.06 %
-(2026-12-25). The run with mismatch was not repeated.
+| run | corner | row ratio (%^2) | e1 without mismatch (%) | e15 without mismatch (%) |
+|---|---|---|---|---|
+| `signoff sim signoff/neuron.toml mc --samples 5 --corner tt_3v0_cold,tt_5v0_hot -j 2` | tt_3v0_cold | 61.27 | -7.81 | -7.88 |
+| same | tt_5v0_hot | 63.83 | -7.92 | -8.06 |
+
+Row ratio fails at both corners (limit 4 %^2), so the fault is caught. The run
+at the four tt corners with 40 samples, timed under Run time, read 62.14 to
+74.91 %^2, worst at tt_3v0_hot. The fault run of the whole `signoff run` made
+with the transient bench on 2026-12-25 read 62.11 to 74.89 %^2.

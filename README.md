@@ -21,6 +21,7 @@ read from its geometry, so LVS compares two independent things.
 | `make check-rings` | the project's own guard-ring check on every built cell |
 | `make mc N=300 SEED=s` | more Monte Carlo samples of the `mc` bench (not in CI), summarised by `python -m jujgen.analysis.mcsummary` |
 | `make check-coupling` | extracts `neuron_open` and fails on a coupling that would close a loop inside its open chain |
+| `signoff run signoff/crossings.toml` | the passives crossing (fi and mc at ss_3v0_cold with res and cap high, ff_3v0_hot with both low), not in CI |
 | `.ci/run` | what CI runs: install, `make all`, `make check-rings`, `make check-coupling`, `make test`, `make signoff`, print `signoff/pending` |
 
 ## Needed tools

@@ -36,7 +36,7 @@ same stack.
 
 The cascode keeps each unit's drain at the reference unit's drain voltage.
 Without it a unit at 5.0 V sees about 4 V against the reference's 1.3 V, and the
-systematic error alone is 2.5 to 4.8 % (Review table, Design review of the plan, R5). We use a
+systematic error alone is 2.5 to 4.8 % (the review table, R5). We use a
 self-cascode. The cascode's gate is on IREF with the units' gates, and it has
 eight times the unit's W/L, so it needs about 0.3 V less gate drive than the
 unit. That difference sets the unit's source-drain voltage, the same in every
@@ -61,7 +61,7 @@ that term.
 ## Sizing at the worst corner
 
 The headroom case is ss, 3.0 V, -40 C at code 15, where the neuron's input sits
-at 1.257 V (Review table, Second review of the plan, S2), which leaves 1.74 V for the stack. The unit takes
+at 1.257 V (the review table, S2), which leaves 1.74 V for the stack. The unit takes
 1.69 V of gate drive there, so IREF sits at 1.31 V, and the cascode stays in
 saturation while IOUT is below IREF plus its threshold.
 

@@ -117,9 +117,12 @@ twice.
      - The ``mc`` bench feeds IOUT into the extracted neuron's IIN through a
        0 V source and judges codes 1 and 15.
      - ``benches/mc.sp`` feeds IOUT into the extracted neuron's IIN through a
-       0 V source with EN high, so IOUT sits at the neuron's own input
-       voltage. ``benches/headroom.sp`` sweeps IOUT's voltage at codes 1 and
-       15. Built.
+       0 V source and reads the current from a DC operating point with EN low,
+       so IOUT sits at the input diode's own voltage. At tt_5v0_cold without
+       mismatch it agrees within 0.005 % with the mean over four ring periods
+       of the transient bench ``benches/mc_tran.sp`` (The synapse, "Ratio into
+       the neuron"). ``benches/headroom.sp`` sweeps IOUT's voltage at codes 1
+       and 15. Built.
 
    * - R7
      - The ends of the linearity range are never simulated.
@@ -141,8 +144,10 @@ twice.
        rising crossings.
      - ``benches/fi.sp`` has the ``.ic`` kick, 16 predicted periods (about 12
        of its own periods at the slowest schematic point), the last 4 periods
-       and at least 8 rising crossings. Built on the schematic. The case after
-       extraction (ss_3v0_cold, 0.5 uA) has no result written down here yet.
+       and at least 8 rising crossings. After extraction at ss_3v0_cold the
+       least swing over the 18 points, 0.5 uA among them, is 101.78 % with 15
+       rising steps (``signoff sim signoff/neuron.toml fi --corner
+       ss_3v0_cold``, 2026-12-25). Built.
 
    * - R9
      - CI ran ``signoff run`` twice.

@@ -146,8 +146,8 @@ twice.
        of its own periods at the slowest schematic point), the last 4 periods
        and at least 8 rising crossings. After extraction at ss_3v0_cold the
        least swing over the 18 points, 0.5 uA among them, is 101.78 % with 15
-       rising steps (``signoff sim signoff/neuron.toml fi --corner
-       ss_3v0_cold``, 2026-12-25). Built.
+       rising steps (``signoff sim signoff/neuron.toml fi mc --samples 0
+       --corner ss_3v0_cold,ff_3v0_hot``, 2026-12-25). Built.
 
    * - R9
      - CI ran ``signoff run`` twice.
@@ -414,4 +414,30 @@ fs, 4.0 V, 27 C   101.3             15            0.40
 Passives crossing
 -----------------
 
-The crossing run of ``signoff/crossings.toml`` is not made yet.
+The 20 corners move the transistors only. ``signoff/crossings.toml``, run
+outside CI, takes the shortest bench of each block (``fi`` for the neuron,
+``mc`` without samples for the synapse) to ss_3v0_cold with res and cap high
+and to ff_3v0_hot with res and cap low. The plain corners come from
+``signoff sim signoff/neuron.toml fi mc --samples 0 --corner
+ss_3v0_cold,ff_3v0_hot -j 2`` and the crossings from ``signoff sim
+signoff/crossings.toml fi mc -j 2`` (both 2026-12-25, extracted netlists).
+
+==================  ===========  =================  ==========  ===============
+figure              ss_3v0_cold  ss, res/cap high   ff_3v0_hot  ff, res/cap low
+==================  ===========  =================  ==========  ===============
+swing_min_pct       101.78       101.78             102.954     102.954
+rising_steps        15           15                 15          15
+lin_dev_pct         6.31657      6.31657            6.08345     6.08345
+unit_err_pct        0.089468     0.089468           0.19705     0.19705
+code15_err_pct      0.0064082    0.0064082          0.073708    0.073708
+==================  ===========  =================  ==========  ===============
+
+Nothing moved, down to the waveform files. In the run folders the crossing
+only swaps the kit's res and cap parameter includes, while ``cells.spice`` is
+the same in both runs: Magic's fixed wire capacitances (306 capacitors), and
+no wire resistance because the cells are extracted with ``parasitics = "c"``.
+The swapped parameters reach only the kit's resistor and capacitor models and
+devices that the blocks do not use, so as signoff treats the extracted wires
+this crossing cannot move these figures. A capacitor or resistor device of the
+kit in a block (a MIM capacitor in the neuron's stage, say) would make the run
+worth repeating.

@@ -80,3 +80,4 @@ writes it, and a test fails when the committed file is out of step.
 
 The findings of the design reviews, their severities and what covers each are in the review table (`doc/design_review.rst`).
 What is not met or not built yet is in `signoff/pending`.
+How we build, run benches and test our own checks is in `DEVELOPERS.md`.

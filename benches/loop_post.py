@@ -25,7 +25,8 @@ deck's own lines in run.log (seed, op and holds, see OP_LINES): FBO must equal
 FBI within MAX_GAP_V, FBI must lie within MAX_SEED_DEV_V of the seed stage's
 V*, and each bias-line source must carry at most MAX_HOLD_A.  A point that
 ngspice left unsolved (a transient op that stopped short, the late stages at
-the rails) fails there, whatever the sweep then reads.
+the rails) fails there, whatever the sweep then reads.  Any op of the deck
+that needed ngspice's transient fallback fails too, even if it then solved.
 
 Prints gain_180 (the least over the currents, V/V), and for each current
 gain_180_<I>ua (V/V) and fosc_<I>ua_mhz (the crossing frequency, MHz).
@@ -72,6 +73,12 @@ MAX_GAP_V = 1e-6
 MAX_SEED_DEV_V = 0.01
 # 0.2 % of the least I_in (0.5 uA); the same 60 runs carried at most 5.7e-14 A
 MAX_HOLD_A = 1e-9
+# ngspice 45 writes "Note: Transient op started" once Newton, gmin and source
+# stepping have failed, then "... finished successfully" or "Error: Transient op
+# failed, ...".  Such a point can be off and still pass the limits above.  In the
+# open seed stage of the earlier deck it put a1 38 mV below the point before, and
+# the rest of that sweep stayed there (ss_3v0_cold, 0.5 uA, 2026-12-25).
+FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 
 
 class LoopError(Exception):
@@ -152,15 +159,18 @@ def crossing(f, mag, ph):
 def read_op(path, currents=CURRENTS):
     """{I_in: {'seed': V*, 'fbi', 'fbo', 'gap', 'iin_a', 'pbias_a'}} from the deck's log.
 
-    LoopError if the log is missing, or if any current lacks a line or has
-    one twice.  Lines that start 'loop seed/op/holds' but do not parse are
-    refused too."""
+    LoopError if the log is missing, if any current lacks a line or has one
+    twice, or if any line tells of ngspice's transient fallback.  Lines that
+    start 'loop seed/op/holds' but do not parse are refused too."""
     path = Path(path)
     if not path.is_file():
         raise LoopError(f"{path.name}: missing (the deck's DC point cannot be judged)")
     points = {}
-    for ln in path.read_text(errors="replace").splitlines():
+    for number, ln in enumerate(path.read_text(errors="replace").splitlines(), 1):
         ln = ln.strip()
+        if FALLBACK.search(ln):
+            raise LoopError(f"{path.name}, line {number}: '{ln}': an op needed ngspice's "
+                            f"transient fallback")
         if not re.match(r"^loop (seed|op|holds) at ", ln):
             continue
         for kind, rx in OP_LINES.items():

@@ -233,3 +233,29 @@ def test_dc_line_twice_fails(tmp_path):
     path.write_text(path.read_text() + op_lines(20.0, GOOD_OP))
     with pytest.raises(lp.LoopError, match="two values"):
         lp.check_op(tmp_path)
+
+
+@pytest.mark.parametrize("line", ["Note: Transient op started",
+                                  "Note: Transient op finished successfully",
+                                  "Error: Transient op failed, timestep too small",
+                                  "Note: transient op sta"])
+def test_transient_fallback_fails(tmp_path, line):
+    write_all(tmp_path, (1, 1, 1))
+    path = tmp_path / lp.RUN_LOG
+    text = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(text[:1] + [line + "\n"] + text[1:]))
+    with pytest.raises(lp.LoopError, match="transient fallback"):
+        lp.check_op(tmp_path)
+    out = run(tmp_path)
+    assert out.returncode != 0 and "line 2" in out.stderr
+
+
+def test_gmin_and_source_stepping_pass(tmp_path):
+    """The aids before the fallback are not refused."""
+    write_log(tmp_path)
+    path = tmp_path / lp.RUN_LOG
+    path.write_text("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                    "Note: Starting source stepping\nNote: Source stepping completed\n"
+                    + path.read_text())
+    lp.check_op(tmp_path)

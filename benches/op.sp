@@ -5,13 +5,16 @@ op: the neuron at its DC point; stage 1's slow node a1, its shaper and the starv
 *
 * DC point.  The ring has 15 inversions and one DC solution, every stage at
 * the point V* where its output equals its input, and Newton does not find
-* it from zero.  We seed it as benches/loop.sp does: xseed, one open stage,
-* finds V* by five DC sweeps of vfine about vseed, its inner nodes are
-* interpolated there, and the ring takes them by .nodeset.  The ring is
+* it from zero.  We seed it from xseed, one open stage, which finds V* by
+* five DC sweeps of vfine about vseed.  Its inner nodes are interpolated
+* there, and the ring takes them by .nodeset.  The ring is
 * unpowered (dutv = 0) during the sweeps, so its seeds are 0 and agree with
 * it.  A sweep that no longer brackets the crossing (the last one, at
 * ff_3v0_cold and 0.5 uA, where the crossing drowns in the solver's own
-* tolerance) ends the search at the sweep before it.
+* tolerance) ends the search at the sweep before it.  The loop and stage
+* benches seed from a stage closed on itself instead, because these sweeps
+* needed ngspice's transient fallback at some 3.0 V corners.  Here the open
+* stage also gives a1's capacitance at the rails.
 *
 * The ring is neuron_open with FBO tied back to FBI by LFB, a short at DC,
 * so it is the closed neuron.  With fb as one net (the neuron cell) Newton

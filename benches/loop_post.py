@@ -76,8 +76,9 @@ MAX_HOLD_A = 1e-9
 # ngspice 45 writes "Note: Transient op started" once Newton, gmin and source
 # stepping have failed, then "... finished successfully" or "Error: Transient op
 # failed, ...".  Such a point can be off and still pass the limits above.  In the
-# open seed stage of the earlier deck it put a1 38 mV below the point before, and
-# the rest of that sweep stayed there (ss_3v0_cold, 0.5 uA, 2026-12-25).
+# open seed stage of the earlier deck the fallback left a state that the rest of
+# the sweep kept, with a1 38 mV below the point before it (ss_3v0_cold, 0.5 uA,
+# 2026-12-25).
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 
 

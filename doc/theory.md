@@ -360,9 +360,9 @@ The stage gains come from the stage bench's H at 1 mHz and the loop bench's seed
 
 We found five traps in turn, each in runs of 2026-12-25 on the schematic.
 
-**The DC point.** ngspice cannot find the DC point of the closed chain from scratch. It gives up after gmin and source stepping and returns a snapshot of its transient op, in which FBI and FBO differ and T is meaningless (about 1e-13 at tt_5v0_cold, 0.5 uA). The stages are the same circuit at DC, so the bench seeds every node of the chain from one open stage at V*, the input where its output equals its input. A stage's gain reaches 1e5 at 3.0 V, so V* must be known to about 1e-9 V. An op of the stage at a fixed input is not good enough: ngspice stops once a node moves less than reltol of its voltage, about 1 mV at the slow node, and at ss_3v0_cold an op at the V* found by the sweeps put the stage output at 0.224 V instead of 1.409 V. The bench therefore finds V* by five DC sweeps of a small series source about a full-precision one, and interpolates every inner node from the last sweep. The seeds pass through `alterparam`, which takes six digits, as text plus remainder. With FBI seeded too, the op of the chain converges at once, in all 60 runs of the LBIG table below, and stage 5 sits where stage 1 does (c1 = c5 = 2.22255 V at tt_5v0_cold, 0.5 uA). ngspice's transient fallback appears only in the seed stage's DC sweeps, at one point each at tt_3v0_cold, ss_3v0_cold, ss_3v0_hot and fs_3v0_cold.
+**The DC point.** ngspice cannot find the DC point of the closed chain from scratch. It gives up after gmin and source stepping and returns a snapshot of its transient op, in which FBI and FBO differ and T is meaningless (about 1e-13 at tt_5v0_cold, 0.5 uA). The stages are the same circuit at DC, so the bench seeds every node of the chain from one stage closed on itself (`xseed`, with IN and OUT on one net), which sits at V*, the input where a stage's output equals its input. A stage's gain reaches 1e5 at 3.0 V, so the seeds must be nearly exact. One op of the seed stage is not exact enough, so the deck solves it three times, each pass starting from the last one's nodes by `.nodeset`. The seeds pass through `alterparam`, which takes six digits, as text plus remainder. With every chain node seeded, the chain's op converges at once and lands on the seeds. At ss_3v0_cold and fs_3v0_cold (0.5 uA, extracted) FBI sat within 1e-9 V of the seed's V*, and a1 and c5 matched the seed's a1 and c1 to ten digits. Until 2026-12-25 the seed came from five DC sweeps of an open stage, and "The seed stage and the transient fallback" below tells why that changed.
 
-`loop_post.py` judges that point before any sweep, from the lines the deck prints: FBO - FBI within 1 uV, FBI within 10 mV of the seed stage's V*, and at most 1 nA in each bias-line source. The check was added after a trial that closed the chain through a slow filter in place of LBIG: there the transient fallback stopped with FBI at 0.45 V and FBO at 3.0 V (ss_3v0_cold, 0.5 uA), and the sweep read a gain of 4e-35 that the sweep's own guards let through.
+`loop_post.py` judges that point before any sweep, from the lines the deck prints: FBO - FBI within 1 uV, FBI within 10 mV of the seed stage's V*, and at most 1 nA in each bias-line source. It also refuses a log in which any op needed ngspice's transient fallback. The check was added after a trial that closed the chain through a slow filter in place of LBIG: there the transient fallback stopped with FBI at 0.45 V and FBO at 3.0 V (ss_3v0_cold, 0.5 uA), and the sweep read a gain of 4e-35 that the sweep's own guards let through.
 
 **A shared inner net.** With one EN inverter driving the heads and reset devices of all five stages, the late stages (1e12 V of AC and more at 3.0 V) drove the shared enb net through the devices' gate capacitance, and stage 1's shaper output c1 collapsed at low frequency (c1/a1 fell from 62 at DC to 2.5e-4 at 1 Hz at ss_3v0_cold, 5 uA). Grounding n2 for AC restored stage 1's own gain. The neuron now gives every stage its own EN inverter, and `tests/test_neuron.py` checks that no inner net is shared by two stages. In the ring the five contributions are spaced by 144 degrees and cancel to first order, so this was a hazard of the open chain, not of the oscillator.
 
@@ -384,6 +384,46 @@ The deck uses 1e40 H, 16 decades above the least value that served. The value co
 With LBIG at 1e40 H the loop bench gives a figure at all 20 corners and all three currents. The least gain_180 is 6.4676e10 at ff_5v0_hot (0.5 uA, 0.1332 MHz), and the greatest corner figure is 8.0172e24 at ss_3v0_cold. The jump guard of `loop_post.py` (at most 10 times between two points before the crossing) stays: a sweep that went wrong once read abs(T) = 1 at 0.56 Hz (fs_5v0_cold, 0.5 uA, LBIG 1e16 H), which would have passed the row. Five poles change abs(T) by at most about 1.3 times a point.
 
 One wrong figure passed every guard under the old deck: at ff_3v0_cold, 5 uA, the loop read 1.208e24 where the stage product gave 0.78 times that (1.5x and 10 % let it through). With LBIG at 1e40 H the two agree there within 0.01 %, but the guards would still accept such a sweep, so `miss:loop_guard` stays listed.
+
+### The seed stage and the transient fallback
+
+The signoff run of 2026-12-25 noted for the loop bench that an operating point had converged only by ngspice's transient fallback. We reran the three corners it named with `signoff sim signoff/neuron.toml loop --corner ss_3v0_cold,ff_3v0_cold,fs_3v0_cold -j 2`, on the extracted netlist and with `--schematic` (2026-12-25), and then the schematic at all 20 corners. Every fallback was in the seed stage's DC sweeps at 0.5 uA, never in the chain's op, which converged without any aid at all 60 points of each netlist. The extracted `neuron_open` holds exactly the schematic's 48 nets, because the extraction gives capacitors only, so no node of the chain lost its seed to the extraction.
+
+| netlist | corner | sweep that fell back (of five, 0.5 uA) |
+|---|---|---|
+| extracted | ss_3v0_cold | 5th |
+| extracted | ff_3v0_cold | 4th |
+| extracted | fs_3v0_cold | 5th |
+| schematic | ss_3v0_cold, fs_3v0_cold, ss_3v0_hot | 5th |
+| schematic | tt_3v0_cold | 4th |
+
+Source stepping was needed in the 4th or 5th sweep at all ten 3.0 V corners on both netlists. The cause is the load that `neuron_stage` carries, a copy of the next stage. At the crossing the open stage's output is at V*, so its load stage sits at its own high-gain point too, and two gains of up to 2.6e5 are in series where the narrow sweeps look. We wrote out the fifth sweep at ss_3v0_cold (extracted, 0.5 uA). 21 of its first 50 points needed gmin stepping, and point 50 fell back. It came out with the stage output at 0 V, a1 at 1.3404 V where point 49 had 1.3606 V, and IIN 2.8e-7 V low, and the points after it settled with a1 at 1.3226 V and IIN 4.5e-7 V low, where the sweep stayed to its end. The crossing was interpolated between points 49 and 50, almost wholly from point 49, so V* moved little, but that chain's op stood 2.3e-7 V away from the chain's point found below.
+
+The seed stage is now closed on itself (IN and OUT on one net), which has only the one DC point V* and no crossing to pass, and is solved by op. The trials below ran the whole deck at all 20 corners on the extracted netlist, with the changes against the old deck's figures (`signoff sim signoff/neuron.toml loop -j 2`, 2026-12-25, one edited deck each).
+
+| seed stage solved by | ops that fell back | largest change of a figure | largest current in VHN or VHP |
+|---|---|---|---|
+| one op | 0 | 1.3 % (tt_3v0_hot, 0.5 uA) | 1.2e-11 A |
+| a DC sweep of its supply from 0 V to VDD in 20 steps | 0 | 1.3 % | 1.2e-11 A |
+| a DC sweep of I_in from 0.9 to 1.0 times its value in 10 steps | 0 | 1.9e-4 | 1.0e-11 A |
+| two ops, the second from the first's nodes | 0 | 2.4e-5 | 1.9e-12 A |
+| three ops, each from the nodes of the one before (the deck) | 0 | 1.9e-5 | 6.9e-17 A |
+
+A single op is not exact enough. At tt_3v0_hot it left V* 0.9 mV off, the chain's op then stopped 0.66 mV from the true point, and gain_180 at 0.5 uA moved by 1.3 %. The holding currents show one source of such errors. They came out as a few times gmin (1e-12 S) times the line's voltage, for example 5.98e-12 A on IIN at 1.197 V and 1.03e-11 A on PBIAS at 3.439 V (sf_5v0_hot, 20 uA), they fell 100 times with gmin set to 1e-14, and they appeared only where the seed's op had needed gmin stepping. Further sweep points from that solution did not remove them. A second op started from its nodes left them at 2 of the 60 points (up to 1.9e-12 A), and a third at none. We have not found where in ngspice this comes from. With three passes the first op still needs dynamic gmin stepping at 18 of the 60 points, but the later passes and the chain's op need none, and the chain's op lands on the seeds (FBI within 1e-9 V of V* at ss_3v0_cold and fs_3v0_cold, 0.5 uA).
+
+With the committed deck no op needs source stepping or the fallback, on either netlist at any corner (`signoff sim signoff/neuron.toml loop -j 2` and the same with `--schematic`, 2026-12-25). Every 5 uA and 20 uA figure is the same as before to the six digits printed, and the 0.5 uA figures at the 3.0 V corners moved by at most 1.9e-5 (extracted) and 2.8e-5 (schematic). That is the order of the sweep's own scatter near the crossing, where the RMS residual of a cubic fit over the 12 points around it is 1e-6 to 1.5e-4 in ln abs(T) and up to 6e-5 in frequency. The old deck's figures at the schematic corners that fell back were read with its own `loop_post.py`, since the new one refuses them.
+
+| corner (extracted) | gain_180 before | gain_180 after | fosc at 0.5 uA before (MHz) | after (MHz) |
+|---|---|---|---|---|
+| ss_3v0_cold | 2.01315e24 | 2.01316e24 | 0.000151924 | 0.000151923 |
+| ff_3v0_cold | 7.26294e20 | 7.26301e20 | 0.00064008 | 0.000640079 |
+| fs_3v0_cold | 1.03672e24 | 1.0367e24 | 0.000140802 | 0.000140803 |
+| tt_3v0_cold | 5.23043e22 | 5.23044e22 | 0.000303235 | 0.000303235 |
+| ff_5v0_hot | 6.18851e10 | 6.18851e10 | 0.0957292 | 0.0957292 |
+
+"Before" is the signoff run of 2026-12-25 (the same deck and layout as our reruns, which gave the same figures at the three corners). The least gain_180 stays 6.1885e10 at ff_5v0_hot on the extracted netlist and 6.4676e10 on the schematic. The open sweeps were also the slow part of the bench. ngspice alone took 16 to 71 s of CPU a corner with the old deck and 2.0 to 2.6 s with the new one (863 s against 44 s over the 20 extracted corners, rerun one thread each from the run folders of the two runs above).
+
+`loop_post.py` now fails a run whose log shows the fallback, so a corner that needs it again will not pass quietly. The stage bench keeps the open sweeps and still falls back at ss_3v0_cold, ff_3v0_cold and fs_3v0_cold on the extracted netlist and at ss_3v0_cold and fs_3v0_cold on the schematic, all at 0.5 uA (`signoff sim signoff/neuron.toml stage`, same corners, 2026-12-25). With the closed seed stage its DC point was the same, but its 0.5 uA sweep on the schematic turned noisy above 10 to 20 Hz at ss_3v0_cold, ff_3v0_cold, fs_3v0_cold and tt_3v0_cold, and `stage_post.py` refused ff_3v0_cold. The old deck with the new seed values swept cleanly (tried at tt_3v0_cold), so it is the changed seed stage in the matrix, not the DC point, that upsets the AC solve there. The op bench also keeps its open sweeps, and we did not rerun it. `python -m jujgen.analysis.stagecheck --corner tt_3v0_cold tt_5v0_cold -j 2` with the committed decks (2026-12-25) gives the table in the next section again, digit for digit.
 
 ## Stage product against the loop bench
 

@@ -3,12 +3,17 @@ stage: gain H = v(out)/v(in) of one ring stage, the check of the loop bench by H
 * LBIG closes it on itself for DC only, so it sits at the ring's own DC
 * point V*, and CBIG couples the AC source into IN.
 *
-* DC point.  The seed is found as in loop.sp, by five DC sweeps of an open
-* copy of the stage (xseed), and set by .nodeset in both stages of the
-* bench, which is unpowered during the sweeps (dutv = 0).  As in loop.sp,
-* xseed itself starts each sweep from the previous sweep's seeds.  From
-* zero the first point of a narrow sweep converged only by source stepping,
-* and then off the crossing (5 uA, tt_3v0_cold).
+* DC point.  The seed is found by five DC sweeps of an open copy of the
+* stage (xseed), and set by .nodeset in both stages of the bench, which is
+* unpowered during the sweeps (dutv = 0).  xseed itself starts each sweep
+* from the previous sweep's seeds.  From zero the first point of a narrow
+* sweep converged only by source stepping, and then off the crossing
+* (5 uA, tt_3v0_cold).  The last sweeps need ngspice's transient fallback at
+* ss_3v0_cold, ff_3v0_cold and fs_3v0_cold on the extracted netlist, and at
+* ss_3v0_cold and fs_3v0_cold on the schematic (0.5 uA).  loop.sp closes its
+* seed stage on itself instead, but here that made the 0.5 uA sweep noisy
+* at the 3.0 V cold corners on the schematic (ff_3v0_cold refused), so the
+* open sweeps stay.
 *
 * AC.  The stage's gain A at 1e-3 Hz is 180 to 2.6e5 over the 20 corners,
 * and the sizes below hold up to 1e6, above which the run stops.  The sweep

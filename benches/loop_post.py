@@ -1,36 +1,4 @@
-"""Post script of the loop bench: the loop gain where the phase turns 180 degrees.
-
-Row 1 loop (the review table, R3 and R4).  benches/loop.sp writes, in $SIGNOFF_DIR,
-one file a current, loop_<I>ua.txt, with the columns frequency (Hz), mag
-(abs T, V/V) and ph (degrees, -180 to 180) of T = v(fbo)/v(fbi).
-
-For each current:
-- the phase at the lowest frequency must be 180 degrees (mod 360) within
-  DC_TOL_DEG: the chain inverts at DC (R4);
-- the phase is unwrapped from there and set to start near 180 degrees;
-- the crossing is the first point where the unwrapped phase reaches 0
-  degrees, i.e. where the frequency-dependent phase (unwrapped phase less
-  180) first reaches -180 degrees (Oscillators and PLLs slides, "Ring
-  oscillators", Figure 14.8); a phase that rises through 360 first is not
-  taken for it;
-- the figure is abs(T) there, log abs(T) interpolated linearly in log f
-  between the two points that bracket it.
-No crossing in the sweep, a phase step too large to unwrap, a step of
-abs(T) over MAX_STEP_GAIN before the crossing, a missing or garbled file:
-the script says why and exits 1.  An undecided figure is never
-a pass.
-
-Before the sweeps, the DC point that each was taken at is judged from the
-deck's own lines in run.log (seed, op and holds, see OP_LINES): FBO must equal
-FBI within MAX_GAP_V, FBI must lie within MAX_SEED_DEV_V of the seed stage's
-V*, and each bias-line source must carry at most MAX_HOLD_A.  A point that
-ngspice left unsolved (a transient op that stopped short, the late stages at
-the rails) fails there, whatever the sweep then reads.  Any op of the deck
-that needed ngspice's transient fallback fails too, even if it then solved.
-
-Prints gain_180 (the least over the currents, V/V), and for each current
-gain_180_<I>ua (V/V) and fosc_<I>ua_mhz (the crossing frequency, MHz).
-"""
+"""Loop bench post script: abs(T) where the loop phase has turned 180 degrees."""
 import math
 import os
 import re
@@ -67,10 +35,11 @@ OP_LINES = {
 }
 # LBIG shorts FBO to FBI at DC, so a solved point has them equal to the digits printed
 MAX_GAP_V = 1e-6
-# the chain's stages sit at the seed stage's V*: in the 60 runs of the
-# schematic at 20 corners (2026-12-25) FBI equalled V* to the six digits
-# printed; an op that stopped elsewhere lay tenths of a volt away
-MAX_SEED_DEV_V = 0.01
+# FBI must sit at the seed stage's V*.  In the 60 runs on each netlist at 20
+# corners (2026-12-25) FBI equalled V* to the six digits printed.  A trial
+# seed solved by one op left FBI 0.66 mV off and moved gain_180 by 1.3 %, so
+# the bound is ten times the print resolution.
+MAX_SEED_DEV_V = 1e-4
 # 0.2 % of the least I_in (0.5 uA); the same 60 runs carried at most 5.7e-14 A
 MAX_HOLD_A = 1e-9
 # ngspice 45 writes "Note: Transient op started" once Newton, gmin and source
@@ -130,8 +99,11 @@ def unwrap_from_180(ph):
 def crossing(f, mag, ph):
     """(frequency, abs T) where the unwrapped phase first reaches 0 degrees.
 
-    The unwrapped phase starts near 180; the crossing is the first point at
-    or below 0, interpolated in log f from the point before it.
+    The unwrapped phase starts near 180 at DC, so the first point at or below
+    0 is where the frequency-dependent phase reaches -180 degrees (Oscillators
+    and PLLs slides, "Ring oscillators", Figure 14.8).  A phase that rises
+    through 360 first is not taken for it.  log abs(T) is interpolated in log f
+    from the point before.
     """
     f, mag = np.asarray(f, dtype=float), np.asarray(mag, dtype=float)
     u = unwrap_from_180(ph)

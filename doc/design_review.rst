@@ -270,17 +270,24 @@ twice.
      - high
      - The loop, op and related decks seed the ring by ``.nodeset`` from one
        stage closed on itself, because identical stages share the DC point.
-     - The loop, op and stage benches seed every ring node by ``.nodeset``
-       from one open stage at V*, found by five DC sweeps to about 1e-9 V. The
-       op bench solved in all 60 runs (20 corners at 0.5, 5 and 20 uA) and the
-       stage bench at all 20 corners. The loop bench, with LBIG at 1e40 H,
-       gives a figure at all 20 corners and three currents on the schematic
-       (``signoff sim signoff/neuron.toml loop --schematic``, 2026-12-25) and
-       on the extracted ``neuron_open`` (``signoff sim signoff/neuron.toml
-       loop``, the same day, with the least ``gain_180`` 6.19e10 at
-       ff_5v0_hot). ``loop_post.py`` refuses a sweep whose DC point is not the
-       closed chain's own (Theory of the neuron, "The loop bench on the
-       15-inversion chain").
+     - The loop bench seeds every node of the chain by ``.nodeset`` from one
+       stage closed on itself (IN and OUT on one net), solved by three ops in
+       a row. The op and stage benches still seed from one open stage at V*,
+       found by five DC sweeps to about 1e-9 V. The op bench solved in all 60
+       runs (20 corners at 0.5, 5 and 20 uA) and the stage bench at all 20
+       corners. With the open seed stage, the whole ``signoff run`` of
+       2026-12-25 noted a DC point found only by ngspice's transient fallback
+       in the loop bench at ss_3v0_cold, ff_3v0_cold and fs_3v0_cold (0.5 uA,
+       in the seed stage's sweeps). With the closed seed stage no op of the
+       loop bench falls back at any of the 20 corners and three currents, on
+       the schematic or on the extracted ``neuron_open``, and the figures
+       moved by at most 2e-5 (``signoff sim signoff/neuron.toml loop`` with
+       and without ``--schematic``, 2026-12-25; least ``gain_180`` 6.19e10 at
+       ff_5v0_hot after extraction). ``loop_post.py`` refuses a log that
+       shows the fallback, a gap between FBO and FBI over 1 uV, FBI more than
+       0.1 mV from V*, and a bias hold over 1 nA. The stage bench still falls
+       back at 0.5 uA at the 3.0 V cold corners (``miss:stage_fallback``).
+       Theory of the neuron, "The loop bench on the 15-inversion chain".
 
    * - N4
      - A kick check from the DC point cannot disagree with the loop figure.

@@ -173,9 +173,10 @@ def test_fifteen_stages_cross_at_tan12_w0():
 
 @pytest.mark.parametrize("change,ok", [
     ({"gap": 0.9e-6}, True), ({"gap": 1.1e-6}, False), ({"gap": -1.1e-6}, False),
-    ({"fbi": 1.41519 + 0.0099, "fbo": 1.41519 + 0.0099}, True),
-    ({"fbi": 1.41519 + 0.0101, "fbo": 1.41519 + 0.0101}, False),
-    ({"fbi": 1.41519 - 0.0101, "fbo": 1.41519 - 0.0101}, False),
+    ({"fbi": 1.41519 + 0.00009, "fbo": 1.41519 + 0.00009}, True),
+    ({"fbi": 1.41519 + 0.00011, "fbo": 1.41519 + 0.00011}, False),
+    ({"fbi": 1.41519 - 0.00011, "fbo": 1.41519 - 0.00011}, False),
+    ({"fbi": 1.41519 + 0.00066, "fbo": 1.41519 + 0.00066}, False),
     ({"iin_a": 0.9e-9}, True), ({"iin_a": 1.1e-9}, False), ({"iin_a": -1.1e-9}, False),
     ({"pbias_a": -0.9e-9}, True), ({"pbias_a": 1.1e-9}, False), ({"pbias_a": -1.1e-9}, False),
 ])

@@ -366,7 +366,7 @@ We found five traps in turn, each in runs of 2026-12-25 on the schematic.
 
 **The DC point.** ngspice cannot find the DC point of the closed chain from scratch. It gives up after gmin and source stepping and returns a snapshot of its transient op, in which FBI and FBO differ and T is meaningless (about 1e-13 at tt_5v0_cold, 0.5 uA). The stages are the same circuit at DC, so the bench seeds every node of the chain from one stage closed on itself (`xseed`, with IN and OUT on one net), which sits at V*, the input where a stage's output equals its input. A stage's gain reaches 1e5 at 3.0 V, so the seeds must be nearly exact. One op of the seed stage is not exact enough, so the deck solves it three times, each pass starting from the last one's nodes by `.nodeset`. The seeds pass through `alterparam`, which takes six digits, as text plus remainder. With every chain node seeded, the chain's op converges at once and lands on the seeds. At ss_3v0_cold and fs_3v0_cold (0.5 uA, extracted) FBI sat within 1e-9 V of the seed's V*, and a1 and c5 matched the seed's a1 and c1 to ten digits. Until 2026-12-25 the seed came from five DC sweeps of an open stage, and "The seed stage and the transient fallback" below tells why that changed.
 
-`loop_post.py` judges that point before any sweep, from the lines the deck prints: FBO - FBI within 1 uV, FBI within 10 mV of the seed stage's V*, and at most 1 nA in each bias-line source. It also refuses a log in which any op needed ngspice's transient fallback. The check was added after a trial that closed the chain through a slow filter in place of LBIG: there the transient fallback stopped with FBI at 0.45 V and FBO at 3.0 V (ss_3v0_cold, 0.5 uA), and the sweep read a gain of 4e-35 that the sweep's own guards let through.
+`loop_post.py` judges that point before any sweep, from the lines the deck prints: FBO - FBI within 1 uV, FBI within 0.1 mV of the seed stage's V* (ten times the print resolution, because a seed solved by one op left FBI 0.66 mV off and moved gain_180 by 1.3 %), and at most 1 nA in each bias-line source. It also refuses a log in which any op needed ngspice's transient fallback. The check was added after a trial that closed the chain through a slow filter in place of LBIG: there the transient fallback stopped with FBI at 0.45 V and FBO at 3.0 V (ss_3v0_cold, 0.5 uA), and the sweep read a gain of 4e-35 that the sweep's own guards let through.
 
 **A shared inner net.** With one EN inverter driving the heads and reset devices of all five stages, the late stages (1e12 V of AC and more at 3.0 V) drove the shared enb net through the devices' gate capacitance, and stage 1's shaper output c1 collapsed at low frequency (c1/a1 fell from 62 at DC to 2.5e-4 at 1 Hz at ss_3v0_cold, 5 uA). Grounding n2 for AC restored stage 1's own gain. The neuron now gives every stage its own EN inverter, and `tests/test_neuron.py` checks that no inner net is shared by two stages. In the ring the five contributions are spaced by 144 degrees and cancel to first order, so this was a hazard of the open chain, not of the oscillator.
 

@@ -167,12 +167,20 @@ twice.
      - medium
      - A budget of at most 45 min on 2 cores, with ``unit_w_cut`` listed
        first.
-     - ``.ci/run`` prints each step's time. On a clean clone with an empty
-       HOME (8 cores, 2026-12-25) the steps took: venv 20 s, ``make all`` 1 s,
-       ``make check-rings`` 0 s, ``make test`` 4 s, ``make signoff`` 48 s, and
-       the whole CI 73 s. ``unit_w_cut`` is listed first among the faults. The
-       CI times of the latest run are in the closing notes of the issues. No
-       2-core run was made.
+     - ``.ci/run`` prints each step's time. A clean clone of eb5afea with an
+       empty HOME, with CI pinned to two cores (``taskset -c 0,1``,
+       2026-12-25), passed in 1497 s: venv 22 s, ``make all`` 18 s,
+       ``make check-rings`` 0 s, ``make check-coupling`` 2 s, ``make test``
+       48 s and ``make signoff`` 1407 s (drc 9 s, lvs 57 s, pex 57 s, spec
+       808 s, faults 597 s). The same run of d7160c0 had taken 3098 s (spec
+       1953 s, faults 1071 s). Most of the time came back from the ``mc``
+       bench, now an op with EN low (1284 s of CPU in a whole run before,
+       115 s after), and from the loop bench's seed stage, now closed on
+       itself (863 s of ngspice CPU over the 20 corners before, 44 s after).
+       ``unit_w_cut`` is listed first among the faults and its own spec check
+       took 96 s in the 2-core run, against 1135 s in the 8-core run of
+       d7160c0. The longest faults are now ``open_feedback`` (462 s) and
+       ``even_ring`` (375 s), each the ``fi`` bench at 20 corners.
 
    * - S1
      - The ring check ran only on copies with a planted fault.

@@ -174,8 +174,8 @@ twice.
        48 s and ``make signoff`` 1407 s (drc 9 s, lvs 57 s, pex 57 s, spec
        808 s, faults 597 s). The same run of d7160c0 had taken 3098 s (spec
        1953 s, faults 1071 s). Most of the time came back from the ``mc``
-       bench, now an op with EN low (1284 s of CPU in a whole run before,
-       115 s after), and from the loop bench's seed stage, now closed on
+       bench, now an op with EN low (its 180 runs took 1284 s of CPU as a
+       transient and 115 s as an op, by ``signoff sim`` of each deck), and from the loop bench's seed stage, now closed on
        itself (863 s of ngspice CPU over the 20 corners before, 44 s after).
        ``unit_w_cut`` is listed first among the faults and its own spec check
        took 96 s in the 2-core run, against 1135 s in the 8-core run of

@@ -16,6 +16,12 @@ SEVERITIES = ("high", "medium", "low")
 IDS = ([f"R{k}" for k in range(1, 11)] + [f"S{k}" for k in range(1, 4)]
        + [f"N{k}" for k in range(1, 5)] + [f"P{k}" for k in range(1, 7)])
 
+# severities as the design review gives them
+HIGH = ("R1", "R2", "R3", "R4", "R5", "S1", "N1", "N2", "N3", "P6")
+LOW = ("P5",)
+SEVERITY_OF = {finding: "high" if finding in HIGH else "low" if finding in LOW else "medium"
+               for finding in IDS}
+
 
 def children(node, kind):
     return [child for child in node.children if isinstance(child, kind)]
@@ -76,6 +82,9 @@ def table_problems(path):
         severity = values[COLUMNS.index("severity")]
         if severity and severity not in SEVERITIES:
             problems.append(f"{name}: severity '{severity}' is not one of {', '.join(SEVERITIES)}")
+        elif severity and values[0] in SEVERITY_OF and severity != SEVERITY_OF[values[0]]:
+            problems.append(f"{name}: severity '{severity}', the review gives "
+                            f"'{SEVERITY_OF[values[0]]}'")
 
     for finding in IDS:
         if finding not in seen:
@@ -125,6 +134,17 @@ def test_severity_words(tmp_path, severity, ok):
     case = tmp_path / "table.rst"
     case.write_text(text.replace("     - low\n", f"     - {severity}\n"))
     assert (table_problems(case) == []) is ok
+
+
+@pytest.mark.parametrize("finding, old, new", [("R1", "high", "medium"), ("R6", "medium", "high"),
+                                              ("P5", "low", "medium")])
+def test_severity_other_than_the_review_fails(tmp_path, finding, old, new):
+    text = (CASES / "design_review_good.rst").read_text()
+    row = f"   * - {finding}\n     - f\n     - c\n     - {old}\n"
+    assert row in text
+    case = tmp_path / "table.rst"
+    case.write_text(text.replace(row, row.replace(f"- {old}", f"- {new}")))
+    assert table_problems(case) == [f"{finding}: severity '{new}', the review gives '{old}'"]
 
 
 def test_missing_file_fails(tmp_path):

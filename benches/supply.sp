@@ -1,4 +1,9 @@
-supply: neuron supply current at I_in = 10 uA
+supply: neuron supply current at I_in = 1 and 10 uA, energy a period at 10 uA
+
+* predicted period, as in fi.sp
+.param kv_hz_v_per_ua = 1.0e6
+.csparam kv = {kv_hz_v_per_ua}
+.csparam vdd_v = {vdd}
 
 * neuron and sources
 * I_in is fed from its own supply node vb, so i(vdd) is the neuron's current alone.
@@ -13,19 +18,48 @@ cout out 0 50f
 
 .control
 set num_threads=1
+let vmid = vdd_v / 2
 
-* fixed 16 us transient
-* The times serve both supplies.  They are 32 periods of 2 MHz and 1/200 of one
-* period, where 2 MHz is the fi.sp prediction at 5.0 V and 10 uA.  The ring runs
-* faster at 3.0 V, and there the step is a larger part of its period.
-tran 2.5n 16u 0 2.5n
+* results, kept in the const plot
+let idd10 = 0
+let energy10 = 0
+let idd1 = 0
 
-* mean over 8 whole periods
-* If OUT has fewer than 16 rising crossings the measure fails, and that voids the run.
-meas tran t1 when v(out)={vdd/2} rise=8
-meas tran t2 when v(out)={vdd/2} rise=16
+* 10 uA: row 4 and the energy a period
+* The run stops at 24 predicted periods with a step of 1/200 of one.  The mean is
+* taken over 8 whole periods from rising crossing 8; fewer than 16 crossings void
+* the run.
+let tper = vdd_v / (kv * 10)
+let tstop = 24 * tper
+let tmax = tper / 200
+tran $&tmax $&tstop 0 $&tmax
+meas tran t1 when v(out)=$&vmid rise=8
+meas tran t2 when v(out)=$&vmid rise=16
 meas tran iavg avg i(vdd) from=t1 to=t2
 let idd_ua = -iavg * 1e6
+let energy_pj = -iavg * vdd_v * (t2 - t1) / 8 * 1e12
+let const.idd10 = idd_ua
+let const.energy10 = energy_pj
+destroy all
+
+* 1 uA: supply_low
+alter iin dc = 1u
+let tper = vdd_v / kv
+let tstop = 24 * tper
+let tmax = tper / 200
+tran $&tmax $&tstop 0 $&tmax
+meas tran t1 when v(out)=$&vmid rise=8
+meas tran t2 when v(out)=$&vmid rise=16
+meas tran iavg avg i(vdd) from=t1 to=t2
+let idd_low_ua = -iavg * 1e6
+let const.idd1 = idd_low_ua
+destroy all
+
+let idd_ua = const.idd10
+let energy_pj = const.energy10
+let idd_low_ua = const.idd1
 print idd_ua
+print idd_low_ua
+print energy_pj
 .endc
 .end

@@ -9,7 +9,7 @@ DEFAULTS = dict(
     shaper=((0.42, 0.84, 1.0), (1.0, 2.0, 0.5)),
     gate=((1.0, 2.0, 0.5), (0.42, 0.42, 0.5)),
     buf=((0.42, 0.84, 2.0), (2.0, 4.0, 0.5)),
-    shaper_starve=(8.0, 16.0, 4.0),
+    shaper_starve=(2.0, None, 4.0),
     hold=(0.42, 0.42, 0.5),
 )
 
@@ -61,8 +61,9 @@ def _stage(c, k, a_in, y, pb, high, p):
     enb = f"enb{k}"
     c.add(f"MEIN{k}", "nfet", ew_foot, el, enb, "EN", "VSS", "VSS")
     c.add(f"MEIP{k}", "pfet", ew_head, el, enb, "EN", "VDD", "VDD")
-    starve = p["shaper_starve"]
-    foot_s, head_s = ("VSS", "VDD") if starve is None else (f"fs{k}", f"hs{k}")
+    swn, swp, sl = p["shaper_starve"] or (None, None, None)
+    foot_s = "VSS" if swn is None else f"fs{k}"
+    head_s = "VDD" if swp is None else f"hs{k}"
     c.add(f"MFN{k}", "nfet", fwn, fl, f"c{k}", f"a{k}", f"f{k}", "VSS")
     c.add(f"MFP{k}", "pfet", fwp, fl, f"c{k}", f"a{k}", f"h{k}", "VDD")
     c.add(f"MEN{k}", "nfet", ew_foot, el, f"f{k}", "EN", foot_s, "VSS")
@@ -73,16 +74,17 @@ def _stage(c, k, a_in, y, pb, high, p):
         c.add(f"MRP{k}", "pfet", rwp, rl, f"c{k}", "EN", "VDD", "VDD")
 
     # second shaper inverter
-    g_s, g_d = ("VSS", "VDD") if starve is None else (f"gs{k}", f"gd{k}")
+    g_s = "VSS" if swn is None else f"gs{k}"
+    g_d = "VDD" if swp is None else f"gd{k}"
     c.add(f"MGN{k}", "nfet", gwn, gl, y, f"c{k}", g_s, "VSS")
     c.add(f"MGP{k}", "pfet", gwp, gl, y, f"c{k}", g_d, "VDD")
 
     # shaper starve sources, about IIN each
-    if starve is not None:
-        swn, swp, sl = starve
+    if swn is not None:
         c.add(f"MFSN{k}", "nfet", swn, sl, foot_s, "IIN", "VSS", "VSS")
-        c.add(f"MFSP{k}", "pfet", swp, sl, head_s, pb, "VDD", "VDD")
         c.add(f"MGSN{k}", "nfet", swn, sl, g_s, "IIN", "VSS", "VSS")
+    if swp is not None:
+        c.add(f"MFSP{k}", "pfet", swp, sl, head_s, pb, "VDD", "VDD")
         c.add(f"MGSP{k}", "pfet", swp, sl, g_d, pb, "VDD", "VDD")
 
     # With I_in = 0 the starved second inverter drives nothing, so EN holds

@@ -68,8 +68,56 @@ def test_every_shaper_receiver_is_gated():
         assert (dev[f"MEIN{k}"].g, dev[f"MEIN{k}"].d) == ("EN", f"enb{k}")
         assert (dev[f"MEIP{k}"].g, dev[f"MEIP{k}"].d) == ("EN", f"enb{k}")
         foot, head = dev[f"MEN{k}"], dev[f"MEP{k}"]
-        assert dev[f"MFN{k}"].s == foot.d and (foot.g, foot.s) == ("EN", "VSS")
+        assert dev[f"MFN{k}"].s == foot.d and (foot.g, foot.s) == ("EN", f"fs{k}")
         assert dev[f"MFP{k}"].s == head.d and (head.g, head.s) == (f"enb{k}", "VDD")
+
+
+def _path_to_rail(dev, start, rail):
+    """Gates of the devices in series from net start to rail (one path, no branches)."""
+    gates, net = [], start
+    while net != rail:
+        step = [d for d in dev.values() if d.d == net and d.s != net]
+        assert len(step) == 1, f"{start}: {len(step)} devices below {net}"
+        gates.append(step[0].g)
+        net = step[0].s
+    return gates
+
+
+def test_every_gate_of_a_stage_is_starved():
+    """The crossover current of each inverter of a stage flows through a starve
+    unit on IIN, so it follows I_in."""
+    dev = devices(neuron(5, drawn=False))
+    for k in range(1, 6):
+        assert _path_to_rail(dev, f"ns{k}", "VSS") == ["IIN"]
+        assert _path_to_rail(dev, f"f{k}", "VSS") == ["EN", "IIN"]
+        assert _path_to_rail(dev, dev[f"MGN{k}"].s, "VSS") == ["IIN"]
+        for name in (f"MNS{k}", f"MFSN{k}", f"MGSN{k}"):
+            assert (dev[name].w, dev[name].l) == (dev["MIN"].w, dev["MIN"].l)
+        assert dev[f"MGP{k}"].s == "VDD" and dev[f"MEP{k}"].s == "VDD"
+
+
+def test_shaper_starve_sides():
+    bare = devices(neuron(5, drawn=False, shaper_starve=None))
+    assert not any(name.startswith(("MFS", "MGS")) for name in bare)
+    assert bare["MEN1"].s == "VSS" and bare["MGN1"].s == "VSS"
+    both = devices(neuron(5, drawn=False, shaper_starve=(8.0, 16.0, 4.0)))
+    assert (both["MFSP2"].d, both["MFSP2"].g, both["MEP2"].s) == ("hs2", "pbias", "hs2")
+    assert (both["MGSP2"].d, both["MGP2"].s, both["MGSP2"].w) == ("gd2", "gd2", 16.0)
+
+
+@pytest.mark.parametrize("n", [3, 5])
+def test_en_holds_every_stage_output(n):
+    """With I_in = 0 the starved second inverter drives nothing, so EN low
+    holds n{k} (and fb) in the forced pattern's own state."""
+    dev = devices(neuron(n, drawn=False))
+    for k in range(1, n + 1):
+        y = "fb" if k == n else f"n{k}"
+        hn, hp = dev.get(f"MHN{k}"), dev.get(f"MHP{k}")
+        assert (hn is None) != (hp is None), f"stage {k} needs exactly one hold device"
+        if reset_high(k, n):
+            assert (hp.d, hp.g, hp.s) == (y, "EN", "VDD")
+        else:
+            assert (hn.d, hn.g, hn.s) == (y, f"enb{k}", "VSS")
 
 
 def test_no_inner_net_is_shared_by_stages():
@@ -112,7 +160,8 @@ def test_enable_pattern_has_one_defect(n):
 def test_stages_are_the_same_circuit_when_enabled():
     """Only the reset device (off with EN high) differs from stage to stage."""
     dev = devices(neuron(5, drawn=False))
-    roles = ["MNS", "MPS", "MN", "MP", "MCN", "MCP", "MEIN", "MEIP", "MFN", "MFP", "MEN", "MEP", "MGN", "MGP"]
+    roles = ["MNS", "MPS", "MN", "MP", "MCN", "MCP", "MEIN", "MEIP", "MFN", "MFP", "MEN", "MEP", "MGN", "MGP",
+             "MFSN", "MGSN"]
     for role in roles:
         sizes = {(dev[f"{role}{k}"].kind, dev[f"{role}{k}"].w, dev[f"{role}{k}"].l) for k in range(1, 6)}
         assert len(sizes) == 1, role
@@ -120,7 +169,7 @@ def test_stages_are_the_same_circuit_when_enabled():
 
 def test_stage_view_matches_a_ring_stage():
     ring, stage = devices(neuron(5, drawn=False)), devices(neuron_stage())
-    for role in ["MNS", "MPS", "MN", "MP", "MCN", "MCP", "MFN", "MFP", "MEN", "MEP", "MGN", "MGP"]:
+    for role in ["MNS", "MPS", "MN", "MP", "MCN", "MCP", "MFN", "MFP", "MEN", "MEP", "MGN", "MGP", "MFSN", "MGSN"]:
         for k in (1, 2):
             r, s = ring[f"{role}{k}"], stage[f"{role}{k}"]
             assert (r.kind, r.w, r.l) == (s.kind, s.w, s.l)
@@ -132,7 +181,7 @@ def test_current_sources_are_long():
     """A current source at a high drain voltage takes L >= 4 um."""
     c = neuron(drawn=False).circuit
     for d in c.devices:
-        if d.name.startswith(("MNS", "MPS")) or d.name in ("MIN", "MNM", "MPD"):
+        if d.name.startswith(("MNS", "MPS", "MFS", "MGS")) or d.name in ("MIN", "MNM", "MPD"):
             assert d.l >= 4.0, d.name
     diode = {d.name: d for d in c.devices}["MIN"]
     assert diode.w * diode.m >= 2.0

@@ -15,19 +15,18 @@ stage: gain H = v(out)/v(in) of one ring stage, the check of the loop bench by H
 * at the 3.0 V cold corners on the schematic (ff_3v0_cold refused), so the
 * open sweeps stay.
 *
-* AC.  The stage's gain A at 1e-3 Hz is 180 to 2.6e5 over the 20 corners,
-* and the sizes below hold up to 1e6, above which the run stops.  The sweep
-* is that of loop.sp, 1e-3 Hz to 10 GHz at 40 points a decade, so
-* w = 6.3e-3 rad/s at the bottom.
-* - LBIG = 1e14 H, 6.3e11 ohm at 1e-3 Hz, against OUT's own resistance of
-*   about 4e4 ohm (from H's phase lead there, 20 uA, tt_5v0_hot).
+* AC.  With every gate of the stage starved, its gain A at 1e-3 Hz reached
+* 1.06e6 (0.5 uA, tt_5v0_cold, schematic), so the sizes below hold up to
+* 1e8, above which the run stops.  The sweep is that of loop.sp, 1e-3 Hz to
+* 10 GHz at 40 points a decade, so w = 6.3e-3 rad/s at the bottom.
+* - LBIG = 1e16 H, 6.3e13 ohm at 1e-3 Hz, far above OUT's own resistance.
 * - CBIG = 1 F.  The current that LBIG returns into IN moves v(in) by
-*   A / (w^2 LBIG CBIG) of the source, 2.5e-4 with A = 1e6, and H divides
-*   by v(in) itself.  LBIG and CBIG resonate at 1.6e-8 Hz.
+*   A / (w^2 LBIG CBIG) of the source, 2.5e-4 with A = 1e8, and H divides
+*   by v(in) itself.  LBIG and CBIG resonate at 1.6e-9 Hz.
 * - CHN, CHP = 1 F hold IIN and PBIAS AC-quiet.  The
 *   starve devices' gate-drain capacitance (about 1 fF) moves them by
-*   Cgd / CH of the drain swing, which comes back at OUT about 1e-9 of H
-*   with A = 1e6.
+*   Cgd / CH of the drain swing, which comes back at OUT about 1e-7 of H
+*   with A = 1e8.
 * Sparse orders the matrix at the first frequency and keeps that order.
 * With its default pivot threshold (pivrel = 1e-3) abs H read noisy by
 * 20 % from about 1 Hz up, with single points at phase 0, at six 5.0 V
@@ -62,7 +61,7 @@ vsup sup 0 {vdd}
 iin sup iin dc 5u
 chn iin 0 1
 chp pbias vdut 1
-lbig out in 1e14
+lbig out in 1e16
 cbig inj in 1
 vac inj 0 dc 0 ac 1
 
@@ -183,8 +182,8 @@ foreach ii 0.5 5 20
   * stage gain against the sizing
   let gain = mag[0]
   echo stage at $ii uA: V* $&vx V, abs H at 1e-3 Hz $&gain
-  if gain > 1e6
-    echo Error: stage: abs H at 1e-3 Hz is $&gain, over 1e6, beyond the sizes of LBIG, CBIG and the holds
+  if gain > 1e8
+    echo Error: stage: abs H at 1e-3 Hz is $&gain, over 1e8, beyond the sizes of LBIG, CBIG and the holds
     quit
   end
   destroy all

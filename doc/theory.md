@@ -10,12 +10,15 @@ All simulation goes through `signoff sim`.
 
 Each of the N stages (N odd) is a starved inverter that drives only its own slow node a, loaded by two MOS capacitors, and a shaper of two inverters that passes a sharp edge on to n.
 Node a ramps from a rail to the shaper's trip point at the starve current over its capacitance, so f follows I_in closely.
+Both shaper inverters are starved on their nfet side by a starve unit of their own, so that every gate of the stage draws a current that follows I_in (see "Supply current").
 Stage 1's input and stage N's output are one net, fb, which also drives the two-inverter buffer to OUT.
 
 EN (active high) runs the ring.
 The first shaper inverter of each stage is gated: an nfet foot on EN, a pfet head on the stage's own inverted EN (enb{k}), and one reset device that forces c while EN is low.
 The reset devices are chosen so that, with EN low, stages 1 to N-1 hold a consistent pattern and stage N is the single defect, with fb and OUT low (`reset_high` in the cell).
 No gate then conducts, whatever the slow nodes hold, and when EN rises stage N launches exactly one edge.
+With I_in = 0 the starve units of the second shaper inverters carry nothing, so n{k} and fb would float and the unstarved buffer could sit at mid-rail.
+A hold device on each n{k} (MHN{k} on enb{k} or MHP{k} on EN) therefore drives it to the forced pattern's own level while EN is low.
 Every stage has both a foot and a head, so the stages are the same circuit while EN is high (only the reset device, then off, differs), and one stage gives the DC point of all of them.
 Each stage inverts EN for itself, because one enb net shared by all stages carried the late stages' signal back to stage 1 in the open chain of the loop bench (see "The loop bench on the 15-inversion chain").
 
@@ -29,9 +32,12 @@ Each stage inverts EN for itself, because one enb net shared by all stages carri
 | MCN{k}, MCP{k} | nfet, pfet | VSS, VDD | a{k} | VSS, VDD | 2 / 4 | MOS loads on a{k} |
 | MEIN{k}, MEIP{k} | nfet, pfet | enb{k} | EN | VSS, VDD | 1, 2 / 0.5 | the stage's EN inverter |
 | MFN{k}, MFP{k} | nfet, pfet | c{k} | a{k} | f{k}, h{k} | 0.42, 0.84 / 1 | gated shaper inverter |
-| MEN{k}, MEP{k} | nfet, pfet | f{k}, h{k} | EN, enb{k} | VSS, VDD | 1, 2 / 0.5 | its foot and head |
+| MEN{k}, MEP{k} | nfet, pfet | f{k}, h{k} | EN, enb{k} | fs{k}, VDD | 1, 2 / 0.5 | its foot and head |
+| MFSN{k} | nfet | fs{k} | IIN | VSS | 2 / 4 | its starve unit, about IIN / 4 |
 | MRN{k} or MRP{k} | nfet or pfet | c{k} | enb{k} or EN | VSS or VDD | 0.42 / 0.5 | reset of c{k} |
-| MGN{k}, MGP{k} | nfet, pfet | n{k} | c{k} | VSS, VDD | 1, 2 / 0.5 | second shaper inverter |
+| MGN{k}, MGP{k} | nfet, pfet | n{k} | c{k} | gs{k}, VDD | 1, 2 / 0.5 | second shaper inverter |
+| MGSN{k} | nfet | gs{k} | IIN | VSS | 2 / 4 | its starve unit |
+| MHN{k} or MHP{k} | nfet or pfet | n{k} | enb{k} or EN | VSS or VDD | 0.42 / 0.5 | holds n{k} while EN is low |
 | MBN1, MBP1 | nfet, pfet | b1 | fb | VSS, VDD | 0.42, 0.84 / 2 | buffer stage 1 |
 | MBN2, MBP2 | nfet, pfet | OUT | b1 | VSS, VDD | 2, 4 / 0.5 | buffer stage 2 |
 
@@ -56,6 +62,8 @@ Its pfet bias net is the port PBIAS, so that the loop bench can hold both bias l
 | shaper | ((0.42, 0.84, 1), (1, 2, 0.5)) | (W nfet, W pfet, L) of the two shaper inverters; the first conducts while a{k} crosses its trip point, so it is narrow and long |
 | gate | ((1, 2, 0.5), (0.42, 0.42, 0.5)) | (W foot, W head, L), also the EN inverter's, and (W reset nfet, W reset pfet, L) |
 | buf | ((0.42, 0.84, 2), (2, 4, 0.5)) | the buffer: stage 1 long and narrow, stage 2 drives the 50 fF bench load |
+| shaper_starve | (2, None, 4) | (W nfet, W pfet, L) of the shaper inverters' starve units; None leaves that side unstarved |
+| hold | (0.42, 0.42, 0.5) | (W nfet, W pfet, L) of the devices that hold n{k} while EN is low |
 
 ## The layout
 
@@ -183,6 +191,124 @@ Together:
 The second shaper inverter (W/L 1/0.5 and 2/0.5) and the next stage's input edge are left out.
 We estimate each at a few tenths of a nanosecond (about 12 fF on n, driven by the 1/0.5 nfet or the 2/0.5 pfet), against ramps of 14 ns and more; this was not simulated on its own.
 C_a,top and C_a,bottom are read on the seed stage with its input held at a rail, while in the ring the input has just switched to the other rail; only the inverter's drain capacitance (about 2 fF) differs between the two.
+
+## Supply current
+
+A sensor node pays for every microampere, so the neuron's supply current should follow I_in.
+The floor is set by what the ring must move: the pfet bias branch (I_in / 4) and the charge on the slow nodes.
+Each slow node is charged from VDD by its pfet starve unit for one ramp a period, so the N nodes together draw I_in / 4 on average.
+That puts the floor near I_in / 2.
+
+Before this change the stage drew 36.5 uA at 1 uA and 44.7 uA at 10 uA (tt_5v0_cold).
+The first shaper inverter was not starved, and its input a ramps at I / C.
+Each crossing of its conducting window therefore lasts in proportion to 1 / I, while crossings come in proportion to I.
+Its crossover current averaged over a period does not depend on I_in at all.
+
+### Starving one side of each gate
+
+The crossover current of an inverter flows through its nfet and its pfet in series.
+A starve unit on one side alone therefore bounds it by the starve current, whatever the input's slope.
+The stage now starves every inverter this way.
+The starved inverter onto a keeps its two starve units, and each shaper inverter has one nfet starve unit of its own (MFSN{k}, MGSN{k}, the same 2 / 4 um unit as MNS{k}, so about I_in / 4).
+
+Starving both sides at equal currents looks more thorough but does not work.
+While a crosses the window where both devices of the first shaper inverter could pass more than their starve current, both halves are limited to the same current.
+The output c then only follows the small difference between two matched sources, lingers at mid-rail and glitches.
+A glitch on n reverses the next stage's ramp, so extra edges enter the ring.
+At ss_5v0_cold this stage (attempt 1 below) ran with several edges at low currents, and f jumped between modes from point to point.
+
+With the pfet side unstarved the trip point is sharp.
+As a rises, c stays high until the pfet's own current falls below the starve unit's, and then the nfet side discharges c at up to I_in / 4.
+As a falls, the unstarved pfet pulls c up as soon as its current exceeds the starve unit's.
+The trip point now moves a little with I_in, but this does not bend the f against I_in line.
+Each slow node ramps from one rail to the trip point and later from the other rail back to it, so one stage's two ramps span VDD whatever the trip point is ("Large swing", above).
+
+### Hand estimate
+
+The crossover current of a gate whose input ramps at I / C is about its mean current in the conducting window times the fraction of the period spent there.
+For the first shaper inverter, a spends about a quarter of each period between V_tn and VDD - |V_tp| at 5.0 V (3.1 V of each 5 V ramp, two ramps a period), and the starve unit caps the current there at I_in / 4.
+Estimates at tt_5v0_cold and I_in = 1 uA, made before the runs, and the split that a copy of the supply deck read afterwards with the buffer and the bias branch on supply sources of their own (ngspice on the schematic of attempt 3, 2026-12-26):
+
+| part | estimate (uA) | simulated (uA) |
+|---|---|---|
+| pfet bias branch, I_in / 4 | 0.25 | 0.26 |
+| slow nodes, I_in / 4 | 0.25 | 0.76 for the five stages together |
+| first shaper inverters, 5 x 0.25 x I_in / 4 | 0.3 | |
+| logic nodes c, n and the holds, 5 x 40 fF x 5 V x f | 0.2 | |
+| buffer, first inverter | 0.3 | 0.47 |
+| buffer, second inverter and OUT's 50 fF | 0.05 | 0.48 |
+| total | 1.35 | 1.97 |
+
+The estimate missed the buffer's second inverter.
+Node fb falls at I_in / 4 over about 40 fF, so the buffer's first inverter passes b1 through its window in some tens of nanoseconds, and the 2 / 0.5 and 4 / 0.5 um devices of the second inverter carry a large crossover current for that time.
+The unstarved buffer is now half of the supply at 1 uA.
+Starving it as well would slow the edges of OUT to the starve current over the 50 fF load, so we left it as it is.
+
+### Attempts
+
+Each attempt was estimated by hand first and then simulated on the schematic with `signoff sim signoff/neuron.toml fi` and `supply --schematic --corner C` (2026-12-26).
+Supply is the mean of i(VDD) over 8 periods at 1 and 10 uA, row 3 is `fi.lin_dev_pct`, and swing is `fi.swing_min_pct`.
+
+| attempt | circuit | estimate at 1 uA, tt_5v0_cold |
+|---|---|---|
+| 0 | the stage before this change: shaper inverters not starved | not estimated (the stage as it stood) |
+| 1 | every gate starved on both sides; shaper starve devices W 8 / 16 um, L 4 um, at I_in | 1.9 uA |
+| 2 | shaper inverters starved on the nfet side only, W 8 um L 4 um, at I_in | 2.0 uA |
+| 3 | shaper inverters starved on the nfet side only, one starve unit (W 2 um L 4 um), at I_in / 4 | 1.35 uA |
+
+| attempt | corner | supply at 1 uA (uA) | supply at 10 uA (uA) | energy (pJ) | row 3 (%) | rising steps | swing (% of VDD) |
+|---|---|---|---|---|---|---|---|
+| 0 | tt_5v0_cold | 36.5 | 44.7 | 119.6 | 3.35 | 15 | 100.8 |
+| 0 | ss_5v0_cold | 46.6 | 52.4 | 139.4 | 1.46 | 15 | 100.9 |
+| 0 | ff_5v0_hot | 38.6 | 44.8 | 122.9 | 4.02 | 15 | 100.9 |
+| 0 | tt_3v0_hot | 5.70 | 12.0 | 11.8 | 5.11 | 15 | 102.5 |
+| 0 | ss_3v0_hot | 4.54 | 10.6 | 10.5 | 5.42 | 15 | 102.3 |
+| 0 | fs_3v0_hot | 5.41 | 11.7 | 11.7 | 4.99 | 15 | 102.1 |
+| 1 | tt_5v0_cold | 2.43 | 17.9 | 52.7 | 0.65 | 15 | 100.9 |
+| 1 | ss_5v0_cold | 7.97 | 25.8 | 74.3 | 98.4 | 9 | 100.7 |
+| 1 | ff_5v0_hot | 3.13 | 19.1 | 61.9 | 6.16 | 15 | 100.7 |
+| 1 | tt_3v0_hot | 1.49 | 9.55 | 9.94 | 1.50 | 15 | 102.1 |
+| 1 | ss_3v0_hot | 1.51 | 8.93 | 9.22 | 2.46 | 15 | 101.8 |
+| 1 | fs_3v0_hot | 1.52 | 9.34 | 9.79 | 1.30 | 15 | 101.8 |
+| 2 | tt_5v0_cold | 2.43 | 19.2 | 53.8 | 2.56 | 15 | 102.2 |
+| 2 | ss_5v0_cold | 2.41 | 20.6 | 57.0 | 2.20 | 15 | 102.2 |
+| 2 | ff_5v0_hot | 2.94 | 20.3 | 59.4 | 2.31 | 15 | 101.8 |
+| 2 | tt_3v0_hot | 1.76 | 10.2 | 10.4 | 2.19 | 15 | 102.8 |
+| 2 | ss_3v0_hot | 1.74 | 9.62 | 9.72 | 4.05 | 15 | 102.9 |
+| 2 | fs_3v0_hot | 1.76 | 10.2 | 10.4 | 2.11 | 15 | 102.4 |
+| 3 | tt_5v0_cold | 2.19 | 11.1 | 33.6 | 3.23 | 15 | 100.5 |
+| 3 | ss_5v0_cold | 2.26 | 12.0 | 36.4 | 2.11 | 15 | 100.4 |
+| 3 | ff_5v0_hot | 2.59 | 11.8 | 37.7 | 4.93 | 15 | 101.0 |
+| 3 | tt_3v0_hot | 1.12 | 7.85 | 9.33 | 2.43 | 15 | 101.6 |
+| 3 | ss_3v0_hot | 0.98 | 7.61 | 8.89 | 2.40 | 15 | 101.9 |
+| 3 | fs_3v0_hot | 1.06 | 7.82 | 9.33 | 2.28 | 15 | 102.0 |
+
+Attempt 1 is the lead that the plan proposed.
+Its second mode at ss_5v0_cold is the dead zone described above, and it also raised the supply there to 7.97 uA, because the extra edges multiply the charge the ring moves.
+Attempts 2 and 3 met every row at the six corners.
+We adopted attempt 3: at 10 uA it draws 40 % less than attempt 2, its starve units are the input diode's own unit, and the layout needs no wide device.
+
+Attempt 3 on the schematic at all 20 corners (`signoff sim signoff/neuron.toml BENCH --schematic -j 2`, 2026-12-26):
+
+| row | worst | corner |
+|---|---|---|
+| swing | 100.4 % of VDD | ff_5v0_cold |
+| rising | 15 steps at every corner | |
+| linearity (row 3) | 5.15 % | sf_5v0_hot |
+| supply (row 4) | 12.0 uA | ss_5v0_cold |
+| supply_low | 2.65 uA | fs_5v0_hot |
+| energy | 7.7 to 37.7 pJ | |
+| startup | 100.4 % of VDD | tt_5v0_cold |
+| loop_gain | 4.5e19 | fs_5v0_hot |
+| enable_restart | 99.4 % | tt_3v0_cold |
+| enable_idle | 19.2 nA | sf_5v0_hot |
+
+### Watching for a second mode
+
+A ring that runs with more than one edge reads far too fast at some currents and not at others.
+On attempt 1 at ss_5v0_cold the fi bench caught it twice over: 9 rising steps of 15 (row 2) and 98.4 % off the line (row 3).
+The enable bench at 10 uA did not: its restart row read 99.95 % there, because the second mode showed only at the low currents of the sweep (`signoff sim signoff/neuron.toml enable --schematic --corner ss_5v0_cold`, 2026-12-26).
+SIZINGLEAD
 
 ## Bias point (op bench)
 

@@ -59,7 +59,7 @@ specification on the netlists that Magic extracts from the layouts.
 | `fi.sp`, `fi_post.py` | 1 swing, 2 rising, 3 linearity | `swing_min_pct`, `rising_steps`, `lin_dev_pct`, f at 18 points |
 | `loop.sp`, `loop_post.py` | 1 loop gain, on `neuron_open` | `gain_180` |
 | `startup.sp`, `startup_post.py` | 1 startup | `swing_pct` |
-| `supply.sp` | 4 supply | `idd_ua` |
+| `supply.sp` | 4 supply at 10 uA; the project's own supply_low at 1 uA and energy (stretch) | `idd_ua`, `idd_low_ua`, `energy_pj` |
 | `enable.sp` | the project's own enable rows | `out_low_max_pct`, `idle_na`, `start_periods`, `restart_pct`, `state_dev_pct` |
 | `stage.sp`, `stage_post.py` | none: one stage's H, whose fifth power `python -m jujgen.analysis.stagecheck` compares with the loop figure | `gain5_180` |
 | `op.sp` | none: the bias point for `python -m jujgen.analysis.sizing` | small-signal values of stage 1 |

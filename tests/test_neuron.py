@@ -105,19 +105,44 @@ def test_shaper_starve_sides():
     assert (both["MGSP2"].d, both["MGP2"].s, both["MGSP2"].w) == ("gd2", "gd2", 16.0)
 
 
-@pytest.mark.parametrize("n", [3, 5])
-def test_en_holds_every_stage_output(n):
-    """With I_in = 0 the starved second inverter drives nothing, so EN low
-    holds n{k} (and fb) in the forced pattern's own state."""
+@pytest.mark.parametrize("n", [3, 5, 7])
+def test_en_holds_every_low_stage_output(n):
+    """With I_in = 0 the starved pull-down of the second inverter drives
+    nothing, so EN low holds each low n{k} (and fb) by an nfet.  A high n{k}
+    is held by its own unstarved pfet, so it takes no hold device."""
     dev = devices(neuron(n, drawn=False))
     for k in range(1, n + 1):
         y = "fb" if k == n else f"n{k}"
-        hn, hp = dev.get(f"MHN{k}"), dev.get(f"MHP{k}")
-        assert (hn is None) != (hp is None), f"stage {k} needs exactly one hold device"
+        hold = dev.get(f"MHN{k}")
+        assert f"MHP{k}" not in dev
         if reset_high(k, n):
-            assert (hp.d, hp.g, hp.s) == (y, "EN", "VDD")
+            assert hold is None
+            assert dev[f"MGP{k}"].s == "VDD"
         else:
-            assert (hn.d, hn.g, hn.s) == (y, f"enb{k}", "VSS")
+            assert (hold.d, hold.g, hold.s) == (y, f"enb{k}", "VSS")
+
+
+@pytest.mark.parametrize("n", [3, 5, 7])
+def test_en_resets_every_slow_node(n):
+    """EN low drives each a{k} to the level that its forced input gives it, so
+    each reset agrees with the starved inverter and never fights it."""
+    dev = devices(neuron(n, drawn=False))
+    for k in range(1, n + 1):
+        before = n if k == 1 else k - 1
+        a_high = not reset_high(before, n)
+        qn, qp = dev.get(f"MQN{k}"), dev.get(f"MQP{k}")
+        assert (qn is None) != (qp is None), f"stage {k} needs exactly one slow-node reset"
+        if a_high:
+            assert (qp.d, qp.g, qp.s) == (f"a{k}", "EN", "VDD")
+        else:
+            assert (qn.d, qn.g, qn.s) == (f"a{k}", f"enb{k}", "VSS")
+
+
+def test_stage_view_resets_like_ring_stages_1_and_2():
+    ring, stage = devices(neuron(5, drawn=False)), devices(neuron_stage())
+    for k in (1, 2):
+        for role in ("MQN", "MQP", "MHN", "MRN", "MRP"):
+            assert (f"{role}{k}" in ring) == (f"{role}{k}" in stage), f"{role}{k}"
 
 
 def test_no_inner_net_is_shared_by_stages():

@@ -11,6 +11,7 @@ DEFAULTS = dict(
     buf=((0.42, 0.84, 2.0), (2.0, 4.0, 0.5)),
     shaper_starve=(2.0, None, 4.0),
     hold=(0.42, 0.42, 0.5),
+    slow_reset=(0.42, 0.42, 0.5),
 )
 
 
@@ -43,8 +44,8 @@ def _bias(c, pb, p):
     c.add("MPD", "pfet", p["w_ps"], p["l_bias"], pb, pb, "VDD", "VDD")
 
 
-def _stage(c, k, a_in, y, pb, high, p):
-    """Stage k from a_in to y; high: EN low forces y high."""
+def _stage(c, k, a_in, y, pb, high, p, a_high):
+    """Stage k from a_in to y; high: EN low forces y high, a_high: and a{k} high."""
     # starved inverter onto a
     c.add(f"MNS{k}", "nfet", p["w_ns"], p["l_bias"], f"ns{k}", "IIN", "VSS", "VSS")
     c.add(f"MPS{k}", "pfet", p["w_ps"], p["l_bias"], f"ps{k}", pb, "VDD", "VDD")
@@ -87,14 +88,22 @@ def _stage(c, k, a_in, y, pb, high, p):
         c.add(f"MFSP{k}", "pfet", swp, sl, head_s, pb, "VDD", "VDD")
         c.add(f"MGSP{k}", "pfet", swp, sl, g_d, pb, "VDD", "VDD")
 
-    # With I_in = 0 the starved second inverter drives nothing, so EN holds
-    # y in the forced pattern's state and the buffer's input never floats.
-    if p["hold"] is not None:
-        hwn, hwp, hl = p["hold"]
-        if high:
-            c.add(f"MHP{k}", "pfet", hwp, hl, y, "EN", "VDD", "VDD")
+    # With I_in = 0 the starved pull-down of the second inverter drives
+    # nothing, so EN holds a low y and the buffer's input never floats.  A
+    # high y needs no hold: its pfet is not starved.
+    if p["hold"] is not None and not high:
+        hwn, _, hl = p["hold"]
+        c.add(f"MHN{k}", "nfet", hwn, hl, y, enb, "VSS", "VSS")
+
+    # When I_in stops, IIN's charge still flows through the starve units for
+    # a while and moves the idle slow nodes by volts, so EN low also resets
+    # a{k} to the forced pattern's level and the next start sees rails.
+    if p["slow_reset"] is not None:
+        qwn, qwp, ql = p["slow_reset"]
+        if a_high:
+            c.add(f"MQP{k}", "pfet", qwp, ql, f"a{k}", "EN", "VDD", "VDD")
         else:
-            c.add(f"MHN{k}", "nfet", hwn, hl, y, enb, "VSS", "VSS")
+            c.add(f"MQN{k}", "nfet", qwn, ql, f"a{k}", enb, "VSS", "VSS")
 
 
 def _params(kw):
@@ -119,7 +128,7 @@ def neuron(n=5, open_loop=False, name=None, layout=None, drawn=True, **kw):
     for k in range(1, n + 1):
         a_in = fb_in if k == 1 else f"n{k - 1}"
         y = fb_out if k == n else f"n{k}"
-        _stage(c, k, a_in, y, pb, reset_high(k, n), p)
+        _stage(c, k, a_in, y, pb, reset_high(k, n), p, not reset_high((k - 2) % n + 1, n))
 
     (wn1, wp1, l1), (wn2, wp2, l2) = p["buf"]
     c.add("MBN1", "nfet", wn1, l1, "b1", fb_out, "VSS", "VSS")
@@ -147,8 +156,8 @@ def neuron_stage(layout=None, drawn=True, **kw):
     p = _params(kw)
     c = Circuit("neuron_stage", ["VDD", "VSS", "IIN", "EN", "PBIAS", "IN", "OUT"])
     _bias(c, "PBIAS", p)
-    _stage(c, 1, "IN", "OUT", "PBIAS", reset_high(1, 5), p)
-    _stage(c, 2, "OUT", "nl", "PBIAS", reset_high(2, 5), p)
+    _stage(c, 1, "IN", "OUT", "PBIAS", reset_high(1, 5), p, not reset_high(5, 5))
+    _stage(c, 2, "OUT", "nl", "PBIAS", reset_high(2, 5), p, not reset_high(1, 5))
     if not drawn:
         return Part(None, None, c, {})
     return draw(c, 2, p, True, layout, ring=False)

@@ -17,8 +17,10 @@ EN (active high) runs the ring.
 The first shaper inverter of each stage is gated: an nfet foot on EN, a pfet head on the stage's own inverted EN (enb{k}), and one reset device that forces c while EN is low.
 The reset devices are chosen so that, with EN low, stages 1 to N-1 hold a consistent pattern and stage N is the single defect, with fb and OUT low (`reset_high` in the cell).
 No gate then conducts, whatever the slow nodes hold, and when EN rises stage N launches exactly one edge.
-With I_in = 0 the starve units of the second shaper inverters carry nothing, so n{k} and fb would float and the unstarved buffer could sit at mid-rail.
-A hold device on each n{k} (MHN{k} on enb{k} or MHP{k} on EN) therefore drives it to the forced pattern's own level while EN is low.
+With I_in = 0 the starve units of the second shaper inverters carry nothing, so a low n{k} or fb would float and the unstarved buffer could sit at mid-rail.
+An nfet on enb{k} (MHN{k}) therefore holds each low n{k} while EN is low; a high n{k} is held by its own unstarved pfet.
+EN low also resets each slow node a{k} to the level that its forced input gives it (MQN{k} or MQP{k}).
+When I_in stops, the charge on IIN still drains through the starve units for a while and moved the idle slow nodes by up to 3.5 V, so without the resets the first period after EN rose again read 89.6 % of the steady one (see the review table, V1).
 Every stage has both a foot and a head, so the stages are the same circuit while EN is high (only the reset device, then off, differs), and one stage gives the DC point of all of them.
 Each stage inverts EN for itself, because one enb net shared by all stages carried the late stages' signal back to stage 1 in the open chain of the loop bench (see "The loop bench on the 15-inversion chain").
 
@@ -37,7 +39,8 @@ Each stage inverts EN for itself, because one enb net shared by all stages carri
 | MRN{k} or MRP{k} | nfet or pfet | c{k} | enb{k} or EN | VSS or VDD | 0.42 / 0.5 | reset of c{k} |
 | MGN{k}, MGP{k} | nfet, pfet | n{k} | c{k} | gs{k}, VDD | 1, 2 / 0.5 | second shaper inverter |
 | MGSN{k} | nfet | gs{k} | IIN | VSS | 2 / 4 | its starve unit |
-| MHN{k} or MHP{k} | nfet or pfet | n{k} | enb{k} or EN | VSS or VDD | 0.42 / 0.5 | holds n{k} while EN is low |
+| MHN{k} | nfet | n{k} | enb{k} | VSS | 0.42 / 0.5 | holds a low n{k} while EN is low (stages 2, 4 and 5) |
+| MQN{k} or MQP{k} | nfet or pfet | a{k} | enb{k} or EN | VSS or VDD | 0.42 / 0.5 | resets a{k} while EN is low |
 | MBN1, MBP1 | nfet, pfet | b1 | fb | VSS, VDD | 0.42, 0.84 / 2 | buffer stage 1 |
 | MBN2, MBP2 | nfet, pfet | OUT | b1 | VSS, VDD | 2, 4 / 0.5 | buffer stage 2 |
 
@@ -63,7 +66,8 @@ Its pfet bias net is the port PBIAS, so that the loop bench can hold both bias l
 | gate | ((1, 2, 0.5), (0.42, 0.42, 0.5)) | (W foot, W head, L), also the EN inverter's, and (W reset nfet, W reset pfet, L) |
 | buf | ((0.42, 0.84, 2), (2, 4, 0.5)) | the buffer: stage 1 long and narrow, stage 2 drives the 50 fF bench load |
 | shaper_starve | (2, None, 4) | (W nfet, W pfet, L) of the shaper inverters' starve units; None leaves that side unstarved |
-| hold | (0.42, 0.42, 0.5) | (W nfet, W pfet, L) of the devices that hold n{k} while EN is low |
+| hold | (0.42, 0.42, 0.5) | (W nfet, W pfet, L) of the devices that hold a low n{k} while EN is low; only the nfet is used |
+| slow_reset | (0.42, 0.42, 0.5) | (W nfet, W pfet, L) of the EN-low resets of the slow nodes |
 
 ## The layout
 

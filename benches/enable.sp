@@ -7,6 +7,7 @@ enable: neuron stop, idle and restart by EN
 .param iin_ua = 10
 .csparam tpred = {vdd / (kv_hz_v_per_ua * iin_ua)}
 .csparam iin_a = {iin_ua * 1e-6}
+.csparam iin_ua_bench = {iin_ua}
 .csparam vdd_v = {vdd}
 
 * neuron and sources
@@ -49,6 +50,7 @@ let tref = 0
 let idle = 1
 let start = 1e6
 let restart = 0
+let code_first = 0
 
 * rest point with EN low
 * ngspice keeps one max step over a whole transient, so we split the sequence into
@@ -65,10 +67,12 @@ end
 destroy all
 
 * period with EN high
-* This run stops at 8 predicted periods.  A ring slower than about 1.6 predicted
-* periods misses rising edge 5 and voids the run.
+* This run stops at 10 predicted periods.  A ring slower than about 2 predicted
+* periods misses rising edge 5 and voids the run.  On the starved stage rising
+* edge 5 came at 6.4 predicted periods (ff_5v0_hot, schematic), and extraction
+* slows the ring by up to a sixth.
 alter @ven[pwl] = [ 0 $&vdd_v ]
-let tstop = 8 * tpred
+let tstop = 10 * tpred
 tran $&tmax $&tstop 0 $&tmax
 meas tran rise2 when v(out)=$&vmid rise=2
 meas tran rise3 when v(out)=$&vmid rise=3
@@ -142,7 +146,7 @@ destroy all
 alter @iin[pwl] = [ 0 $&iin_a ]
 let trise = 10e-9
 let trise_end = trise + edge
-let tstop = trise + 5 * tpred
+let tstop = trise + 7 * tpred
 alter @ven[pwl] = [ 0 0 $&trise 0 $&trise_end $&vdd_v ]
 tran $&tmax $&tstop 0 $&tmax
 meas tran swing_high when v(out)=$&vhigh rise=1 td=$&trise
@@ -152,6 +156,60 @@ meas tran again4 when v(out)=$&vmid rise=4 td=$&trise
 let const.start = (swing_end - trise - edge / 2) / period
 let const.restart = (again4 - again2) / 2 / period
 destroy all
+
+* code step, as the tile gives it: code 15, code 0, code 1
+* EN and I_in fall together at 20 uA, at five phases of the ring, stay off for
+* 20 us and return together at 20 / 15 uA.  While EN is low IIN's charge still
+* drains through the starve units, which moved the idle slow nodes by volts
+* before they had EN-low resets.  The first period after the return is read
+* against the mean of periods 3 to 5, and the nodes just before the return go
+* into the rest figure.  One max step serves the whole run, 1/200 of the
+* predicted period at the low current, so the 20 uA part is coarse.
+let icode_hi = 20e-6
+let icode_lo = icode_hi / 15
+let tpred_hi = tpred * iin_ua_bench / 20
+let tpred_lo = 15 * tpred_hi
+let tmax_code = tpred_lo / 200
+let phase = 0
+while phase < 5
+  let tfall = 3 * tpred_hi + phase * tpred_hi / 5
+  let tfall_end = tfall + edge
+  let ton = tfall_end + 20e-6
+  let ton_end = ton + edge
+  let tstop = ton + 10 * tpred_lo
+  alter @iin[pwl] = [ 0 $&icode_hi $&tfall $&icode_hi $&tfall_end 0 $&ton 0 $&ton_end $&icode_lo ]
+  alter @ven[pwl] = [ 0 $&vdd_v $&tfall $&vdd_v $&tfall_end 0 $&ton 0 $&ton_end $&vdd_v ]
+  tran $&tmax_code $&tstop 0 $&tmax_code
+
+  * the state that EN releases, against the rest point (IIN and pbias left out,
+  * as I_in is 0 here)
+  let tprobe = ton - edge
+  let node_index = 0
+  foreach node $checked
+    if node_index < 19
+      meas tran vprobe find v($node) at=$&tprobe
+      let dev = abs(vprobe - rest[node_index])
+      if dev > state_dev
+        let const.state_dev = dev
+      end
+    end
+    let node_index = node_index + 1
+  end
+
+  meas tran code1 when v(out)=$&vmid rise=1 td=$&ton
+  meas tran code2 when v(out)=$&vmid rise=2 td=$&ton
+  meas tran code3 when v(out)=$&vmid rise=3 td=$&ton
+  meas tran code6 when v(out)=$&vmid rise=6 td=$&ton
+  let first = (code2 - code1) / ((code6 - code3) / 3)
+  if phase = 0
+    let const.code_first = first
+  end
+  if abs(first - 1) > abs(const.code_first - 1)
+    let const.code_first = first
+  end
+  destroy all
+  let phase = phase + 1
+end
 
 * figures
 let out_low_max_pct = 100 * out_low_max / vdd_v
@@ -166,5 +224,7 @@ print start_periods
 print period_ns
 print restart_pct
 print state_dev_pct
+let code_first_pct = 100 * code_first
+print code_first_pct
 .endc
 .end

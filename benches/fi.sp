@@ -10,6 +10,7 @@ fi: neuron frequency against input current
 .param kv_hz_v_per_ua = 1.0e6
 .param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
+.options method=gear
 
 * neuron and sources
 * I_in is fed from its own supply node vb, so i(vsrc) reads I_in alone.
@@ -39,6 +40,10 @@ compose iextra values 1.0 10.0
 * about 12 of its own periods, which covers the 8 rising crossings and the last 4
 * periods that fi_post.py needs.  i(vsrc) goes into each file with v(out) so that
 * fi_post.py can check the file against its point.
+* The starved shaper's fast nodes need a finer step than the slow ramps.  At
+* ss_3v0_cold and 0.5 uA a max step of 1/200 period with trapezoidal integration
+* scattered the period by 1.9 % and put f 2.6 % above a run at 1/1000 with gear,
+* while gear at 1/400 read 0.2 % from it with a scatter of 0.05 %.
 let k = 0
 while k < 18
   if k < 16
@@ -49,7 +54,7 @@ while k < 18
   let iamp = iua * 1e-6
   let tper = 1 / (kf * iua)
   let tstop = 16 * tper
-  let tmax = tper / 200
+  let tmax = tper / 400
   alter iin dc = $&iamp
   echo fi point $&k: I_in $&iua uA, stop $&tstop s, max step $&tmax s
   tran $&tmax $&tstop 0 $&tmax

@@ -26,11 +26,12 @@ let energy10 = 0
 let idd1 = 0
 
 * 10 uA: row 4 and the energy a period
-* The run stops at 24 predicted periods with a step of 1/200 of one.  The mean is
+* The run stops at 30 predicted periods with a step of 1/200 of one.  The mean is
 * taken over 8 whole periods from rising crossing 8; fewer than 16 crossings void
-* the run.
+* the run.  Crossing 16 came at 23 predicted periods on the starved stage
+* (ff_5v0_hot, 1 uA, schematic), and extraction slows the ring by up to a sixth.
 let tper = vdd_v / (kv * 10)
-let tstop = 24 * tper
+let tstop = 30 * tper
 let tmax = tper / 200
 tran $&tmax $&tstop 0 $&tmax
 meas tran t1 when v(out)=$&vmid rise=8
@@ -45,7 +46,7 @@ destroy all
 * 1 uA: supply_low
 alter iin dc = 1u
 let tper = vdd_v / kv
-let tstop = 24 * tper
+let tstop = 30 * tper
 let tmax = tper / 200
 tran $&tmax $&tstop 0 $&tmax
 meas tran t1 when v(out)=$&vmid rise=8

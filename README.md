@@ -60,6 +60,8 @@ specification on the netlists that Magic extracts from the layouts.
 | `loop.sp`, `loop_post.py` | 1 loop gain, on `neuron_open` | `gain_180` |
 | `startup.sp`, `startup_post.py` | 1 startup | `swing_pct` |
 | `supply.sp` | 4 supply | `idd_ua` |
+| `vdd.sp` | stretch vdd_shift, at the ten 3.0 V corners | `shift_pct`, f at 3.0 and 3.6 V (I_in = 5 uA) |
+| `temp.sp`, `temp_post.py` | stretch temp_drift, at the ten cold corners | `drift_pct`, f at the 16 sweep points at -40 and 125 C |
 | `enable.sp` | the project's own enable rows | `out_low_max_pct`, `idle_na`, `start_periods`, `restart_pct`, `state_dev_pct` |
 | `stage.sp`, `stage_post.py` | none: one stage's H, whose fifth power `python -m jujgen.analysis.stagecheck` compares with the loop figure | `gain5_180` |
 | `op.sp` | none: the bias point for `python -m jujgen.analysis.sizing` | small-signal values of stage 1 |

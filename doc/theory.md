@@ -411,6 +411,142 @@ Reading of these runs (both made after the input diode became four units, which 
 - The fi bench stops at 16 periods at kf I_in with kf = 1.0 MHz V/uA / VDD (0.2 MHz/uA at 5.0 V, 0.333 MHz/uA at 3.0 V). The ring therefore runs about 14.5 to 15.9 of its own periods in that time at tt_5v0_cold and 14.7 to 16.5 at tt_3v0_cold.
 - The sizing ratio (sim / shaper stage) at 1, 5 and 10 uA is 0.999, 0.996 and 0.991 at tt_3v0_cold and 0.953, 0.939 and 0.934 at tt_5v0_cold, inside the aim of 0.8 to 1.25. The fi bench has no point at 5 uA; that ratio is interpolated between 4.57 and 5.85 uA.
 
+## Supply and temperature
+
+The `vdd` bench reads f at I_in = 5 uA with VDD at 3.0 V and at 3.6 V, and the `temp` bench reads the 16 points of `fi` at -40 C and at 125 C, each in one deck.
+Both figures follow from where the shaper trips and from how the slow node ramps to that point.
+
+### Where the shaper trips
+
+The first shaper inverter's pfet side is not starved, and its nfet side is limited to the starve unit's current (MFSN{k}, about I_in / 4).
+As a rises, c stays high until the pfet half passes less than the starve unit, and as a falls, the pfet half pulls c up once it passes more.
+Both edges therefore trip at the same level, V_t = VDD - V_SG,p, where V_SG,p is the gate drive at which MFP with its head passes I_in / 4.
+That level follows VDD one for one.
+The second shaper inverter (MGN{k} on its own starve unit MGSN{k}, MGP{k} unstarved) trips the same way, at V_t2.
+
+| VDD, temperature | I_in (uA) | starve unit (uA) | V_t (V) | G_sh (uS) | V_t2 (V) | G_2 (uS) |
+|---|---|---|---|---|---|---|
+| 3.0 V, -40 C | 5 | 1.258 | 1.737 | 9.8 | 1.925 | 18.9 |
+| 3.6 V, -40 C | 5 | 1.264 | 2.338 | 10.0 | 2.532 | 19.1 |
+| 5.0 V, -40 C | 1.05 | 0.268 | 3.877 | 4.27 | 4.040 | 5.37 |
+| 5.0 V, 125 C | 1.05 | 0.268 | 4.154 | 3.00 | 4.354 | 3.74 |
+
+G_sh and G_2 are the slopes of each inverter's net current (pfet half less nfet half) at its trip point.
+At tt_3v0_cold V_SG,p is 1.26 V at both supplies.
+From -40 C to 125 C it falls from 1.12 V to 0.85 V at 1.05 uA, so V_t rises by 0.28 V.
+
+These figures come from ngspice DC sweeps on 2026-12-26, tt process, outside signoff.
+Each deck holds one shaper inverter with its foot, head and starve unit as the cell writes them, the starve unit fed from a four-unit input diode at I_in, and the inverter's output held at VDD / 2.
+The model header is the one in the run folder of `signoff sim signoff/neuron.toml temp --schematic --corner tt_5v0_cold`, with VDD and the temperature set in each deck.
+An op of the same kind of deck, with the drains of MNS and MPS held at VDD / 2, gives the slow node's starve currents.
+The decks are not kept in the repository.
+
+### Hand figures
+
+A slow node ramps from its rail to V_t on each edge, so the two ramps of one stage cover VDD together, wherever V_t lies.
+The large-swing formulas above still apply, with V_trip replaced by V_t, V_c by V_t2 and G_sh by the slope in the table.
+One change is needed: as a rises, the starve unit caps the current that discharges c at I_in / 4, so t_sh after a rises is taken with the net current G_sh S t capped there.
+We evaluated the formulas with the `Stage` class of `jujgen.analysis.sizing`, taking C_a, C_c and the gate-drain overlaps from the op tables above (at 3.0 V the 4.57 uA row, at 5.0 V the 1 uA row) and the starve currents and trip points from the DC sweeps.
+The devices on a and c are those of the earlier stage, but the op tables give C_a at the earlier trip point.
+Like the earlier prediction, the hand figure leaves out the second shaper inverter.
+
+| VDD, temperature | I_in (uA) | I_n, I_p (uA) | ramps (ns) | t_sh fall, rise (ns) | f hand (MHz) | f bench (MHz) |
+|---|---|---|---|---|---|---|
+| 3.0 V, -40 C | 5 | 1.259, 1.266 | 113.8 | 8.5, 6.5 | 1.553 | 1.3796 |
+| 3.6 V, -40 C | 5 | 1.264, 1.282 | 134.9 | 9.6, 6.4 | 1.325 | 1.1088 |
+| 5.0 V, -40 C | 1.05 | 0.2679, 0.2841 | 882.9 | 42.1, 22.8 | 0.2110 | 0.1888 |
+| 5.0 V, 125 C | 1.05 | 0.2684, 0.2858 | 873.8 | 52.0, 19.7 | 0.2115 | 0.1768 |
+
+**Supply.** The ramps alone scale with VDD, so they make f fall by 1 - 3.0/3.6 = 16.7 % whatever V_t does (15.7 % with the starve currents of the table).
+The shaper's delay hardly changes with the supply, because G_sh and the starve unit's current stay as they are.
+The hand figure is a shift of 14.7 %, and the `vdd` bench reads 19.63 % at tt_3v0_cold (`signoff sim signoff/neuron.toml vdd --schematic -j 3 --out build/vdd_sch`, 2026-12-26).
+They have the same sign, and the hand figure is 0.75 times the bench.
+
+**Temperature.** The slow node's starve sources are the input diode's own unit (MNS) and a copy of MPD (MPS), so their ratio to I_in moves by 0.2 % (nfet) and 0.6 % (pfet) from -40 C to 125 C.
+V_t rises by 0.28 V, which lengthens the rise ramp and shortens the fall ramp by about as much, and I_p is the larger of the two currents.
+From V_t and the mirror ratio alone, f would rise by 1.0 %, and with the shaper's delay by 0.24 %.
+The `temp` bench finds f 6.36 % lower at 125 C (drift_pct 6.36, at 1.05 uA, tt_5v0_cold, `signoff sim signoff/neuron.toml temp --schematic -j 3 --out build/temp_sch`, 2026-12-26).
+The hand figure has the wrong sign, so it misses the bench by more than the factor of 2 that we ask of a hand figure.
+
+### What the waveforms show
+
+To see where the difference lies, we copied the run decks of those two runs at tt_3v0_cold and tt_5v0_cold, added a `wrdata` of a1, c1 and n1 after each transient (the temp copy at 1.05 uA only), and ran them with ngspice on one thread (2026-12-26).
+The copies print the benches' own figures.
+Over the bench's 4-period window, each stage's time splits into the shaper's four delays below and the ramps, which are the rest.
+
+| part of a stage's time (ns) | 3.0 V | 3.6 V | -40 C, 1.05 uA | 125 C, 1.05 uA |
+|---|---|---|---|---|
+| a1 rising through V_t, to c1 falling through V_t2 | 5.7 | 6.0 | 24.8 | 19.7 |
+| then to n1 rising through VDD / 2 | 2.3 | 2.5 | 12.6 | 17.8 |
+| a1 falling through V_t, to c1 rising through V_t2 | 8.5 | 9.9 | 38.1 | 49.7 |
+| then to n1 falling through VDD / 2 | 13.2 | 17.3 | 143.0 | 120.4 |
+| ramps | 115.3 | 144.7 | 840.8 | 923.8 |
+| shaper share of a stage's time | 20.4 % | 19.8 % | 20.6 % | 18.3 % |
+
+With the supply, the ramps grow 1.255 times for 1.2 times the swing, and the hand figure's ramps only 1.185 times.
+The rest of the shift lies in C_a over the wider swing, which the mean of the rail and trip values undercounts (as in the reading of the tt_5v0_cold prediction above).
+The second inverter's falling edge (c1 rising to n1 falling) is the largest part of the shaper's time, and the hand formula leaves it out.
+
+With temperature, the shaper's time falls by 5 % and the ramps grow by 9.9 %, so the drift lies in the ramps.
+The slow node slews more slowly near the top rail at 125 C.
+As a falls, its slope at 4.2 V and 4.0 V is 7.31 and 6.66 V/us at -40 C, and 5.92 and 4.79 V/us at 125 C, while at 3.0 V on the rise it is 4.20 and 4.29 V/us.
+The likely cause is the pfet MOS load MCP{k}, whose gate is a and whose source is VDD.
+It inverts once VDD - a passes its threshold, which falls with temperature, so near the top rail C_a is larger at 125 C, and the higher V_t puts more of each ramp there.
+The hand figure takes C_a as the mean of the rail value and the value at the earlier trip point from the op bench, at -40 C, so it cannot see this.
+An op of a1's capacitance against its voltage at both temperatures would give the hand figure what it lacks, and we have not run one.
+
+### Checks of the benches
+
+`temp.sp` sets the temperature with `option temp` in its `.control` block, which overrides the corner's `.temp` for every analysis after it.
+At tt_5v0_cold its 125 C point files are byte for byte those of `signoff sim signoff/neuron.toml fi --schematic --corner tt_5v0_hot`, and its -40 C files those of the same command at tt_5v0_cold (2026-12-26).
+`vdd.sp` keeps the ring kick at the corner's 3.0 V in its 3.6 V run.
+The same deck with the kick at 3.6 V (`signoff sim signoff/neuron.toml vdd --schematic --corner tt_3v0_cold --at vdd=3.6`, 2026-12-26) read 1.1086 MHz at 3.6 V, against 1.1088 MHz.
+A copy of `vdd.sp` with I_in = 0 failed its measures, and signoff reported that run as not measured.
+
+### Results on the schematic
+
+Both benches ran at all the corners of their rows on the schematic, on 2026-12-26, with the commands given above.
+Both rows are stretch rows, so they gate nothing.
+
+| corner | f at 3.0 V (MHz) | f at 3.6 V (MHz) | shift_pct |
+|---|---|---|---|
+| tt_3v0_cold | 1.3796 | 1.1088 | 19.63 |
+| tt_3v0_hot | 1.2808 | 1.0440 | 18.49 |
+| ss_3v0_cold | 1.4004 | 1.1271 | 19.51 |
+| ss_3v0_hot | 1.3017 | 1.0617 | 18.44 |
+| ff_3v0_cold | 1.3699 | 1.1038 | 19.43 |
+| ff_3v0_hot | 1.2652 | 1.0363 | 18.09 |
+| sf_3v0_cold | 1.3737 | 1.1097 | 19.22 |
+| sf_3v0_hot | 1.2876 | 1.0508 | 18.39 |
+| fs_3v0_cold | 1.3816 | 1.1068 | 19.89 |
+| fs_3v0_hot | 1.2740 | 1.0385 | 18.49 |
+
+vdd_shift holds its stretch limit of 20 % at all ten corners, with 19.89 % at fs_3v0_cold at most.
+The ramps alone give 16.7 %, so a stage whose slow nodes ramp from rail to rail leaves little room under that limit.
+
+| corner | drift_pct | at I_in (uA) | f at -40 C (MHz) | f at 125 C (MHz) |
+|---|---|---|---|---|
+| tt_3v0_cold | 9.40 | 0.639 | 0.1856 | 0.1682 |
+| tt_5v0_cold | 6.36 | 1.05 | 0.1888 | 0.1768 |
+| ss_3v0_cold | 10.98 | 0.5 | 0.1488 | 0.1324 |
+| ss_5v0_cold | 6.14 | 7.48 | 1.251 | 1.174 |
+| ff_3v0_cold | 8.70 | 0.818 | 0.2313 | 0.2111 |
+| ff_5v0_cold | 6.12 | 1.34 | 0.2432 | 0.2283 |
+| sf_3v0_cold | 9.23 | 0.818 | 0.2351 | 0.2134 |
+| sf_5v0_cold | 6.11 | 12.2 | 2.005 | 1.882 |
+| fs_3v0_cold | 9.47 | 0.639 | 0.1826 | 0.1653 |
+| fs_5v0_cold | 6.63 | 0.5 | 0.09236 | 0.08623 |
+
+temp_drift holds its stretch limit of 15 % at all ten corners, with 10.98 % at ss_3v0_cold at most, and f is lower at 125 C at every one of the 160 points.
+At 5.0 V the drift is nearly flat over the sweep (3.6 to 6.4 % at tt_5v0_cold), so which point is the worst depends on the period-to-period scatter of the runs, about 0.5 % of a period.
+
+The same benches on the stage of attempt 1 (both sides of each shaper inverter starved at I_in, `signoff sim` of both benches with the same commands on that stage's schematic, 2026-12-26) read a vdd_shift of 20.52 to 23.10 %, over the limit at all ten corners, and a temp_drift of 5.63 to 12.09 %, except 86.82 % at ss_5v0_cold, where the ring ran with more than one edge.
+
+Over their corners the benches took 52 s (vdd) and 935 s (temp) of CPU, the user and system time of each whole `signoff sim` command as `time` reported it.
+The temp deck runs the fi bench's 16 sweep points twice, 32 transients a corner, with the fi bench's step and stop time, which is what makes its 125 C files the same as the fi bench's at the hot corner.
+We did not run CI with the two benches.
+Not run: the extracted netlists (the layout of this stage is being drawn), and the hand figures at any corner other than tt_3v0_cold and tt_5v0_cold.
+
 ## Extracted against schematic
 
 Once the neuron has a layout, `signoff sim` without `--schematic` simulates the netlist that Magic extracts from it.

@@ -493,7 +493,14 @@ As a falls, its slope at 4.2 V and 4.0 V is 7.31 and 6.66 V/us at -40 C, and 5.9
 The likely cause is the pfet MOS load MCP{k}, whose gate is a and whose source is VDD.
 It inverts once VDD - a passes its threshold, which falls with temperature, so near the top rail C_a is larger at 125 C, and the higher V_t puts more of each ramp there.
 The hand figure takes C_a as the mean of the rail value and the value at the earlier trip point from the op bench, at -40 C, so it cannot see this.
-An op of a1's capacitance against its voltage at both temperatures would give the hand figure what it lacks, and we have not run one.
+
+We therefore swept a1's capacitance against its voltage at both temperatures (the six devices on a, with the input of the starved inverter at 0 V for the rising ramp and at VDD for the falling one, summed as the op bench sums C_a, an ngspice DC sweep of the same kind as above).
+At 4.0 V it reads 42.9 fF on the rise and 38.3 fF on the fall at -40 C, and 49.1 and 44.4 fF at 125 C, while at 3.0 V it changes by less than 1 %.
+With Q_rise and Q_fall taken as the integrals of that capacitance from the rail to V_t, the hand figure becomes -2.3 % (ramps 859.2 and 875.4 ns, f 0.2177 and 0.2127 MHz).
+The sign is now right, but the figure is still 2.7 times short of the bench, so it misses the factor of 2 as well.
+The ramps of the waveforms grow by 9.9 % where the integrals grow by 1.9 %.
+Part of the difference is in the falling ramp near V_t at 125 C, whose slope at 4.0 V (4.79 V/us) lies 21 % under I_n over the swept capacitance (6.05 V/us), where at -40 C the two agree within 5 %.
+We have not found what slows it there.
 
 ### Checks of the benches
 

@@ -60,7 +60,9 @@ specification on the netlists that Magic extracts from the layouts.
 | `loop.sp`, `loop_post.py` | 1 loop gain, on `neuron_open` | `gain_180` |
 | `startup.sp`, `startup_post.py` | 1 startup | `swing_pct` |
 | `supply.sp` | 4 supply at 10 uA; the project's own supply_low at 1 uA and energy (stretch) | `idd_ua`, `idd_low_ua`, `energy_pj` |
-| `enable.sp` | the project's own enable rows | `out_low_max_pct`, `idle_na`, `start_periods`, `restart_pct`, `state_dev_pct` |
+| `vdd.sp` | stretch vdd_shift, at the ten 3.0 V corners | `shift_pct`, f at 3.0 and 3.6 V (I_in = 5 uA) |
+| `temp.sp`, `temp_post.py` | stretch temp_drift, at the ten cold corners | `drift_pct`, f at the 16 sweep points at -40 and 125 C |
+| `enable.sp` | the project's own enable rows | `out_low_max_pct`, `idle_na`, `start_periods`, `restart_pct`, `state_dev_pct`, `code_first_pct` |
 | `stage.sp`, `stage_post.py` | none: one stage's H, whose fifth power `python -m jujgen.analysis.stagecheck` compares with the loop figure | `gain5_180` |
 | `op.sp` | none: the bias point for `python -m jujgen.analysis.sizing` | small-signal values of stage 1 |
 | `mc.sp` (an op with EN low) | 5 ratio, 5 ratio_sigma (40 samples at the tt corners); the project's own code1_err and code15_err at all 20 corners | `unit_err_sq`, `unit_err_pct`, `code15_err_pct` |

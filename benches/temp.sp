@@ -5,6 +5,9 @@ temp: neuron frequency over the fi sweep at -40 C and at 125 C
 .param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
 
+* step and integration as in fi.sp
+.options method=gear
+
 * neuron and sources
 xdut vdd 0 iin vdd out neuron
 vdd vdd 0 {vdd}
@@ -34,7 +37,7 @@ foreach celsius -40 125
     let iamp = iua * 1e-6
     let tper = 1 / (kf * iua)
     let tstop = 16 * tper
-    let tmax = tper / 200
+    let tmax = tper / 400
     alter iin dc = $&iamp
     echo temp $celsius C point $&k: I_in $&iua uA
     tran $&tmax $&tstop 0 $&tmax

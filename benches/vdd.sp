@@ -8,6 +8,9 @@ vdd: neuron frequency at I_in = 5 uA, VDD at the corner's 3.0 V and at 3.6 V
 .param iin_ua = 5
 .csparam iin = {iin_ua}
 
+* step and integration as in fi.sp
+.options method=gear
+
 * neuron and sources
 xdut vdd 0 iin vdd out neuron
 vdd vdd 0 {vdd}
@@ -44,7 +47,7 @@ while j < 2
   let vmid = supply / 2
   let tper = supply / (kv * iin)
   let tstop = 16 * tper
-  let tmax = tper / 200
+  let tmax = tper / 400
   tran $&tmax $&tstop 0 $&tmax
 
   * rising crossings, counted on the samples

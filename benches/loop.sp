@@ -50,16 +50,17 @@ cout out 0 50f
 vhn iin 0 0
 vhp pbias 0 0
 
-* T reaches 1e15 at DC at 5.0 V and about 1e27 at 3.0 V (ss_3v0_cold).  LBIG
-* returns FBO to FBI and adds T / (w^2 LBIG CBIG) of the source's signal to
-* v(fbi).  T divides by v(fbi), so that part does not enter T, but it does
-* upset the solve.  LBIG is a short at DC whatever its value, and 1e40 H was
-* found by runs on the schematic, not derived.  With 1e16 H the sweep went
-* wrong at 8 of the 20 corners and with 1e20 H at 3 (the 20 uA sweep at
-* tt_5v0_cold, sf_5v0_cold and fs_5v0_cold).  1e24 to 1e48 H gave the same
-* figures at every corner to five digits (Theory of the neuron, "The loop
-* bench on the 15-inversion chain").
-lbig fbo fbi 1e40
+* With every gate of the stage starved, T reaches about 1e30 at DC at 5.0 V and
+* 3e31 at 3.0 V (0.5 uA).  LBIG returns FBO to FBI and adds T / (w^2 LBIG CBIG)
+* of the source's signal to v(fbi).  T divides by v(fbi), so that part does not
+* enter T, but it does upset the solve.  LBIG is a short at DC whatever its
+* value, and its size was found by runs on the schematic, not derived.  On the
+* stage before, 1e16 H went wrong at 8 of the 20 corners, 1e20 H at 3, and 1e24
+* to 1e48 H gave the same figures everywhere.  On the starved stage 1e40 H read
+* T = 1 over the whole 0.5 uA sweep at sf_5v0_cold, while 1e44 and 1e48 H gave
+* the same figures at all 20 corners to six digits (Theory of the neuron, "The
+* loop bench on the 15-inversion chain").
+lbig fbo fbi 1e44
 
 * 6.3e11 S at 1e-3 Hz against a few fF of gate load.  1e18 to 1e24 F broke
 * the solve at 3.0 V (v(fbi) read exactly 0).

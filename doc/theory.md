@@ -312,7 +312,11 @@ Attempt 3 on the schematic at all 20 corners (`signoff sim signoff/neuron.toml B
 A ring that runs with more than one edge reads far too fast at some currents and not at others.
 On attempt 1 at ss_5v0_cold the fi bench caught it twice over: 9 rising steps of 15 (row 2) and 98.4 % off the line (row 3).
 The enable bench at 10 uA did not: its restart row read 99.95 % there, because the second mode showed only at the low currents of the sweep (`signoff sim signoff/neuron.toml enable --schematic --corner ss_5v0_cold`, 2026-12-26).
-SIZINGLEAD
+Reviewer runs on attempt 1 found the same mode at ss_5v0_hot (13 rising steps, row 3 44.1 %, supply_low 7.52 uA), and at ss_5v0_cold an enable run at 1 uA (`enable --at iin_ua=1`) read a restart of 13.1 %, so the restart row does catch it at a current where it shows.
+The start-up row judges swing alone and passed at 101.3 % while OUT rose 135 times in its window.
+`python -m jujgen.analysis.sizing --corner ss_5v0_cold` on attempt 1 stopped with fi's exit status, because fi missed its rows, and printed its prediction alone.
+Against the fi figures of that run, simulation over prediction ("sim / shaper stage") reads 2.2 to 3.5 at 8 of the 11 points from 0.5 to 5.85 uA and 0.83 to 0.92 above 7 uA, where attempt 3 reads 0.78 to 0.81 at every point (tt_5v0_cold).
+So the ratio shows a second mode, but the script prints it only when fi meets its rows (open item `miss:sizing_missed_fi`).
 
 ## Bias point (op bench)
 

@@ -3,7 +3,11 @@ Review table
 
 The plan of the tile went through four reviews: the design review of the plan
 (R1 to R10), its second review (S1 to S3), the review of the revised neuron
-(N1 to N4) and the review of the rest of the release (P1 to P6). The table
+(N1 to N4) and the review of the rest of the release (P1 to P6). The neuron's
+starved stage then had two reviews of its own, one of the plan's lead with
+both sides of each shaper inverter starved (Q1 to Q6) and one of the stage that
+was adopted, starved on the nfet side only (V1 to V3). Both reviewers simulated
+the schematic with scratch decks that are not in this repository. The table
 gives each finding with the case that fails without its fix, its severity, the
 fix, and the test or run in this repository that covers it today. Where that
 part is not built yet, the last column says so and names the part that will
@@ -329,11 +333,13 @@ twice.
        and size out a second mode at ss_5v0_cold. The regenerative candidate
        is taken only under P6, and each attempt is estimated by hand before it
        counts.
-     - Not built yet. The supply-current study of a later issue will cover it,
-       with the rows ``supply_low`` and ``energy`` at 20 corners after
-       extraction and a table of the attempts in the theory notes. Today
-       ``benches/supply.sp`` judges only row 4, the mean supply current at
-       10 uA, on the stage whose shaper is not starved.
+     - ``benches/supply.sp`` judges ``supply_low`` at 1 uA and prints
+       ``energy`` at 10 uA at 20 corners on the extracted netlists in every
+       ``signoff run``. The theory notes ("Supply current") hold the four
+       attempts with their hand estimates and figures at six corners. The
+       lead, attempt 1, ran with several edges at ss_5v0_cold (Q2), and the
+       stage adopted, attempt 3, starves each shaper inverter on its nfet side
+       only. SUPPLY_AFTER
 
    * - P2
      - ``code_linearity`` in percent of reading fails where the neuron meets
@@ -403,12 +409,141 @@ twice.
        right-half-plane poles, a rising crossing taken only where the stage
        product confirms it, and that rule put to a review before it is built.
        Otherwise the stages have no local regeneration.
-     - No regenerative stage is adopted, so today's loop rule stands.
+     - No regenerative stage was adopted, so the loop rule stands.
        ``benches/loop_post.py`` refuses a rising crossing, and in
        ``tests/test_loop_post.py`` a phase led through 360 degrees by three
-       right-half-plane poles is not taken for the crossing. The loop bench
-       and the stage product at 20 corners on the stage that the supply-current
-       study adopts are not built yet.
+       right-half-plane poles is not taken for the crossing. On the adopted
+       stage the loop bench read a least figure of 4.46e19 over the 20 corners
+       (schematic, 2026-12-26) and runs at 20 corners in every ``signoff
+       run``. ``python -m jujgen.analysis.stagecheck`` on the schematic passed
+       at tt_3v0_cold, tt_5v0_cold, ss_3v0_cold, ff_5v0_hot and fs_3v0_hot,
+       all three currents within 2.4 % (2026-12-26).
+
+   * - Q1
+     - With both sides of each shaper inverter starved, the open chain's DC
+       gain turns positive at two 5.0 V corners.
+     - The loop bench on the plan's lead (schematic) refused two runs because
+       the phase at 1 mHz was 0 degrees: T(0) = +3.69e9 at ss_5v0_hot, 5 uA,
+       and +6.36e12 at sf_5v0_hot, 0.5 uA. The first shaper inverter was
+       non-inverting at the DC point (+0.74 at ss_5v0_hot), because the
+       impact-ionisation current of MFP (1.04 uA at about 3.1 V across it)
+       enters c from the n-well around the pfet starve device, and with MFP's
+       current fixed by that device it grows as a rises.
+     - high
+     - The adopted stage leaves the pfet side of both shaper inverters
+       unstarved, so MFP's current falls as a rises. A DC sweep of
+       neuron_stage on the adopted stage kept c1 monotonic and OUT crossing
+       VDD/2 once at ss_5v0_cold, ss_5v0_hot, sf_5v0_hot, sf_5v0_cold and
+       tt_5v0_cold at 0.5, 1, 5 and 20 uA (scratch deck, 2026-12-26).
+     - The loop bench at 20 corners in every ``signoff run``. The DC sweep is
+       not a bench of the repository.
+
+   * - Q2
+     - The plan's lead runs with more than one edge at more corners and starts
+       than the one first seen.
+     - On the schematic of the lead: fi at ss_5v0_hot read 13 rising steps and
+       row 3 at 44.1 %, with supply_low at 7.52 uA; at ss_5v0_cold the enable
+       bench at 1 uA read a restart of 13.1 %, and start-up passed at 101.3 %
+       while OUT rose 135 times.
+     - high
+     - Each shaper inverter is starved on its nfet side only, so its trip point
+       is set by the unstarved pfet and c leaves mid-rail at once (attempt 3 in
+       the theory notes, "Supply current").
+     - Rows 2, 3 and supply_low at 20 corners in every ``signoff run``.
+       ``signoff sim signoff/neuron.toml fi --schematic -j 2`` (2026-12-26) on
+       the adopted stage read 15 rising steps at all 20 corners.
+
+   * - Q3
+     - On the plan's lead a start from code 0, with EN and I_in rising
+       together, is slow.
+     - The first full swing of OUT came 1.76 periods after EN at 18.75 uA
+       (ss_3v0_cold, fs_3v0_cold), against 0.66 periods before the change,
+       because the pfet bias net also drove ten W 16 L 4 um gates and took
+       about 0.5 us to settle.
+     - medium
+     - The adopted stage has no pfet starve devices in its shapers, so the pfet
+       bias net carries the load it had before the change.
+     - The enable bench's code step (``enable_code``) returns EN and I_in
+       together at 20 / 15 uA and reads the first period. The start delay of
+       that case is not a row, and the tile's code bench (``todo:cell:tile``)
+       will judge it.
+
+   * - Q4
+     - The supply and enable benches' fixed windows are too short for a slower
+       ring.
+     - At 1 uA rising crossing 16 of the supply bench came at 109 of 120 us
+       (ff_5v0_hot) on the lead, and rise 5 of the enable bench at 79 % of its
+       8 predicted periods. The extracted ring ran 11 to 16 % slower than the
+       schematic before the change, which would void both runs.
+     - medium
+     - The supply runs stop at 30 predicted periods, the enable bench's period
+       run at 10 and its restart run at 7.
+     - Supply and enable at 20 corners on the extracted netlists in every
+       ``signoff run``. LAYOUT_Q4
+
+   * - Q5
+     - The new devices were not in the layout, and drawn as single devices they
+       would make the neuron too tall.
+     - The layout function's slot list had no entry for the new devices, so
+       they were left out and nothing reported it, and the stage rows were
+       sized from the tallest device (113.99 x 47.67 um against 29.67 um).
+     - medium
+     - The layout function raises on any device that it does not place, and
+       the shaper starve devices are units of the input diode's size.
+       LAYOUT_Q5_FIX
+     - LAYOUT_Q5_COVER
+
+   * - Q6
+     - The theory notes did not describe the new stage.
+     - "The circuit" had no entries for the new devices or parameters, and
+       gave a trip point of about 2.24 V, where the new one lies near 1 V at
+       5.0 V on the lead.
+     - low
+     - The device and parameter tables, "Supply current" and "Supply and
+       temperature" were written for the adopted stage.
+     - The theory notes.
+
+   * - V1
+     - After a code step through code 0 the slow nodes have drifted, so the
+       first period is short.
+     - EN and I_in fell together at 20 uA, stayed off for 20 us and returned
+       together at 20 / 15 uA (schematic, five phases). The slow nodes moved
+       by 1 to 3.5 V while EN was low, because IIN's charge still drained
+       through the starve units, and the first period read 89.6 % of the steady
+       one at ss_5v0_cold (90.0 % at sf_5v0_cold), against the tile's
+       ``code1_restart`` limit of 10 %.
+     - medium
+     - EN low resets each slow node to its forced level (MQN{k} or MQP{k},
+       W 0.42 L 0.5 um).
+     - The enable bench's code step puts the state that EN releases into
+       ``enable_rest`` and the first period into ``enable_code``. At
+       ss_5v0_cold without the resets they read 75.7 % of VDD and 94.1 %,
+       and with them 0.008 % and 102.8 % (schematic, 2026-12-26), so
+       ``enable_rest`` catches the drift and ``enable_code`` alone would not.
+       ``tests/test_neuron.py`` checks each reset's level.
+
+   * - V2
+     - The fi bench's step is too coarse for the starved shaper's fast nodes.
+     - At 0.5 uA with a max step of 1/200 period the period scattered by 2.31,
+       0.78 and 2.30 % (ss_3v0_cold, ss_3v0_hot, fs_3v0_cold) against 0.02 to
+       0.21 % at 1/1000, and gs1 reached 4.23 V on a 3.0 V supply.
+     - low
+     - fi, vdd and temp run at 1/400 period with gear integration, which read
+       f within 0.2 % of a run at 1/1000 and a scatter of 0.05 % at
+       ss_3v0_cold and 0.5 uA (1.9 % and 2.6 % with the old step).
+     - The fi bench at 20 corners in every ``signoff run``; the step study is
+       in the fi deck's comments.
+
+   * - V3
+     - The hold devices on the high stage outputs do nothing.
+     - With MHP1 and MHP3 deleted, n1 and n3 still sat at VDD with EN low at
+       20, 0.5 and 0 uA, and the supply with EN low was unchanged (5152.4,
+       161.9 and 19.0 nA at sf_5v0_hot), because the reset pulls c low and the
+       unstarved MGP holds n high.
+     - low
+     - Only the low stage outputs have a hold device (MHN{k}).
+     - ``tests/test_neuron.py`` (``test_en_holds_every_low_stage_output``) and
+       the enable rows at 20 corners.
 
 Runs inside the ranges
 ----------------------

@@ -188,7 +188,7 @@ def test_op_point_not_run_fails(tmp_path):
 def _fake_sim(fi_text):
     """signoff_sim stand-in: the captured op figures at every fi point, and fi_text as the
     fi run's values.csv (None: the run left none)."""
-    def run(config, bench, corner, out, at=None, schematic=True):
+    def run(config, bench, corner, out, at=None, schematic=True, missed=None):
         path = Path(out) / "spec" / "values.csv"
         path.parent.mkdir(parents=True, exist_ok=True)
         if bench == "op":
@@ -222,7 +222,7 @@ def test_main_fails_on_a_missing_figure_or_a_failed_run(monkeypatch, capsys, tmp
 
 
 def test_main_fails_on_a_missing_op_file(monkeypatch, capsys, tmp_path):
-    def run(config, bench, corner, out, at=None, schematic=True):
+    def run(config, bench, corner, out, at=None, schematic=True, missed=None):
         return Path(out) / "spec" / "values.csv"
     monkeypatch.setattr(sizing, "signoff_sim", run)
     assert sizing.main(["--corner", "tt_5v0_cold", "--out", str(tmp_path)]) == 1
@@ -235,6 +235,56 @@ def test_signoff_nonzero_exit_fails(monkeypatch):
     monkeypatch.setattr(sizing.subprocess, "run", lambda *a, **k: P())
     with pytest.raises(sizing.SimError, match="exited 1"):
         sizing.signoff_sim("signoff/analysis.toml", "op", "tt_5v0_cold", "build/x")
+
+
+def _exit_1(text, tmp_path, with_file=True):
+    class P:
+        returncode, stdout, stderr = 1, text, ""
+    if with_file:
+        (tmp_path / "spec").mkdir(parents=True)
+        (tmp_path / "spec" / "values.csv").write_text(HEAD)
+    return lambda *a, **k: P()
+
+
+MISSED = ("fi ss_5v0_cold: swing_min_pct=100.68, rising_steps=8\n"
+          "row swing, met on the schematic: 100.68 % of VDD (at least 90) at ss_5v0_cold\n"
+          "row rising, missed on the schematic: 8 steps (at least 15) at ss_5v0_cold\n"
+          "row linearity, missed on the schematic: 109.5 % (at most 10) at ss_5v0_cold\n")
+
+
+def test_missed_rows_alone_give_the_values(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing.subprocess, "run", _exit_1(MISSED, tmp_path))
+    missed = []
+    path = sizing.signoff_sim("c", "fi", "ss_5v0_cold", tmp_path, missed=missed)
+    assert path == tmp_path / "spec" / "values.csv" and missed == ["rising", "linearity"]
+
+
+@pytest.mark.parametrize("text, with_file, keep", [
+    (MISSED, True, False),                                                     # missed not asked for
+    (MISSED + "row loop_gain, not measured: 1 of 1 runs gave no value\n", True, True),
+    (MISSED.replace("rising_steps=8", "ngspice: Error: x"), True, True),
+    (MISSED, False, True),                                                     # no values file
+    ("fi ss_5v0_cold: swing_min_pct=100.68\n", True, True),                   # exit 1, nothing missed
+])
+def test_exit_1_is_an_error_unless_only_rows_missed(monkeypatch, tmp_path, text, with_file, keep):
+    monkeypatch.setattr(sizing.subprocess, "run", _exit_1(text, tmp_path, with_file))
+    with pytest.raises(sizing.SimError, match="exited 1"):
+        sizing.signoff_sim("c", "fi", "ss_5v0_cold", tmp_path, missed=[] if keep else None)
+
+
+def test_main_prints_the_ratios_when_fi_misses_a_row(monkeypatch, capsys, tmp_path):
+    fake = _fake_sim(HEAD + OTHER + rows("fi", FI_FIGS))
+
+    def run(config, bench, corner, out, at=None, schematic=True, missed=None):
+        path = fake(config, bench, corner, out, at, schematic)
+        if bench == "fi":
+            missed.append("rising")
+        return path
+    monkeypatch.setattr(sizing, "signoff_sim", run)
+    assert sizing.main(["--corner", "tt_5v0_cold", "--out", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "| 0.5 | 0.8831 | 0.8971 | 0.4 | 0.453 | 0.446 |" in captured.out
+    assert "fi missed its rows rising" in captured.err
 
 
 def test_signoff_sim_gives_its_values_file(monkeypatch):
@@ -306,7 +356,7 @@ def test_wiring_missing_file_fails(tmp_path):
 
 def _fake_extracted_sim(cells_text):
     """As _fake_sim, and the fi run leaves cells_text as the cells it simulated."""
-    def run(config, bench, corner, out, at=None, schematic=True):
+    def run(config, bench, corner, out, at=None, schematic=True, missed=None):
         assert schematic == (bench == "op")
         if bench == "fi":
             folder = Path(out) / "spec" / "fi" / corner

@@ -261,10 +261,13 @@ def wiring_table(sums):
 
 # running signoff sim
 
-def signoff_sim(config, bench, corner, out, at=None, schematic=True):
+def signoff_sim(config, bench, corner, out, at=None, schematic=True, missed=None):
     """Run `signoff sim CONFIG BENCH --schematic --corner C` (2 cores); return the path of
     the values.csv it leaves.  Without schematic the run drops --schematic and simulates the
-    extracted cells.  SimError with what signoff printed when it exits non-zero."""
+    extracted cells.  SimError with what signoff printed when it exits non-zero.
+
+    With a list as missed, an exit of 1 whose only cause is a row missed (every run gave
+    its figures) is no error: the missed rows go into the list and the path is returned."""
     cmd = ["signoff", "sim", str(config), bench] + (["--schematic"] if schematic else []) + [
            "--corner", corner, "-j", "2", "--out", str(out)]
     if at:
@@ -273,9 +276,16 @@ def signoff_sim(config, bench, corner, out, at=None, schematic=True):
         p = subprocess.run(cmd, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimError("signoff is not on PATH")
+    path = Path(out) / "spec" / "values.csv"
     if p.returncode != 0:
-        raise SimError(f"{' '.join(cmd)} exited {p.returncode}:\n{(p.stdout + p.stderr).strip()}")
-    return Path(out) / "spec" / "values.csv"
+        text = (p.stdout + p.stderr).strip()
+        rows = re.findall(r"^row (\S+), missed on", text, re.M)
+        only_missed = (missed is not None and p.returncode == 1 and rows and path.is_file()
+                       and not re.search(r"not measured|gave no value|Error", text))
+        if not only_missed:
+            raise SimError(f"{' '.join(cmd)} exited {p.returncode}:\n{text}")
+        missed.extend(rows)
+    return path
 
 
 def bench_runs(config, bench, corner, out, at=None, schematic=True):
@@ -400,8 +410,11 @@ def main(argv=None):
         kfs = min(s.f_shaper(n) / s.i_in for s in stages) / 1e12
         print(f"least predicted f / I_in: {kf:.4g} MHz/uA slow node, {kfs:.4g} MHz/uA shaper stage")
         print()
+        fi_missed = []
         try:
-            fi = bench_runs(a.config, "fi", a.corner, out / "fi", schematic=not a.extracted)
+            fi = values.bench_figures(values.read(signoff_sim(
+                a.config, "fi", a.corner, out / "fi", schematic=not a.extracted, missed=fi_missed)),
+                "fi", a.corner)
             f_sim = fi_frequencies(fi.get(None, {}), pts)
         except (SimError, values.ValuesError) as e:
             print(f_table(pts, stages, n, wired=wired))
@@ -422,6 +435,12 @@ def main(argv=None):
         if stopped:
             print("note: fi reads 0 MHz (the ring stopped) at I_in = "
                   + ", ".join("%.3g uA" % i for i in stopped), file=sys.stderr)
+
+        # A ring with more than one edge misses rows 2 and 3 and reads about 3 here.
+        if fi_missed:
+            print(f"jujgen.analysis.sizing: fi missed its rows {', '.join(fi_missed)}; "
+                  "the table above still compares its figures", file=sys.stderr)
+            return 1
     except (SimError, values.ValuesError, ValueError) as e:
         print(f"jujgen.analysis.sizing: {e}", file=sys.stderr)
         return 1

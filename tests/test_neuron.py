@@ -109,33 +109,48 @@ def test_shaper_starve_sides():
 def test_en_holds_every_low_stage_output(n):
     """With I_in = 0 the starved pull-down of the second inverter drives
     nothing, so EN low holds each low n{k} (and fb) by an nfet.  A high n{k}
-    is held by its own unstarved pfet, so it takes no hold device."""
+    is held by its own unstarved pfet, and its hold nfet is off for good."""
     dev = devices(neuron(n, drawn=False))
     for k in range(1, n + 1):
         y = "fb" if k == n else f"n{k}"
-        hold = dev.get(f"MHN{k}")
-        assert f"MHP{k}" not in dev
-        if reset_high(k, n):
-            assert hold is None
-            assert dev[f"MGP{k}"].s == "VDD"
-        else:
-            assert (hold.d, hold.g, hold.s) == (y, f"enb{k}", "VSS")
+        hold = dev[f"MHN{k}"]
+        assert f"MHP{k}" not in dev and dev[f"MGP{k}"].s == "VDD"
+        gate = "VSS" if reset_high(k, n) else f"enb{k}"
+        assert (hold.d, hold.g, hold.s) == (y, gate, "VSS")
 
 
 @pytest.mark.parametrize("n", [3, 5, 7])
 def test_en_resets_every_slow_node(n):
     """EN low drives each a{k} to the level that its forced input gives it, so
-    each reset agrees with the starved inverter and never fights it."""
+    each reset agrees with the starved inverter and never fights it.  The
+    other reset of a{k} is off for good."""
     dev = devices(neuron(n, drawn=False))
     for k in range(1, n + 1):
         before = n if k == 1 else k - 1
         a_high = not reset_high(before, n)
-        qn, qp = dev.get(f"MQN{k}"), dev.get(f"MQP{k}")
-        assert (qn is None) != (qp is None), f"stage {k} needs exactly one slow-node reset"
-        if a_high:
-            assert (qp.d, qp.g, qp.s) == (f"a{k}", "EN", "VDD")
-        else:
-            assert (qn.d, qn.g, qn.s) == (f"a{k}", f"enb{k}", "VSS")
+        qn, qp = dev[f"MQN{k}"], dev[f"MQP{k}"]
+        assert (qn.d, qn.g, qn.s) == (f"a{k}", "VSS" if a_high else f"enb{k}", "VSS")
+        assert (qp.d, qp.g, qp.s) == (f"a{k}", "EN" if a_high else "VDD", "VDD")
+
+
+def _enabled(net, k):
+    """A net as it is with EN high, the stage number taken out."""
+    net = {"EN": "VDD", f"enb{k}": "VSS", f"n{k - 1}": "in", f"n{k}": "out"}.get(net, net)
+    return net.replace(str(k), "k") if net[-1:].isdigit() else net
+
+
+def test_stages_are_one_circuit_with_en_high():
+    """With EN high every stage but the last (whose output is fb) is the same
+    circuit, apart from the reset of c, so one stage gives the DC point of all."""
+    dev = devices(neuron(5, drawn=False))
+    def stage(k):
+        out = set()
+        for d in dev.values():
+            if d.name[-1:] == str(k) and d.name[:-1].isalpha() and not d.name.startswith(("MR", "MB")):
+                nets = tuple(_enabled(x, k) for x in (d.d, d.g, d.s))
+                out.add((d.name[:-1], d.kind, d.w, d.l) + nets)
+        return out
+    assert stage(2) == stage(3) == stage(4)
 
 
 def test_stage_view_resets_like_ring_stages_1_and_2():

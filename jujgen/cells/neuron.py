@@ -90,20 +90,21 @@ def _stage(c, k, a_in, y, pb, high, p, a_high):
 
     # With I_in = 0 the starved pull-down of the second inverter drives
     # nothing, so EN holds a low y and the buffer's input never floats.  A
-    # high y needs no hold: its pfet is not starved.
-    if p["hold"] is not None and not high:
+    # high y is held by its own unstarved pfet, and its hold device is off
+    # for good, so that every stage loads y alike while EN is high.
+    if p["hold"] is not None:
         hwn, _, hl = p["hold"]
-        c.add(f"MHN{k}", "nfet", hwn, hl, y, enb, "VSS", "VSS")
+        c.add(f"MHN{k}", "nfet", hwn, hl, y, "VSS" if high else enb, "VSS", "VSS")
 
     # When I_in stops, IIN's charge still flows through the starve units for
     # a while and moves the idle slow nodes by volts, so EN low also resets
-    # a{k} to the forced pattern's level and the next start sees rails.
+    # a{k} to the forced pattern's level.  Each a{k} has both resets, the
+    # unused one off for good: a lone nfet or pfet leaked differently into
+    # the slow node at ff_5v0_hot and made the stages differ.
     if p["slow_reset"] is not None:
         qwn, qwp, ql = p["slow_reset"]
-        if a_high:
-            c.add(f"MQP{k}", "pfet", qwp, ql, f"a{k}", "EN", "VDD", "VDD")
-        else:
-            c.add(f"MQN{k}", "nfet", qwn, ql, f"a{k}", enb, "VSS", "VSS")
+        c.add(f"MQN{k}", "nfet", qwn, ql, f"a{k}", "VSS" if a_high else enb, "VSS", "VSS")
+        c.add(f"MQP{k}", "pfet", qwp, ql, f"a{k}", "EN" if a_high else "VDD", "VDD", "VDD")
 
 
 def _params(kw):

@@ -20,6 +20,8 @@ No gate then conducts, whatever the slow nodes hold, and when EN rises stage N l
 With I_in = 0 the starve units of the second shaper inverters carry nothing, so a low n{k} or fb would float and the unstarved buffer could sit at mid-rail.
 An nfet on enb{k} (MHN{k}) therefore holds each low n{k} while EN is low; a high n{k} is held by its own unstarved pfet.
 EN low also resets each slow node a{k} to the level that its forced input gives it (MQN{k} or MQP{k}).
+Every stage carries the same hold and reset devices, and those that its forced pattern does not use have their gates on the rail that keeps them off.
+With one reset device a node, the nfets and pfets leaked differently into the slow nodes at ff_5v0_hot, so the stages differed while EN was high, and the stage product missed the loop figure by 37 times at 0.5 uA (`python -m jujgen.analysis.stagecheck --corner ff_5v0_hot`, 2026-12-26); with both devices on every node the two agree within 5.3 %.
 When I_in stops, the charge on IIN still drains through the starve units for a while and moved the idle slow nodes by up to 3.5 V, so without the resets the first period after EN rose again read 89.6 % of the steady one (see the review table, V1).
 Every stage has both a foot and a head, so the stages are the same circuit while EN is high (only the reset device, then off, differs), and one stage gives the DC point of all of them.
 Each stage inverts EN for itself, because one enb net shared by all stages carried the late stages' signal back to stage 1 in the open chain of the loop bench (see "The loop bench on the 15-inversion chain").
@@ -39,8 +41,8 @@ Each stage inverts EN for itself, because one enb net shared by all stages carri
 | MRN{k} or MRP{k} | nfet or pfet | c{k} | enb{k} or EN | VSS or VDD | 0.42 / 0.5 | reset of c{k} |
 | MGN{k}, MGP{k} | nfet, pfet | n{k} | c{k} | gs{k}, VDD | 1, 2 / 0.5 | second shaper inverter |
 | MGSN{k} | nfet | gs{k} | IIN | VSS | 2 / 4 | its starve unit |
-| MHN{k} | nfet | n{k} | enb{k} | VSS | 0.42 / 0.5 | holds a low n{k} while EN is low (stages 2, 4 and 5) |
-| MQN{k} or MQP{k} | nfet or pfet | a{k} | enb{k} or EN | VSS or VDD | 0.42 / 0.5 | resets a{k} while EN is low |
+| MHN{k} | nfet | n{k} | enb{k} or VSS | VSS | 0.42 / 0.5 | holds a low n{k} while EN is low (stages 2, 4 and 5), off for good in the others |
+| MQN{k}, MQP{k} | nfet, pfet | a{k} | enb{k} or VSS, EN or VDD | VSS, VDD | 0.42 / 0.5 | one resets a{k} while EN is low, the other is off for good |
 | MBN1, MBP1 | nfet, pfet | b1 | fb | VSS, VDD | 0.42, 0.84 / 2 | buffer stage 1 |
 | MBN2, MBP2 | nfet, pfet | OUT | b1 | VSS, VDD | 2, 4 / 0.5 | buffer stage 2 |
 

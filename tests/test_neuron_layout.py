@@ -56,8 +56,8 @@ def test_counts_and_end_dummies(n):
 
 def test_five_stage_rows():
     rows = bias_rows(5, 4)
-    assert rows["nfet"] == ["D", "A", "S1", "F1", "G1", "S2", "F2", "G2", "A", "S3", "F3", "M", "G3",
-                            "A", "S4", "F4", "G4", "S5", "F5", "G5", "A", "D"]
+    assert rows["nfet"] == ["D", "A", "F1", "S1", "G1", "F2", "S2", "G2", "A", "F3", "S3", "M", "G3",
+                            "A", "F4", "S4", "G4", "F5", "S5", "G5", "A", "D"]
     assert rows["pfet"] == ["D", "D", "S1", "S2", "D", "S3", "P", "D", "S4", "S5", "D", "D"]
 
 
@@ -79,10 +79,12 @@ def test_starve_units_under_their_stage(n):
 
 @pytest.mark.parametrize("n", [3, 5, 7])
 def test_units_of_a_stage_in_order(n):
-    """S, F and G from left to right, so each drain runs up towards its own device."""
+    """F, S and G from left to right: G lies under the second shaper inverter
+    at the column's right end, and S between the others keeps the starve
+    sources' centroid near the diode's."""
     row = core(bias_rows(n, n - 1), "nfet", n)
     for k in range(1, n + 1):
-        assert [x[0] for x in row if x[1:] == str(k)] == ["S", "F", "G"]
+        assert [x[0] for x in row if x[1:] == str(k)] == ["F", "S", "G"]
 
 
 @pytest.mark.parametrize("n", [3, 5, 7])
@@ -108,11 +110,14 @@ def test_input_diode_common_centroid(n):
 
 
 @pytest.mark.parametrize("n", [3, 5, 7])
-def test_starve_units_near_the_centre(n):
-    """Every stage's starve units together sit within a slot of the diode's centroid."""
+def test_starve_sources_near_the_centre(n):
+    """The starve sources, which set f, lie within 0.2 slot of the diode's
+    centroid, and all starve units together within 0.1 slot."""
     row = bias_rows(n, n - 1)["nfet"]
-    places = [j for j, x in enumerate(row) if x[0] in "SFG"]
-    assert abs(sum(places) / len(places) - (len(row) - 1) / 2) < 1.0
+    centre = (len(row) - 1) / 2
+    for labels, bound in (("S", 0.2), ("SFG", 0.1)):
+        places = [j for j, x in enumerate(row) if x[0] in labels]
+        assert abs(sum(places) / len(places) - centre) < bound, labels
 
 
 @pytest.mark.parametrize("n,units", [(5, 6), (4, 4), (3, 5), (2, 4)])

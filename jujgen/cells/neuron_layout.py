@@ -26,9 +26,10 @@ SLOTS = (("MN", "MP", False), ("MQN", "MQP", True), ("MCN", "MCP", False),
          ("MEIN", "MEIP", False), ("MEN", "MEP", False), ("MFN", "MFP", False),
          ("MRN", "MRP", True), ("MGN", "MGP", False), ("MHN", None, True))
 
-# starve units of a stage in the bias matrices: label, device prefix
-UNITS = {"nfet": (("S", "MNS"), ("F", "MFSN"), ("G", "MGSN")),
-         "pfet": (("S", "MPS"), ("F", "MFSP"), ("G", "MGSP"))}
+# starve units of a stage in the bias matrices, left to right: label, device
+# prefix.  The starve source in the middle keeps its centroid near the diode's.
+UNITS = {"nfet": (("F", "MFSN"), ("S", "MNS"), ("G", "MGSN")),
+         "pfet": (("F", "MFSP"), ("S", "MPS"), ("G", "MGSP"))}
 
 # nets that stay inside their own stage's column
 LOCAL = ("ns", "ps", "a", "f", "h", "enb", "c", "fs", "gs", "hs", "gd")
@@ -57,7 +58,7 @@ def bias_rows(n, units_in, per_stage=None):
     dummy included).
 
     per_stage gives one stage's starve units in each row, left to right
-    (default nfet S F G, pfet S): S{k} is stage k's starve source, F{k} and
+    (default nfet F S G, pfet S): S{k} is stage k's starve source, F{k} and
     G{k} the starve units of its two shaper inverters.  A is a unit of the
     input diode, M the nfet of the pfet bias branch, P the pfet diode and D a
     dummy.  A column holds one slot more than its stage has units, and stage
@@ -66,7 +67,7 @@ def bias_rows(n, units_in, per_stage=None):
     the ends inwards; where they do not fit, both ends of the nfet row grow."""
     if int(units_in) != units_in or units_in < 1:
         raise ValueError(f"the input diode has {units_in} units: a whole number >= 1 of starve units")
-    per_stage = per_stage or {"nfet": ("S", "F", "G"), "pfet": ("S",)}
+    per_stage = per_stage or {"nfet": ("F", "S", "G"), "pfet": ("S",)}
     rows = {"slots": {}, "lead": {}}
     for kind, odd in (("nfet", "M"), ("pfet", "P")):
         labels = per_stage[kind]

@@ -244,11 +244,11 @@ twice.
        the extracted netlist and fails on any.
      - ``neuron_open`` is cut at stage 5's output, so FBO holds stage 5 and
        the buffer, and the long return wire is FBI. Each stage has its own
-       column, 18.66 um wide. ``python -m jujgen.checks.coupling`` counts the
+       column, 22.22 um wide. ``python -m jujgen.checks.coupling`` counts the
        late-to-early couplings in the extracted netlist (``make
        check-coupling``, in CI, and ``tests/test_coupling.py``). Built. The
        count is zero on the extracted ``neuron_open`` (``make check-coupling``,
-       2026-12-25, with 313 coupling capacitors read and 103 between signal
+       2026-12-26, with 411 coupling capacitors read and 163 between signal
        nets judged).
 
    * - N2
@@ -386,8 +386,11 @@ twice.
        final.
      - Not built yet. The tile's area, the LVS figure ``tile.area_um2`` of row
        6, comes with the tile (``todo:cell:tile``, and row 6 is open as
-       ``neuron:spec:area``). ``python -m jujgen.build`` (2026-12-25) draws the
-       neuron at 113.99 x 29.67 um and the synapse at 109.98 x 65.47 um.
+       ``neuron:spec:area``). ``python -m jujgen.build`` (2026-12-26) draws the
+       neuron, with the shaper's starve units, holds and slow-node resets
+       placed, at 133.57 x 29.67 um and the synapse at 109.98 x 65.47 um.
+       The neuron above the synapse is then about 12700 um2 before any logic,
+       over the target of 12000 um2.
 
    * - P6
      - The supply-current candidate with a feedback capacitor in each stage

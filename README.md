@@ -44,9 +44,9 @@ read from its geometry, so LVS compares two independent things.
 | `mos_nfet`, `mos_pfet` | one device (W 4 um, L 1 um, 2 fingers) in its rings, to check the device drawing on its own | VSS G D S; VDD VSS G D S |
 | `mirror` | ratioed nfet mirror 1:4, unit W 2 um L 4 um, common centroid with shorted dummies, p+ ring | VSS IREF IOUT |
 | `array` | a matrix of one device kind and size from a pattern of labels, shorted dummies, in its rings, met1 port pads outside the p+ ring; built as a 4 x 4 pfet common centroid of A and B, W 2 um L 8 um, 12 dummies on the perimeter (43.2 x 29.1 um) | VDD VSS G DA DB |
-| `neuron` | current-starved ring oscillator, 5 stages of a starved inverter and a two-inverter shaper, EN gating, two-inverter buffer; bias matrices with dummies, p+ ring and n-well ring (114.0 x 29.7 um) | VDD VSS IIN EN OUT |
-| `neuron_open` | the neuron with its feedback net `fb` cut at stage 5's output, for the loop bench; same placement and routes | VDD VSS IIN EN PBIAS FBI OUT FBO |
-| `neuron_stage` | one neuron stage with the bias branch, loaded by a copy of the next stage, for the stage and seed benches; drawn by the neuron's layout function | VDD VSS IIN EN PBIAS IN OUT |
+| `neuron` | current-starved ring oscillator, 5 stages of a starved inverter and a two-inverter shaper, EN gating, two-inverter buffer; bias matrices with dummies, p+ ring and n-well ring (133.6 x 29.7 um) | VDD VSS IIN EN OUT |
+| `neuron_open` | the neuron with its feedback net `fb` cut at stage 5's output, for the loop bench; same placement and routes (133.6 x 29.7 um) | VDD VSS IIN EN PBIAS FBI OUT FBO |
+| `neuron_stage` | one neuron stage with the bias branch, loaded by a copy of the next stage, for the stage and seed benches; drawn by the neuron's layout function (83.6 x 27.7 um) | VDD VSS IIN EN PBIAS IN OUT |
 | `synapse` | 4-bit binary-weighted pfet mirror: 16 units W 2 um L 8 um in a 4 x 10 common-centroid matrix drawn by `array`, a self-cascode and a switch per bit, an inverter per bit, rings (110.0 x 65.5 um) | VDD VSS IREF B0 B1 B2 B3 IOUT |
 
 ## Benches

@@ -78,34 +78,69 @@ The block has four rows, from the bottom up:
 
 | row | devices | in |
 |---|---|---|
-| nfet bias matrix | the input diode (four units of 2/4 um), the five nfet starve sources, MNM, end dummies | the p+ ring |
-| nfet stage row | each stage's nfets, the buffer's nfets | the p+ ring |
-| pfet stage row | each stage's pfets, the buffer's pfets | the n-well ring |
+| nfet bias matrix | the input diode (four units of 2/4 um), the five nfet starve sources, the ten starve units of the shaper inverters, MNM, end dummies | the p+ ring |
+| nfet stage row | each stage's other nfets, the buffer's nfets | the p+ ring |
+| pfet stage row | each stage's other pfets, the buffer's pfets | the n-well ring |
 | pfet bias matrix | the pfet diode MPD, the five pfet starve sources, dummies | the n-well ring |
 
-Each stage has a column of its own, 18.66 um wide, and its nfets and pfets sit in the same slots of the two stage rows, so a net that joins an nfet to its pfet runs straight up on met2.
-From left to right a column holds the starved inverter, the MOS loads, the EN inverter, the foot or head, the gated shaper inverter, the reset device and the second shaper inverter.
-Series devices face each other (the reset device is mirrored), so f, h and c join by short straps.
+Each stage has a column of its own, 22.22 um wide, and its nfets and pfets sit in the same slots of the two stage rows, so a net that joins an nfet to its pfet runs straight up on met2.
+From left to right a column holds these slots:
+
+| slot | nfet row | pfet row | mirrored |
+|---|---|---|---|
+| starved inverter | MN{k} | MP{k} | no |
+| slow-node reset | MQN{k} (stages 2 and 4) | MQP{k} (stages 1, 3 and 5) | yes |
+| MOS loads | MCN{k} | MCP{k} | no |
+| EN inverter | MEIN{k} | MEIP{k} | no |
+| foot and head | MEN{k} | MEP{k} | no |
+| gated shaper inverter | MFN{k} | MFP{k} | no |
+| reset of c | MRN{k} (stages 1 and 3) | MRP{k} (stages 2, 4 and 5) | yes |
+| second shaper inverter | MGN{k} | MGP{k} | no |
+| hold | MHN{k} (stages 2, 4 and 5) | empty | yes |
+
+A device's drain is on its right unless the slot is mirrored.
+Series devices therefore face each other, so f, h and c join by short straps, and the slow-node reset and the hold face the drains they pull (a{k} of the starved inverter, n{k} of the second shaper inverter).
+The stage numbers in the table are those of the five-stage ring, and `neuron_stage` holds stages 1 and 2.
 The buffer lies right of stage 5.
 
-The bias matrices have two slots under each stage column, and stage k's starve sources lie under column k, so that their drain nets (ns{k}, ps{k}) stay inside their own stage.
-The four input-diode units take the free slots in symmetric pairs from the ends inwards (nfet row `D A S1 S2 A S3 M A S4 S5 A D`), so their centroid is the row's centre, and the starve sources' centroid is 0.1 slot from it.
-The pfet row is `D D S1 S2 D S3 P D S4 S5 D D`, with dummies in the free slots.
-All units of a row have the same size and orientation.
+The nfet bias matrix has four slots under each stage column, and the pfet bias matrix two, at a pitch of 5.555 um and 11.11 um.
+Stage k's units lie under column k, so that their drain nets (ns{k}, fs{k}, gs{k} and ps{k}) stay inside their own stage.
+In the nfet row they are, from left to right, F{k} (MFSN{k}, the first shaper inverter's starve unit), S{k} (MNS{k}) and G{k} (MGSN{k}), and the column's fourth slot is left free.
+Left of the middle column the free slot is the left one in odd columns and the right one in even columns.
+Right of the middle it is the mirror image, and in the middle column it is a slot next to the centre.
+MNM takes the free slot nearest the row's centre, and the four input-diode units take the others from the ends inwards:
+
+    nfet row  D A F1 S1 G1 F2 S2 G2 A F3 S3 M G3 A F4 S4 G4 F5 S5 G5 A D
+    pfet row  D D S1 S2 D S3 P D S4 S5 D D
+
+The diode's centroid is the row's centre.
+The starve sources' centroid is 0.1 slot from it, and that of all fifteen starve units 0.03 slot, because each column keeps its starve source in the middle of its three units.
+Where the diode does not fit into the free slots (in `neuron_stage`, for example), both ends of the nfet row grow by the same number of slots.
+The pfet row keeps MPD in the middle and dummies in the free slots.
+All units of a row have the same size and orientation, and the layout function raises on a bias device that is not the row's unit (`shaper_starve` with another W or L, say).
+It also raises on any device of the circuit that it does not place, so a device added to the stage cannot go missing until LVS.
 
 A p+ tap ring on VSS surrounds the block, and a met1 VSS rail under the nfet stage row joins its two sides.
 An n+ tap ring on VDD in an n-well surrounds both pfet rows, 1.09 um inside the p+ ring (Magic's diff/tap.20).
 Every device lies within 15 um of a tap of its ring, so no inner taps are needed.
 
-The router takes each stage's own nets inside that stage's column, and n{k} from stage k's column to the starved inverter of stage k+1 only.
+The router takes each stage's own nets inside that stage's column, and n{k} from stage k's column to the starved inverter of stage k+1 only (3.98 um into the next column).
 The buffer's nets stay right of stage 5.
-So stages two or more apart are at least one column (18.66 um) apart, and the buffer and OUT are more than one column from stage 4, well over Magic's 8 um coupling halo.
+Stages two or more apart are therefore at least 18.24 um apart, and the buffer and OUT are more than one column from stage 4, well over Magic's 8 um coupling halo.
 EN, IIN, the pfet bias net and the return wire cross the block, and are shared or held in the loop bench.
+With the wider columns Magic extracts no capacitor between the slow nodes of neighbouring stages, in `neuron_open` or in `neuron_stage` (`signoff extract signoff/neuron.toml CELL`, 2026-12-26).
 
 The return wire runs from a stub beside stage 5's output to stage 1's input.
 In `neuron_open` the stub is the port FBI and its neighbour, 0.5 um away, is FBO (stage 5's output and the buffer's input).
 In `neuron` a met1 bridge joins the two stubs into fb.
 `python -m jujgen.checks.coupling` reads the extracted `neuron_open` and fails on any coupling between nets of stages two or more apart, or between the buffer or OUT and stages 1 to 4 (`make check-coupling`, run in CI).
+
+`python -m jujgen.build` (2026-12-26) draws the cells at these sizes, ring included:
+
+| cell | size (um) |
+|---|---|
+| `neuron`, `neuron_open` | 133.57 x 29.67 |
+| `neuron_stage` | 83.58 x 27.67 |
 
 ## The ring as a feedback loop (small swing)
 
@@ -633,3 +668,5 @@ Magic then extracted no capacitor between neighbouring slow nodes, and DRC and L
 With `python -m jujgen.analysis.stagecheck --extracted --corner tt_3v0_cold tt_5v0_cold` (2026-12-25) the gains agreed within 8 %, but the stage product's frequency came 11 to 15 % below the loop's at both corners, so tt_5v0_cold, which passed before, failed as well.
 We kept the committed layout, and took over only the router's via check (the committed cells are unchanged by it).
 Not run: ff_3v0_cold, fs_3v0_cold, the 5.0 V corners other than tt_5v0_cold, and a stage bench with more stages after its load.
+All runs of this section were made on the layout before the shaper's starve units, the holds and the slow-node resets were placed.
+The present layout, with its wider columns, has no capacitor between neighbouring slow nodes (see "The layout"), and `stagecheck --extracted` has not been run on it.

@@ -67,12 +67,12 @@ end
 destroy all
 
 * period with EN high
-* This run stops at 10 predicted periods.  A ring slower than about 2 predicted
-* periods misses rising edge 5 and voids the run.  On the starved stage rising
-* edge 5 came at 6.4 predicted periods (ff_5v0_hot, schematic), and extraction
-* slows the ring by up to a sixth.
+* This run stops at 12 predicted periods.  A ring slower than about 2.4
+* predicted periods misses rising edge 5 and voids the run.  The extracted
+* starved ring ran at 0.62 of the prediction (fs_5v0_hot, 10 uA), where rising
+* edge 5 comes near 8.5 predicted periods.
 alter @ven[pwl] = [ 0 $&vdd_v ]
-let tstop = 10 * tpred
+let tstop = 12 * tpred
 tran $&tmax $&tstop 0 $&tmax
 meas tran rise2 when v(out)=$&vmid rise=2
 meas tran rise3 when v(out)=$&vmid rise=3
@@ -146,7 +146,7 @@ destroy all
 alter @iin[pwl] = [ 0 $&iin_a ]
 let trise = 10e-9
 let trise_end = trise + edge
-let tstop = trise + 7 * tpred
+let tstop = trise + 10 * tpred
 alter @ven[pwl] = [ 0 0 $&trise 0 $&trise_end $&vdd_v ]
 tran $&tmax $&tstop 0 $&tmax
 meas tran swing_high when v(out)=$&vhigh rise=1 td=$&trise
@@ -176,7 +176,7 @@ while phase < 5
   let tfall_end = tfall + edge
   let ton = tfall_end + 20e-6
   let ton_end = ton + edge
-  let tstop = ton + 10 * tpred_lo
+  let tstop = ton + 14 * tpred_lo
   alter @iin[pwl] = [ 0 $&icode_hi $&tfall $&icode_hi $&tfall_end 0 $&ton 0 $&ton_end $&icode_lo ]
   alter @ven[pwl] = [ 0 $&vdd_v $&tfall $&vdd_v $&tfall_end 0 $&ton 0 $&ton_end $&vdd_v ]
   tran $&tmax_code $&tstop 0 $&tmax_code

@@ -27,15 +27,15 @@ let idd1 = 0
 
 * 10 uA: row 4 and the energy a period
 * The run stops at 30 predicted periods with a step of 1/200 of one.  The mean is
-* taken over 8 whole periods from rising crossing 8; fewer than 16 crossings void
-* the run.  Crossing 16 came at 23 predicted periods on the starved stage
-* (ff_5v0_hot, 1 uA, schematic), and extraction slows the ring by up to a sixth.
+* taken over 8 whole periods from rising crossing 4; fewer than 12 crossings void
+* the run.  The extracted starved ring ran at 0.62 of the prediction (fs_5v0_hot,
+* 10 uA), so crossing 12 comes near 20 predicted periods there.
 let tper = vdd_v / (kv * 10)
 let tstop = 30 * tper
 let tmax = tper / 200
 tran $&tmax $&tstop 0 $&tmax
-meas tran t1 when v(out)=$&vmid rise=8
-meas tran t2 when v(out)=$&vmid rise=16
+meas tran t1 when v(out)=$&vmid rise=4
+meas tran t2 when v(out)=$&vmid rise=12
 meas tran iavg avg i(vdd) from=t1 to=t2
 let idd_ua = -iavg * 1e6
 let energy_pj = -iavg * vdd_v * (t2 - t1) / 8 * 1e12
@@ -49,8 +49,8 @@ let tper = vdd_v / kv
 let tstop = 30 * tper
 let tmax = tper / 200
 tran $&tmax $&tstop 0 $&tmax
-meas tran t1 when v(out)=$&vmid rise=8
-meas tran t2 when v(out)=$&vmid rise=16
+meas tran t1 when v(out)=$&vmid rise=4
+meas tran t2 when v(out)=$&vmid rise=12
 meas tran iavg avg i(vdd) from=t1 to=t2
 let idd_low_ua = -iavg * 1e6
 let const.idd1 = idd_low_ua

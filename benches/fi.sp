@@ -3,11 +3,12 @@ fi: neuron frequency against input current
 * predicted frequency
 * kf is the predicted f / I_in in Hz per uA.  The large-swing delay of a stage is
 * C V / I (Lecture 26 notes: limited-swing and ring oscillators, "Large-swing Ring
-* Osc."), so f / I_in falls as 1 / VDD and we write kf = kv / VDD.  The lowest f / I_in
-* on the schematic is 0.257 MHz/uA at 3.0 V (ss_3v0_hot, 20 uA) and 0.155 MHz/uA at
-* 5.0 V (fs_5v0_cold, 1.71 uA), from signoff sim signoff/neuron.toml fi --schematic at
-* the 20 corners on 2026-12-25.  kv = 1.0 MHz V/uA predicts 0.33 and 0.2 MHz/uA there.
-.param kv_hz_v_per_ua = 1.0e6
+* Osc."), so f / I_in falls as 1 / VDD and we write kf = kv / VDD.  On the starved
+* stage f VDD / I_in is 0.74 to 0.93 MHz V/uA on the schematic (signoff sim
+* signoff/neuron.toml fi --schematic at the 20 corners, 2026-12-26), lowest at
+* ff_3v0_hot, 20 uA, and the extracted ring ran at 0.62 at fs_5v0_hot, 10 uA.
+* kv = 0.8 MHz V/uA keeps 8 rising crossings inside the window down to 0.45.
+.param kv_hz_v_per_ua = 0.8e6
 .param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
 .options method=gear

@@ -1,7 +1,7 @@
 temp: neuron frequency over the fi sweep at -40 C and at 125 C
 
 * predicted frequency, as in fi.sp
-.param kv_hz_v_per_ua = 1.0e6
+.param kv_hz_v_per_ua = 0.8e6
 .param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
 

@@ -1,7 +1,7 @@
 vdd: neuron frequency at I_in = 5 uA, VDD at the corner's 3.0 V and at 3.6 V
 
 * predicted frequency, as in fi.sp
-.param kv_hz_v_per_ua = 1.0e6
+.param kv_hz_v_per_ua = 0.8e6
 .csparam kv = {kv_hz_v_per_ua}
 .csparam vdd_low = {vdd}
 .csparam vdd_high = 3.6

@@ -233,6 +233,11 @@ The second shaper inverter (W/L 1/0.5 and 2/0.5) and the next stage's input edge
 We estimate each at a few tenths of a nanosecond (about 12 fF on n, driven by the 1/0.5 nfet or the 2/0.5 pfet), against ramps of 14 ns and more; this was not simulated on its own.
 C_a,top and C_a,bottom are read on the seed stage with its input held at a rail, while in the ring the input has just switched to the other rail; only the inverter's drain capacitance (about 2 fF) differs between the two.
 
+The formulas above were written for the stage before its shaper inverters were starved, and the tables of "Bias point" and "Prediction against simulation" below were run on that stage (2026-12-25).
+On the starved stage the first shaper inverter trips where its unstarved pfet passes the starve unit's current, near VDD - V_SG,p, so V_trip moves a little with I_in (3.91 V at 0.5 uA to 3.46 V at 20 uA at tt_5v0_cold).
+The second shaper inverter is no longer fast in both directions, because n now falls at the starve unit's current, and that edge is the largest part of the shaper's time ("Supply and temperature", "What the waveforms show").
+`sizing` does not model it, so on the starved stage "sim / shaper stage" reads 0.78 to 0.81 at tt_5v0_cold (`python -m jujgen.analysis.sizing --corner tt_5v0_cold`, 2026-12-26, before the slow-node resets), under the 0.8 to 1.25 that the earlier stage met.
+
 ## Supply current
 
 A sensor node pays for every microampere, so the neuron's supply current should follow I_in.
@@ -329,20 +334,24 @@ Its second mode at ss_5v0_cold is the dead zone described above, and it also rai
 Attempts 2 and 3 met every row at the six corners.
 We adopted attempt 3: at 10 uA it draws 40 % less than attempt 2, its starve units are the input diode's own unit, and the layout needs no wide device.
 
-Attempt 3 on the schematic at all 20 corners (`signoff sim signoff/neuron.toml BENCH --schematic -j 2`, 2026-12-26):
+The adopted stage is attempt 3 with the EN-low holds and slow-node resets that the review asked for (review table, V1 and V3), on every stage alike.
+On the schematic at all 20 corners (`signoff sim signoff/neuron.toml BENCH --schematic -j 2`, 2026-12-26, benches at the fi step of 1/400 period with gear integration):
 
 | row | worst | corner |
 |---|---|---|
-| swing | 100.4 % of VDD | ff_5v0_cold |
+| swing | 100.0 % of VDD | ss_5v0_hot |
 | rising | 15 steps at every corner | |
-| linearity (row 3) | 5.15 % | sf_5v0_hot |
-| supply (row 4) | 12.0 uA | ss_5v0_cold |
-| supply_low | 2.65 uA | fs_5v0_hot |
-| energy | 7.7 to 37.7 pJ | |
-| startup | 100.4 % of VDD | tt_5v0_cold |
-| loop_gain | 4.5e19 | fs_5v0_hot |
-| enable_restart | 99.4 % | tt_3v0_cold |
-| enable_idle | 19.2 nA | sf_5v0_hot |
+| linearity (row 3) | 5.25 % | ff_5v0_hot |
+| supply (row 4) | 12.0 uA | ff_5v0_hot |
+| supply_low | 3.05 uA | ff_5v0_hot |
+| energy | 7.75 to 38.5 pJ | |
+| startup | 100.4 % of VDD | sf_5v0_cold |
+| loop_gain | 4.44e19 | fs_5v0_hot |
+| enable_restart | 99.8 to 100.6 % | |
+| enable_code | 97.7 to 102.3 % | |
+| enable_idle | 36.8 nA | sf_5v0_hot |
+
+The figures after extraction are in "Extracted against schematic".
 
 ### Watching for a second mode
 
@@ -351,9 +360,10 @@ On attempt 1 at ss_5v0_cold the fi bench caught it twice over: 9 rising steps of
 The enable bench at 10 uA did not: its restart row read 99.95 % there, because the second mode showed only at the low currents of the sweep (`signoff sim signoff/neuron.toml enable --schematic --corner ss_5v0_cold`, 2026-12-26).
 Reviewer runs on attempt 1 found the same mode at ss_5v0_hot (13 rising steps, row 3 44.1 %, supply_low 7.52 uA), and at ss_5v0_cold an enable run at 1 uA (`enable --at iin_ua=1`) read a restart of 13.1 %, so the restart row does catch it at a current where it shows.
 The start-up row judges swing alone and passed at 101.3 % while OUT rose 135 times in its window.
-`python -m jujgen.analysis.sizing --corner ss_5v0_cold` on attempt 1 stopped with fi's exit status, because fi missed its rows, and printed its prediction alone.
-Against the fi figures of that run, simulation over prediction ("sim / shaper stage") reads 2.2 to 3.5 at 8 of the 11 points from 0.5 to 5.85 uA and 0.83 to 0.92 above 7 uA, where attempt 3 reads 0.78 to 0.81 at every point (tt_5v0_cold).
-So the ratio shows a second mode, but the script prints it only when fi meets its rows (open item `miss:sizing_missed_fi`).
+`python -m jujgen.analysis.sizing` first stopped on attempt 1 at ss_5v0_cold without its comparison, because fi missed its rows and signoff exited 1.
+It now prints the comparison when every run gave its figures and only rows were missed, and then exits 1 naming them.
+On attempt 1 at ss_5v0_cold (`python -m jujgen.analysis.sizing --corner ss_5v0_cold`, 2026-12-26) simulation over prediction ("sim / shaper stage") reads 1.4 to 3.5 at 9 of the 11 points from 0.5 to 5.85 uA and 0.76 to 0.93 at the others, where attempt 3 reads 0.78 to 0.81 at every point (tt_5v0_cold).
+A second mode therefore shows as a ratio of 1.4 to 3.5 that jumps from point to point.
 
 ## Bias point (op bench)
 
@@ -702,6 +712,8 @@ The deck uses 1e40 H, 16 decades above the least value that served. The value co
 With LBIG at 1e40 H the loop bench gives a figure at all 20 corners and all three currents. The least gain_180 is 6.4676e10 at ff_5v0_hot (0.5 uA, 0.1332 MHz), and the greatest corner figure is 8.0172e24 at ss_3v0_cold. The jump guard of `loop_post.py` (at most 10 times between two points before the crossing) stays: a sweep that went wrong once read abs(T) = 1 at 0.56 Hz (fs_5v0_cold, 0.5 uA, LBIG 1e16 H), which would have passed the row. Five poles change abs(T) by at most about 1.3 times a point.
 
 One wrong figure passed every guard under the old deck: at ff_3v0_cold, 5 uA, the loop read 1.208e24 where the stage product gave 0.78 times that (1.5x and 10 % let it through). With LBIG at 1e40 H the two agree there within 0.01 %, but the guards would still accept such a sweep, so `miss:loop_guard` stays listed.
+
+**The starved stage (2026-12-26).** Starving every gate of the stage raised the chain's DC gain to about 1e30 at 5.0 V and 3e31 at 3.0 V (0.5 uA, schematic). With LBIG at 1e40 H the 0.5 uA sweep at sf_5v0_cold then read T = 1 at nearly every point, and `loop_post.py` refused it on its phase at 1 mHz. LBIG at 1e44 H and at 1e48 H gave a figure at all 20 corners, the same to six digits as each other and as 1e40 H where that one worked (`signoff sim` of copies of the loop bench on the schematic, 2026-12-26), so the deck now uses 1e44 H. The same run at sf_5v0_cold with plain ngspice and no `.spiceinit` solved at 1e40 H as well, so the PDK's compatibility mode (`ngbehavior=hsa`, which signoff sets) takes part in the failure.
 
 ### The seed stage and the transient fallback
 

@@ -568,6 +568,8 @@ A copy of `vdd.sp` with I_in = 0 failed its measures, and signoff reported that 
 ### Results on the schematic
 
 Both benches ran at all the corners of their rows on the schematic, on 2026-12-26, with the commands given above.
+Those runs were made on attempt 3 before its EN-low resets and holds, with the fi bench's earlier step (1/200 period, trapezoidal) and kv of 1.0 MHz V/uA, and so were the hand figures and waveforms above.
+The figures after extraction on the adopted stage are in "Extracted against schematic".
 Both rows are stretch rows, so they gate nothing.
 
 | corner | f at 3.0 V (MHz) | f at 3.6 V (MHz) | shift_pct |
@@ -605,7 +607,7 @@ At 5.0 V the drift is nearly flat over the sweep (3.6 to 6.4 % at tt_5v0_cold), 
 The same benches on the stage of attempt 1 (both sides of each shaper inverter starved at I_in, `signoff sim` of both benches with the same commands on that stage's schematic, 2026-12-26) read a vdd_shift of 20.52 to 23.10 %, over the limit at all ten corners, and a temp_drift of 5.63 to 12.09 %, except 86.82 % at ss_5v0_cold, where the ring ran with more than one edge.
 
 Over their corners the benches took 52 s (vdd) and 935 s (temp) of CPU, the user and system time of each whole `signoff sim` command as `time` reported it.
-The temp deck runs the fi bench's 16 sweep points twice, 32 transients a corner, with the fi bench's step and stop time, which is what makes its 125 C files the same as the fi bench's at the hot corner.
+The temp deck runs the fi bench's 16 sweep points twice, 32 transients a corner, with the fi bench's step, integration and stop time, which is what made its 125 C files the same as the fi bench's at the hot corner.
 We did not run CI with the two benches.
 Not run: the extracted netlists (the layout of this stage is being drawn), and the hand figures at any corner other than tt_3v0_cold and tt_5v0_cold.
 

@@ -1,12 +1,11 @@
 """benches/fi_post.py on synthetic waveforms whose figures follow in closed form."""
 import importlib.util
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from wrdata import run_post
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "fi_post.py"
 _spec = importlib.util.spec_from_file_location("fi_post", SCRIPT)
@@ -119,11 +118,7 @@ def _write_run(d):
 
 
 def _run(d, vdd=str(VDD)):
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    env["SIGNOFF_DIR"] = str(d)
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
+    return run_post(SCRIPT, d, vdd)
 
 
 def test_script_good_missing_garbled(tmp_path):

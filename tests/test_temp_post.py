@@ -1,12 +1,12 @@
 """benches/temp_post.py on trapezoid waves of known frequency."""
 import importlib.util
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from wrdata import run_post
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 SCRIPT = BENCHES / "temp_post.py"
@@ -43,11 +43,7 @@ def write_run(d, hot_factor=None):
 
 
 def run(d, vdd=str(VDD)):
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    env["SIGNOFF_DIR"] = str(d)
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
+    return run_post(SCRIPT, d, vdd)
 
 
 def figures(r):

@@ -339,7 +339,9 @@ twice.
        attempts with their hand estimates and figures at six corners. The
        lead, attempt 1, ran with several edges at ss_5v0_cold (Q2), and the
        stage adopted, attempt 3, starves each shaper inverter on its nfet side
-       only. SUPPLY_AFTER
+       only. After extraction ``supply_low`` read 3.92 uA at worst
+       (ss_5v0_cold) and ``energy`` 10.3 to 55.6 pJ (``signoff run``,
+       2026-12-26).
 
    * - P2
      - ``code_linearity`` in percent of reading fails where the neuron meets
@@ -482,7 +484,8 @@ twice.
      - The supply runs stop at 30 predicted periods, the enable bench's period
        run at 10 and its restart run at 7.
      - Supply and enable at 20 corners on the extracted netlists in every
-       ``signoff run``. LAYOUT_Q4
+       ``signoff run``. In the run of 2026-12-26 every supply and enable run
+       gave its figures at all 20 corners after extraction.
 
    * - Q5
      - The new devices were not in the layout, and drawn as single devices they
@@ -493,8 +496,12 @@ twice.
      - medium
      - The layout function raises on any device that it does not place, and
        the shaper starve devices are units of the input diode's size.
-       LAYOUT_Q5_FIX
-     - LAYOUT_Q5_COVER
+       The starve units sit in the nfet bias matrix, four slots to a column,
+       and the neuron is 133.57 x 29.67 um.
+     - ``tests/test_neuron_layout.py`` (a device that the layout does not
+       place raises), LVS of ``neuron``, ``neuron_open`` and ``neuron_stage``
+       in every ``signoff run``, and the sizes that ``python -m jujgen.build``
+       prints.
 
    * - Q6
      - The theory notes did not describe the new stage.

@@ -617,6 +617,28 @@ Once the neuron has a layout, `signoff sim` without `--schematic` simulates the 
 That netlist holds the same devices as the schematic, now with junction areas, and a capacitor line (`Cw<k> NET1 NET2 VALUE`) for every pair of nets that couple.
 The net names are the schematic's, so the ring nodes can be read by name.
 
+### The starved stage after extraction
+
+`signoff run signoff/neuron.toml` on the adopted stage (2026-12-26) simulated every row on the extracted netlists at all of its corners.
+
+| row | worst | corner | on the schematic |
+|---|---|---|---|
+| swing | 100.0 % of VDD | ss_5v0_hot | 100.0 % |
+| startup | 100.6 % of VDD | sf_3v0_hot | 100.4 % |
+| loop_gain | 4.30e19 | fs_5v0_hot | 4.44e19 |
+| rising | 15 steps at every corner | | 15 |
+| linearity (row 3) | 5.65 % | ff_5v0_hot | 5.25 % |
+| supply (row 4) | 13.9 uA | ff_5v0_hot | 12.0 uA |
+| supply_low | 3.92 uA | ss_5v0_cold | 3.05 uA (ff_5v0_hot) |
+| energy | 10.3 to 55.6 pJ | | 7.75 to 38.5 pJ |
+| vdd_shift (stretch) | 19.06 % | ss_3v0_cold | |
+| temp_drift (stretch) | 9.02 % | fs_3v0_cold | |
+| enable_code | 104.0 % | fs_5v0_hot | 102.3 % |
+| enable_idle | 37.1 nA | sf_5v0_hot | 36.8 nA |
+
+The extracted ring is slower than the schematic, and the wiring on fb adds to the buffer's crossover current, so supply_low has less margin after extraction (3.92 uA against 5 uA).
+The schematic column is the run of "Supply current" above.
+
 ### Wiring on the ring nodes
 
 `python -m jujgen.analysis.sizing --extracted build/extracted/neuron.spice` sums, for each ring node, every capacitor line that has the node on either side, whatever the other net.

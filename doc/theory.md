@@ -636,7 +636,10 @@ The net names are the schematic's, so the ring nodes can be read by name.
 | enable_code | 104.0 % | fs_5v0_hot | 102.3 % |
 | enable_idle | 37.1 nA | sf_5v0_hot | 36.8 nA |
 
-The extracted ring is slower than the schematic, and the wiring on fb adds to the buffer's crossover current, so supply_low has less margin after extraction (3.92 uA against 5 uA).
+supply_low has less margin after extraction (3.92 uA against 5 uA), and the buffer takes most of it.
+A copy of the extracted supply deck at ss_5v0_cold and 1 uA, with the buffer's two pfets on supply sources of their own (ngspice with the PDK's `.spiceinit`, 2026-12-26), read 1.07 uA for the stages and the bias branch, 1.15 uA for the buffer's first inverter and 1.77 uA for its second.
+Node fb carries 24 fF of wiring after extraction, and it falls at the starve unit's current, so the buffer's first inverter spends longer in its window and passes b1 on more slowly to the 2 / 0.5 and 4 / 0.5 um devices of the second.
+Starving the buffer as well would bound that current too, at the price of one slow edge at OUT (the starve current into the 50 fF load), and it is the next step if supply_low must fall further.
 The schematic column is the run of "Supply current" above.
 
 ### Wiring on the ring nodes

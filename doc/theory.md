@@ -236,7 +236,7 @@ C_a,top and C_a,bottom are read on the seed stage with its input held at a rail,
 The formulas above were written for the stage before its shaper inverters were starved, and the tables of "Bias point" and "Prediction against simulation" below were run on that stage (2026-12-25).
 On the starved stage the first shaper inverter trips where its unstarved pfet passes the starve unit's current, near VDD - V_SG,p, so V_trip moves a little with I_in (3.91 V at 0.5 uA to 3.46 V at 20 uA at tt_5v0_cold).
 The second shaper inverter is no longer fast in both directions, because n now falls at the starve unit's current, and that edge is the largest part of the shaper's time ("Supply and temperature", "What the waveforms show").
-`sizing` does not model it, so on the starved stage "sim / shaper stage" reads 0.78 to 0.81 at tt_5v0_cold (`python -m jujgen.analysis.sizing --corner tt_5v0_cold`, 2026-12-26, before the slow-node resets), under the 0.8 to 1.25 that the earlier stage met.
+`sizing` does not model it, so on the adopted stage "sim / shaper stage" reads 0.781 to 0.809 at tt_5v0_cold (`python -m jujgen.analysis.sizing --corner tt_5v0_cold`, 2026-12-26), partly under the 0.8 to 1.25 that the earlier stage met.
 
 ## Supply current
 

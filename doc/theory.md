@@ -301,6 +301,7 @@ Supply is the mean of i(VDD) over 8 periods at 1 and 10 uA, row 3 is `fi.lin_dev
 | 1 | every gate starved on both sides; shaper starve devices W 8 / 16 um, L 4 um, at I_in | 1.9 uA |
 | 2 | shaper inverters starved on the nfet side only, W 8 um L 4 um, at I_in | 2.0 uA |
 | 3 | shaper inverters starved on the nfet side only, one starve unit (W 2 um L 4 um), at I_in / 4 | 1.35 uA |
+| 4 | attempt 3 with its EN-low holds and resets, and the buffer starved too: the first inverter's nfet by one unit (I_in / 4), the second inverter's pfet by W 16 um L 4 um from the pfet bias net (I_in) | 1.1 uA |
 
 | attempt | corner | supply at 1 uA (uA) | supply at 10 uA (uA) | energy (pJ) | row 3 (%) | rising steps | swing (% of VDD) |
 |---|---|---|---|---|---|---|---|
@@ -328,11 +329,19 @@ Supply is the mean of i(VDD) over 8 periods at 1 and 10 uA, row 3 is `fi.lin_dev
 | 3 | tt_3v0_hot | 1.12 | 7.85 | 9.33 | 2.43 | 15 | 101.6 |
 | 3 | ss_3v0_hot | 0.98 | 7.61 | 8.89 | 2.40 | 15 | 101.9 |
 | 3 | fs_3v0_hot | 1.06 | 7.82 | 9.33 | 2.28 | 15 | 102.0 |
+| 4 | tt_5v0_cold | 1.13 | 10.2 | 31.4 | 4.58 | 15 | 100.3 |
+| 4 | ss_5v0_cold | 1.11 | 10.1 | 30.9 | 3.81 | 15 | 100.3 |
+| 4 | ff_5v0_hot | 1.24 | 10.6 | 34.5 | 5.22 | 15 | 100.1 |
+| 4 | tt_3v0_hot | 0.90 | 7.73 | 9.30 | 2.48 | 15 | 100.3 |
 
 Attempt 1 is the lead that the plan proposed.
 Its second mode at ss_5v0_cold is the dead zone described above, and it also raised the supply there to 7.97 uA, because the extra edges multiply the charge the ring moves.
 Attempts 2 and 3 met every row at the six corners.
 We adopted attempt 3: at 10 uA it draws 40 % less than attempt 2, its starve units are the input diode's own unit, and the layout needs no wide device.
+Attempt 4 came after the extracted run showed the buffer drawing most of the supply at 1 uA (see "The starved stage after extraction").
+It ran on an edited copy of the schematic netlist at four corners only (the fi and supply benches, 2026-12-26), and it halves the supply at 1 uA.
+Its price is one slow edge at OUT, which rises at I_in over the 50 fF load (about 250 ns at 1 uA and 5.0 V), and its pfet starve device sits beside the buffer, away from the bias matrices.
+It is not adopted here, because it has no layout, no review and no run at the other corners.
 
 The adopted stage is attempt 3 with the EN-low holds and slow-node resets that the review asked for (review table, V1 and V3), on every stage alike.
 On the schematic at all 20 corners (`signoff sim signoff/neuron.toml BENCH --schematic -j 2`, 2026-12-26, benches at the fi step of 1/400 period with gear integration):

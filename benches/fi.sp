@@ -6,8 +6,9 @@ fi: neuron frequency against input current
 * Osc."), so f / I_in falls as 1 / VDD and we write kf = kv / VDD.  On the starved
 * stage f VDD / I_in is 0.74 to 0.93 MHz V/uA on the schematic (signoff sim
 * signoff/neuron.toml fi --schematic at the 20 corners, 2026-12-26), lowest at
-* ff_3v0_hot, 20 uA, and the extracted ring ran at 0.62 at fs_5v0_hot, 10 uA.
-* kv = 0.8 MHz V/uA keeps 8 rising crossings inside the window down to 0.45.
+* ff_3v0_hot, 20 uA, and 0.577 to 0.751 after extraction (signoff run, 2026-12-26).
+* kv = 0.8 MHz V/uA and a stop at 14 predicted periods keep 8 rising crossings
+* inside the window down to about 0.52.
 .param kv_hz_v_per_ua = 0.8e6
 .param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
@@ -37,9 +38,9 @@ let isweep = 0.5 * 40^(vector(16)/15)
 compose iextra values 1.0 10.0
 
 * one transient per point
-* We stop at 16 predicted periods.  With kv as above the slowest point still runs
-* about 12 of its own periods, which covers the 8 rising crossings and the last 4
-* periods that fi_post.py needs.  i(vsrc) goes into each file with v(out) so that
+* We stop at 14 predicted periods.  With kv as above the slowest point after
+* extraction still runs about 10 of its own periods, which covers the 8 rising
+* crossings and the last 4 periods that fi_post.py needs.  i(vsrc) goes into each file with v(out) so that
 * fi_post.py can check the file against its point.
 * The starved shaper's fast nodes need a finer step than the slow ramps.  At
 * ss_3v0_cold and 0.5 uA a max step of 1/200 period with trapezoidal integration
@@ -54,7 +55,7 @@ while k < 18
   end
   let iamp = iua * 1e-6
   let tper = 1 / (kf * iua)
-  let tstop = 16 * tper
+  let tstop = 14 * tper
   let tmax = tper / 400
   alter iin dc = $&iamp
   echo fi point $&k: I_in $&iua uA, stop $&tstop s, max step $&tmax s

@@ -5,8 +5,9 @@ temp: neuron frequency over the fi sweep at -40 C and at 125 C
 .param kf_hz_per_ua = {kv_hz_v_per_ua / vdd}
 .csparam kf = {kf_hz_per_ua}
 
-* step and integration as in fi.sp
-.options method=gear
+* A coarser step than fi.sp's, with trapezoidal integration, to keep CI's time.
+* At ss_3v0_cold and 0.5 uA that scattered the period by 1.9 % against 0.05 %
+* (fi.sp's comments), so drift_pct carries about that much at the low currents.
 
 * neuron and sources
 xdut vdd 0 iin vdd out neuron
@@ -29,15 +30,15 @@ let isweep = 0.5 * 40^(vector(16)/15)
 foreach celsius -40 125
   option temp=$celsius
 
-  * one transient a point, as in fi.sp
+  * one transient a point, as in fi.sp but for the step
   * temp_post.py holds the same 16 currents and file names.
   let k = 0
   while k < 16
     let iua = isweep[k]
     let iamp = iua * 1e-6
     let tper = 1 / (kf * iua)
-    let tstop = 16 * tper
-    let tmax = tper / 400
+    let tstop = 14 * tper
+    let tmax = tper / 200
     alter iin dc = $&iamp
     echo temp $celsius C point $&k: I_in $&iua uA
     tran $&tmax $&tstop 0 $&tmax

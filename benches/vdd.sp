@@ -46,7 +46,7 @@ while j < 2
   alter vsrc dc = $&supply
   let vmid = supply / 2
   let tper = supply / (kv * iin)
-  let tstop = 16 * tper
+  let tstop = 14 * tper
   let tmax = tper / 400
   tran $&tmax $&tstop 0 $&tmax
 

@@ -569,7 +569,8 @@ We have not found what slows it there.
 ### Checks of the benches
 
 `temp.sp` sets the temperature with `option temp` in its `.control` block, which overrides the corner's `.temp` for every analysis after it.
-At tt_5v0_cold its 125 C point files are byte for byte those of `signoff sim signoff/neuron.toml fi --schematic --corner tt_5v0_hot`, and its -40 C files those of the same command at tt_5v0_cold (2026-12-26).
+While it ran with the fi bench's own step, its 125 C point files at tt_5v0_cold were byte for byte those of `signoff sim signoff/neuron.toml fi --schematic --corner tt_5v0_hot`, and its -40 C files those of the same command at tt_5v0_cold (2026-12-26).
+It now runs at a coarser step than fi (1/200 period, trapezoidal) to keep CI's time, so the files no longer match.
 `vdd.sp` keeps the ring kick at the corner's 3.0 V in its 3.6 V run.
 The same deck with the kick at 3.6 V (`signoff sim signoff/neuron.toml vdd --schematic --corner tt_3v0_cold --at vdd=3.6`, 2026-12-26) read 1.1086 MHz at 3.6 V, against 1.1088 MHz.
 A copy of `vdd.sp` with I_in = 0 failed its measures, and signoff reported that run as not measured.
@@ -616,7 +617,7 @@ At 5.0 V the drift is nearly flat over the sweep (3.6 to 6.4 % at tt_5v0_cold), 
 The same benches on the stage of attempt 1 (both sides of each shaper inverter starved at I_in, `signoff sim` of both benches with the same commands on that stage's schematic, 2026-12-26) read a vdd_shift of 20.52 to 23.10 %, over the limit at all ten corners, and a temp_drift of 5.63 to 12.09 %, except 86.82 % at ss_5v0_cold, where the ring ran with more than one edge.
 
 Over their corners the benches took 52 s (vdd) and 935 s (temp) of CPU, the user and system time of each whole `signoff sim` command as `time` reported it.
-The temp deck runs the fi bench's 16 sweep points twice, 32 transients a corner, with the fi bench's step, integration and stop time, which is what made its 125 C files the same as the fi bench's at the hot corner.
+The temp deck runs the fi bench's 16 sweep points twice, 32 transients a corner.
 We did not run CI with the two benches.
 Not run: the extracted netlists (the layout of this stage is being drawn), and the hand figures at any corner other than tt_3v0_cold and tt_5v0_cold.
 

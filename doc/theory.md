@@ -629,7 +629,7 @@ The net names are the schematic's, so the ring nodes can be read by name.
 
 ### The starved stage after extraction
 
-`signoff run signoff/neuron.toml` on the adopted stage (2026-12-26) simulated every row on the extracted netlists at all of its corners.
+`signoff run signoff/neuron.toml` on the adopted stage simulated every row on the extracted netlists at all of its corners (the run of `.ci/run` on a clean clone of 6e13ace, 2026-12-26).
 
 | row | worst | corner | on the schematic |
 |---|---|---|---|
@@ -637,16 +637,17 @@ The net names are the schematic's, so the ring nodes can be read by name.
 | startup | 100.6 % of VDD | sf_3v0_hot | 100.4 % |
 | loop_gain | 4.30e19 | fs_5v0_hot | 4.44e19 |
 | rising | 15 steps at every corner | | 15 |
-| linearity (row 3) | 5.65 % | ff_5v0_hot | 5.25 % |
+| linearity (row 3) | 5.56 % | ff_5v0_hot | 5.25 % |
 | supply (row 4) | 13.9 uA | ff_5v0_hot | 12.0 uA |
 | supply_low | 3.92 uA | ss_5v0_cold | 3.05 uA (ff_5v0_hot) |
-| energy | 10.3 to 55.6 pJ | | 7.75 to 38.5 pJ |
-| vdd_shift (stretch) | 19.06 % | ss_3v0_cold | |
-| temp_drift (stretch) | 9.02 % | fs_3v0_cold | |
+| energy | 10.3 to 55.6 pJ | ff_5v0_hot at most | 7.75 to 38.5 pJ |
+| vdd_shift (stretch) | 19.02 % | ss_3v0_cold | |
+| temp_drift (stretch) | 11.08 % | tt_3v0_cold | |
 | enable_code | 104.0 % | fs_5v0_hot | 102.3 % |
 | enable_idle | 37.1 nA | sf_5v0_hot | 36.8 nA |
 
 supply_low has less margin after extraction (3.92 uA against 5 uA), and the buffer takes most of it.
+temp_drift reads higher than the 9.02 % of an earlier extracted run at fs_3v0_cold, which used the fi bench's finer step, because the temp bench now runs at the coarser one (see "Checks of the benches").
 A copy of the extracted supply deck at ss_5v0_cold and 1 uA, with the buffer's two pfets on supply sources of their own (ngspice with the PDK's `.spiceinit`, 2026-12-26), read 1.07 uA for the stages and the bias branch, 1.15 uA for the buffer's first inverter and 1.77 uA for its second.
 Node fb carries 24 fF of wiring after extraction, and it falls at the starve unit's current, so the buffer's first inverter spends longer in its window and passes b1 on more slowly to the 2 / 0.5 and 4 / 0.5 um devices of the second.
 Starving the buffer as well would bound that current too, at the price of one slow edge at OUT (the starve current into the 50 fF load), and it is the next step if supply_low must fall further.

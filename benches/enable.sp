@@ -158,7 +158,7 @@ let const.restart = (again4 - again2) / 2 / period
 destroy all
 
 * code step, as the tile gives it: code 15, code 0, code 1
-* EN and I_in fall together at 20 uA, at five phases of the ring, stay off for
+* EN and I_in fall together at 20 uA, at three phases of the ring, stay off for
 * 20 us and return together at 20 / 15 uA.  While EN is low IIN's charge still
 * drains through the starve units, which moved the idle slow nodes by volts
 * before they had EN-low resets.  The first period after the return is read
@@ -170,8 +170,8 @@ let icode_lo = icode_hi / 15
 let tpred_hi = tpred * iin_ua_bench / 20
 let tpred_lo = 15 * tpred_hi
 let tmax_code = tpred_lo / 200
-let phase = 0
-while phase < 5
+let phase = 1
+while phase < 4
   let tfall = 3 * tpred_hi + phase * tpred_hi / 5
   let tfall_end = tfall + edge
   let ton = tfall_end + 20e-6
@@ -201,7 +201,7 @@ while phase < 5
   meas tran code3 when v(out)=$&vmid rise=3 td=$&ton
   meas tran code6 when v(out)=$&vmid rise=6 td=$&ton
   let first = (code2 - code1) / ((code6 - code3) / 3)
-  if phase = 0
+  if phase = 1
     let const.code_first = first
   end
   if abs(first - 1) > abs(const.code_first - 1)

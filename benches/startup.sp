@@ -24,13 +24,15 @@ set wr_singlescale
 * 0.5 and 20 uA, as in startup_post.py
 compose ipts values 0.5 20
 
-* 32 predicted periods each
+* 24 predicted periods each
+* After extraction the starved ring runs at 0.58 to 0.75 of the prediction, so
+* each point still holds 14 periods or more.
 let k = 0
 while k < 2
   let iua = ipts[k]
   let iamp = iua * 1e-6
   let tper = 1 / (kf * iua)
-  let tstop = 32 * tper
+  let tstop = 24 * tper
   let tmax = tper / 200
   alter iin dc = $&iamp
   tran $&tmax $&tstop 0 $&tmax

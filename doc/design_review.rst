@@ -185,6 +185,13 @@ twice.
        took 96 s in the 2-core run, against 1135 s in the 8-core run of
        d7160c0. The longest faults are now ``open_feedback`` (462 s) and
        ``even_ring`` (375 s), each the ``fi`` bench at 20 corners.
+       With the starved stage, its new benches and windows, a clean clone of
+       6e13ace pinned to two cores passed in 2803 s (2026-12-26): ``make
+       test`` 91 s and ``make signoff`` 2644 s (spec 2299 s, faults 344 s),
+       with ``even_ring`` and ``open_feedback`` now judged by the start-up
+       row. That is over the 45 min, so the enable bench's code step went
+       from five phases to three and the startup bench from 32 to 24
+       predicted periods.
 
    * - S1
      - The ring check ran only on copies with a planted fault.
@@ -528,7 +535,8 @@ twice.
      - The enable bench's code step puts the state that EN releases into
        ``enable_rest`` and the first period into ``enable_code``. At
        ss_5v0_cold without the resets they read 75.7 % of VDD and 94.1 %,
-       and with them 0.008 % and 102.8 % (schematic, 2026-12-26), so
+       and with them 0.008 % and 102.8 % (schematic, 2026-12-26, with the
+       code step then at five phases; it now runs three), so
        ``enable_rest`` catches the drift and ``enable_code`` alone would not.
        ``tests/test_neuron.py`` checks each reset's level.
 

@@ -453,7 +453,7 @@ twice.
    * - Q2
      - The plan's lead runs with more than one edge at more corners and starts
        than the one first seen.
-     - On the schematic of the lead: fi at ss_5v0_hot read 13 rising steps and
+     - On the schematic of attempt 1: fi at ss_5v0_hot read 13 rising steps and
        row 3 at 44.1 %, with supply_low at 7.52 uA; at ss_5v0_cold the enable
        bench at 1 uA read a restart of 13.1 %, and start-up passed at 101.3 %
        while OUT rose 135 times.
@@ -484,7 +484,7 @@ twice.
      - The supply and enable benches' fixed windows are too short for a slower
        ring.
      - At 1 uA rising crossing 16 of the supply bench came at 109 of 120 us
-       (ff_5v0_hot) on the lead, and rise 5 of the enable bench at 79 % of its
+       (ff_5v0_hot) on attempt 1, and rise 5 of the enable bench at 79 % of its
        8 predicted periods. The extracted ring ran 11 to 16 % slower than the
        schematic before the change, which would void both runs.
      - medium
@@ -514,7 +514,7 @@ twice.
      - The theory notes did not describe the new stage.
      - "The circuit" had no entries for the new devices or parameters, and
        gave a trip point of about 2.24 V, where the new one lies near 1 V at
-       5.0 V on the lead.
+       5.0 V on attempt 1.
      - low
      - The device and parameter tables, "Supply current" and "Supply and
        temperature" were written for the adopted stage.

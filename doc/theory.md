@@ -334,7 +334,7 @@ Supply is the mean of i(VDD) over 8 periods at 1 and 10 uA, row 3 is `fi.lin_dev
 | 4 | ff_5v0_hot | 1.24 | 10.6 | 34.5 | 5.22 | 15 | 100.1 |
 | 4 | tt_3v0_hot | 0.90 | 7.73 | 9.30 | 2.48 | 15 | 100.3 |
 
-Attempt 1 is the lead that the plan proposed.
+Attempt 1 is the stage that the plan proposed.
 Its second mode at ss_5v0_cold is the dead zone described above, and it also raised the supply there to 7.97 uA, because the extra edges multiply the charge the ring moves.
 Attempts 2 and 3 met every row at the six corners.
 We adopted attempt 3: at 10 uA it draws 40 % less than attempt 2, its starve units are the input diode's own unit, and the layout needs no wide device.

@@ -273,14 +273,12 @@ Each slow node ramps from one rail to the trip point and later from the other ra
 
 The crossover current of a gate whose input ramps at I / C is about its mean current in the conducting window times the fraction of the period spent there.
 For the first shaper inverter, a spends about a quarter of each period between V_tn and VDD - |V_tp| at 5.0 V (3.1 V of each 5 V ramp, two ramps a period), and the starve unit caps the current there at I_in / 4.
-Estimates at tt_5v0_cold and I_in = 1 uA, made before the runs, and the split that a copy of the supply deck read afterwards with the buffer and the bias branch on supply sources of their own (ngspice on the schematic of attempt 3, 2026-12-26):
+Estimates at tt_5v0_cold and I_in = 1 uA, made before the runs, and the split that a copy of the supply deck read afterwards with the buffer and the bias branch on supply sources of their own (plain ngspice without the PDK's `.spiceinit`, on the schematic of attempt 3, 2026-12-26; the supply bench itself read 2.19 uA there):
 
 | part | estimate (uA) | simulated (uA) |
 |---|---|---|
 | pfet bias branch, I_in / 4 | 0.25 | 0.26 |
-| slow nodes, I_in / 4 | 0.25 | 0.76 for the five stages together |
-| first shaper inverters, 5 x 0.25 x I_in / 4 | 0.3 | |
-| logic nodes c, n and the holds, 5 x 40 fF x 5 V x f | 0.2 | |
+| the five stages: slow nodes (I_in / 4), first shaper inverters (5 x 0.25 x I_in / 4) and logic nodes (5 x 40 fF x 5 V x f) | 0.75 | 0.76 |
 | buffer, first inverter | 0.3 | 0.47 |
 | buffer, second inverter and OUT's 50 fF | 0.05 | 0.48 |
 | total | 1.35 | 1.97 |
@@ -288,7 +286,7 @@ Estimates at tt_5v0_cold and I_in = 1 uA, made before the runs, and the split th
 The estimate missed the buffer's second inverter.
 Node fb falls at I_in / 4 over about 40 fF, so the buffer's first inverter passes b1 through its window in some tens of nanoseconds, and the 2 / 0.5 and 4 / 0.5 um devices of the second inverter carry a large crossover current for that time.
 The unstarved buffer is now half of the supply at 1 uA.
-Starving it as well would slow the edges of OUT to the starve current over the 50 fF load, so we left it as it is.
+Starving it as well bounds that current too, at the price of one edge of OUT at the starve current over the 50 fF load (attempt 4 below).
 
 ### Attempts
 

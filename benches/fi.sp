@@ -44,8 +44,9 @@ compose iextra values 1.0 10.0
 * fi_post.py can check the file against its point.
 * The starved shaper's fast nodes need a finer step than the slow ramps.  At
 * ss_3v0_cold and 0.5 uA a max step of 1/200 period with trapezoidal integration
-* scattered the period by 1.9 % and put f 2.6 % above a run at 1/1000 with gear,
-* while gear at 1/400 read 0.2 % from it with a scatter of 0.05 %.
+* scattered the period by 2.3 % and put f 2.6 % above a run at 1/1000 with gear,
+* while gear at 1/400 read 0.1 % from it with a scatter of 0.15 % (copies of the
+* deck run by ngspice with the PDK's .spiceinit, 2026-12-26).
 let k = 0
 while k < 18
   if k < 16

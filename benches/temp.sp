@@ -6,7 +6,7 @@ temp: neuron frequency over the fi sweep at -40 C and at 125 C
 .csparam kf = {kf_hz_per_ua}
 
 * A coarser step than fi.sp's, with trapezoidal integration, to keep CI's time.
-* At ss_3v0_cold and 0.5 uA that scattered the period by 1.9 % against 0.05 %
+* At ss_3v0_cold and 0.5 uA that scattered the period by 2.3 % against 0.15 %
 * (fi.sp's comments), so drift_pct carries about that much at the low currents.
 
 * neuron and sources

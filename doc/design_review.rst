@@ -547,8 +547,8 @@ twice.
        0.21 % at 1/1000, and gs1 reached 4.23 V on a 3.0 V supply.
      - low
      - fi and vdd run at 1/400 period with gear integration, which read f
-       within 0.2 % of a run at 1/1000 and a scatter of 0.05 % at
-       ss_3v0_cold and 0.5 uA (1.9 % and 2.6 % with the old step). The temp
+       within 0.1 % of a run at 1/1000 and a scatter of 0.15 % at
+       ss_3v0_cold and 0.5 uA (2.3 % and 2.6 % with the old step). The temp
        bench, a stretch row of 32 transients a corner, keeps the old step to
        hold CI's time, so its drift figure carries that scatter.
      - The fi bench at 20 corners in every ``signoff run``; the step study is

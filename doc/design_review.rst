@@ -191,7 +191,10 @@ twice.
        with ``even_ring`` and ``open_feedback`` now judged by the start-up
        row. That is over the 45 min, so the enable bench's code step went
        from five phases to three and the startup bench from 32 to 24
-       predicted periods.
+       predicted periods. A clean clone of 2b0c140 pinned to two cores, with
+       a second CI on the other six cores at the same time, then passed in
+       2796 s (``make signoff`` 2639 s, spec 2264 s, faults 375 s), still
+       over the budget and listed as ``miss:ci_budget``.
 
    * - S1
      - The ring check ran only on copies with a planted fault.

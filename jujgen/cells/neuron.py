@@ -10,7 +10,7 @@ DEFAULTS = dict(
     gate=((1.0, 2.0, 0.5), (0.42, 0.42, 0.5)),
     buf=((0.42, 0.84, 2.0), (2.0, 4.0, 0.5)),
     shaper_starve=(2.0, None, 4.0),
-    hold=(0.42, 0.42, 0.5),
+    hold=(0.42, 0.5),
     slow_reset=(0.42, 0.42, 0.5),
 )
 
@@ -93,7 +93,7 @@ def _stage(c, k, a_in, y, pb, high, p, a_high):
     # high y is held by its own unstarved pfet, and its hold device is off
     # for good, so that every stage loads y alike while EN is high.
     if p["hold"] is not None:
-        hwn, _, hl = p["hold"]
+        hwn, hl = p["hold"]
         c.add(f"MHN{k}", "nfet", hwn, hl, y, "VSS" if high else enb, "VSS", "VSS")
 
     # When I_in stops, IIN's charge still flows through the starve units for

@@ -68,7 +68,7 @@ Its pfet bias net is the port PBIAS, so that the loop bench can hold both bias l
 | gate | ((1, 2, 0.5), (0.42, 0.42, 0.5)) | (W foot, W head, L), also the EN inverter's, and (W reset nfet, W reset pfet, L) |
 | buf | ((0.42, 0.84, 2), (2, 4, 0.5)) | the buffer: stage 1 long and narrow, stage 2 drives the 50 fF bench load |
 | shaper_starve | (2, None, 4) | (W nfet, W pfet, L) of the shaper inverters' starve units; None leaves that side unstarved |
-| hold | (0.42, 0.42, 0.5) | (W nfet, W pfet, L) of the devices that hold a low n{k} while EN is low; only the nfet is used |
+| hold | (0.42, 0.5) | (W, L) of the nfets that hold a low n{k} while EN is low |
 | slow_reset | (0.42, 0.42, 0.5) | (W nfet, W pfet, L) of the EN-low resets of the slow nodes |
 
 ## The layout

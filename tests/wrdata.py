@@ -12,10 +12,12 @@ def write(path, f, mag, ph):
     Path(path).write_text(" frequency         mag               ph               \n" + rows)
 
 
-def run_post(script, folder, vdd):
-    """Run a post script on the run folder, with SIGNOFF_VDD set unless vdd is None."""
+def run_post(script, folder, vdd, extra=None):
+    """Run a post script on the run folder, with SIGNOFF_VDD set unless vdd is None, and
+    the variables of extra (such as SIGNOFF_TEMP) besides."""
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     env["SIGNOFF_DIR"] = str(folder)
     if vdd is not None:
         env["SIGNOFF_VDD"] = vdd
+    env.update(extra or {})
     return subprocess.run([sys.executable, str(script)], env=env, capture_output=True, text=True)

@@ -1,0 +1,192 @@
+"""RMS period jitter of the jitter bench, its numerical floor, and a check of its sizing.
+
+jitter.sp writes jitter_{I}ua.txt (time, v(out)) for each current with the trnoise
+sources, jitter_floor.txt for the same run without them at the current of the largest
+figure, and one 'jitter_point' line a current and one 'jitter_floor at X uA' line in
+its log.  This script
+- takes the 200 periods from rising crossing 6 to 206 of OUT at VDD / 2 in each file,
+  and prints rms_pct_X, 100 times their standard deviation over their mean;
+- prints rms_pct, the largest of them (row jitter), and floor_pct of the floor's run;
+- fails the run when the floor is not under a third of the figure at its current, or
+  when the deck ran the floor at another current than that of the largest figure;
+- sizes each current's sources again with jujgen.analysis.noise from the densities and
+  the period that the deck printed, and fails the run when the deck's nfet density,
+  noise step or amplitude differ from them by more than SIZING_TOL.
+X is the current as in 0p5, 5, 20.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from fi_post import BenchError, crossings, run_env  # noqa: E402
+from jujgen.analysis import noise  # noqa: E402
+
+# uA, as in jitter.sp
+POINTS_UA = [0.5, 5.0, 20.0]
+FIRST_RISE = 6
+PERIODS = 200
+FLOOR_RATIO_MAX = 1 / 3
+# the deck prints six digits
+SIZING_TOL = 5e-5
+KEYS = ("s_p", "s_n", "branch", "is", "gin", "tc", "tper", "nt", "na", "rms")
+FLOOR_RE = re.compile(r"^jitter_floor at (\S+) uA\s*$")
+
+
+def tag(i_ua):
+    return ("%g" % i_ua).replace(".", "p")
+
+
+def point_file(i_ua):
+    return f"jitter_{i_ua:g}ua.txt"
+
+
+def read_wave(path):
+    """(t, v) of one waveform file; BenchError if missing or garbled."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing (the deck did not reach this run)")
+    rows = []
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                vals = [float(x) for x in words]
+            except ValueError:
+                raise BenchError(f"{path}:{n}: not numbers: {line.strip()[:60]!r}")
+            if len(vals) != 2:
+                raise BenchError(f"{path}:{n}: {len(vals)} columns, expected 2 (time, v(out))")
+            rows.append(vals)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: {len(rows)} data rows, expected a waveform")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise BenchError(f"{path}: values not finite")
+    if np.any(np.diff(a[:, 0]) < 0):
+        raise BenchError(f"{path}: time goes backwards")
+    return a[:, 0], a[:, 1]
+
+
+def rms_pct(t, v, vdd, name="run"):
+    """100 std / mean of the PERIODS periods from rising crossing FIRST_RISE; BenchError
+    with fewer crossings."""
+    c = crossings(t, v, vdd / 2)
+    need = FIRST_RISE + PERIODS
+    if len(c) < need:
+        raise BenchError(f"{name}: {len(c)} rising crossings of VDD / 2, {need} needed")
+    p = np.diff(c[FIRST_RISE - 1:need])
+    return float(100 * np.std(p, ddof=1) / np.mean(p))
+
+
+def read_log(log_path):
+    """({I_in in uA: values}, floor current in uA) from the deck's log; BenchError unless
+    each current is there once with every key and one floor line names a current."""
+    if not os.path.isfile(log_path):
+        raise BenchError(f"{log_path}: missing")
+    with open(log_path, errors="replace") as fh:
+        text = fh.read()
+    try:
+        points = noise.parse_points(text, "jitter_point")
+    except ValueError as e:
+        raise BenchError(f"{log_path}: {e}")
+    out = {}
+    for i_ua, v in points:
+        if i_ua in out:
+            raise BenchError(f"{log_path}: two jitter_point lines at {i_ua:g} uA")
+        missing = [k for k in KEYS if k not in v]
+        if missing:
+            raise BenchError(f"{log_path}: the jitter_point line at {i_ua:g} uA has no {', '.join(missing)}")
+        out[i_ua] = v
+    for i_ua in POINTS_UA:
+        if i_ua not in out:
+            raise BenchError(f"{log_path}: no jitter_point line at {i_ua:g} uA")
+    floors = []
+    for line in text.splitlines():
+        if line.startswith("jitter_floor"):
+            m = FLOOR_RE.match(line)
+            if not m:
+                raise BenchError(f"{log_path}: does not read 'jitter_floor at X uA': {line.strip()[:80]!r}")
+            try:
+                floors.append(float(m.group(1)))
+            except ValueError:
+                raise BenchError(f"{log_path}: not a number in {line.strip()[:80]!r}")
+    if len(floors) != 1:
+        raise BenchError(f"{log_path}: {len(floors)} jitter_floor lines, expected 1")
+    if floors[0] not in out:
+        raise BenchError(f"{log_path}: the floor ran at {floors[0]:g} uA, not one of the currents")
+    return out, floors[0]
+
+
+def _close(a, b, tol=SIZING_TOL):
+    return abs(a - b) <= tol * max(abs(a), abs(b))
+
+
+def check_sizing(i_ua, v):
+    """BenchError unless the deck's nfet density, branch, noise step and amplitude are
+    those of jujgen.analysis.noise from its densities, current and period."""
+    try:
+        s_n = noise.nfet_density(v["is"], noise.overdrive_from_gm(i_ua * 1e-6, v["gin"]), v["tc"])
+        branch, s_i = noise.sizing(v["s_p"], v["s_n"])
+        nt = noise.noise_step(v["tper"])
+        na = noise.amplitude(s_i, nt)
+    except ValueError as e:
+        raise BenchError(f"{i_ua:g} uA: {e}")
+    if not _close(s_n, v["s_n"]):
+        raise BenchError(f"{i_ua:g} uA: the deck's nfet density {v['s_n']:g} A^2/Hz, by hand {s_n:g}")
+    if v["branch"] != (1 if branch == "pfet" else 0):
+        raise BenchError(f"{i_ua:g} uA: the deck sized from the other branch, the larger is the {branch}")
+    if not _close(nt, v["nt"]):
+        raise BenchError(f"{i_ua:g} uA: the deck's noise step {v['nt']:g} s, period / 200 is {nt:g}")
+    if not _close(na, v["na"]):
+        raise BenchError(f"{i_ua:g} uA: the deck's amplitude {v['na']:g} A, sqrt(S_i / (2 NT)) is {na:g}")
+    return branch, s_i
+
+
+def figures(points, floor_ua, waves, floor_wave, vdd):
+    """points: {I_in: deck values}; waves: {I_in: (t, v)}.  Returns the figures in
+    print order; BenchError for a floor at the wrong current or not under a third."""
+    out = {}
+    rms = {}
+    for i_ua in POINTS_UA:
+        branch, s_i = check_sizing(i_ua, points[i_ua])
+        t, v = waves[i_ua]
+        rms[i_ua] = rms_pct(t, v, vdd, point_file(i_ua))
+        out[f"si_pa2_{tag(i_ua)}"] = s_i * 1e24
+        out[f"na_na_{tag(i_ua)}"] = points[i_ua]["na"] * 1e9
+    worst = max(POINTS_UA, key=lambda i: rms[i])
+    if floor_ua != worst:
+        raise BenchError(f"the floor ran at {floor_ua:g} uA, the largest figure is at {worst:g} uA "
+                         f"({rms[worst]:.4g} % against {rms[floor_ua]:.4g} %)")
+    floor = rms_pct(*floor_wave, vdd, "jitter_floor.txt")
+    if not floor < FLOOR_RATIO_MAX * rms[worst]:
+        raise BenchError(f"the numerical floor {floor:.4g} % is not under a third of the figure "
+                         f"{rms[worst]:.4g} % at {worst:g} uA")
+    for i_ua in POINTS_UA:
+        out[f"rms_pct_{tag(i_ua)}"] = rms[i_ua]
+    out["rms_pct"] = rms[worst]
+    out["floor_pct"] = floor
+    out["floor_ratio"] = floor / rms[worst]
+    return out
+
+
+def main():
+    try:
+        d, vdd = run_env()
+        points, floor_ua = read_log(os.path.join(d, "run.log"))
+        waves = {i: read_wave(os.path.join(d, point_file(i))) for i in POINTS_UA}
+        floor_wave = read_wave(os.path.join(d, "jitter_floor.txt"))
+        out = figures(points, floor_ua, waves, floor_wave, vdd)
+    except BenchError as e:
+        print(f"jitter_post: {e}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

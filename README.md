@@ -21,6 +21,7 @@ read from its geometry, so LVS compares two independent things.
 | `make check-rings` | the project's own guard-ring check on every built cell |
 | `make mc N=300 SEED=s` | more Monte Carlo samples of the `mc` bench (not in CI), summarised by `python -m jujgen.analysis.mcsummary` |
 | `make check-coupling` | extracts `neuron_open` and fails on a coupling that would close a loop inside its open chain |
+| `signoff run signoff/jitter.toml` | the stretch row jitter at the four tt corners (about 900 CPU seconds a corner), not in CI |
 | `signoff run signoff/crossings.toml` | the passives crossing (fi and mc at ss_3v0_cold with res and cap high, ff_3v0_hot with both low), not in CI |
 | `.ci/run` | what CI runs: install, `make all`, `make check-rings`, `make check-coupling`, `make test`, `make signoff`, print `signoff/pending` |
 
@@ -62,6 +63,8 @@ specification on the netlists that Magic extracts from the layouts.
 | `supply.sp` | 4 supply at 10 uA; the project's own supply_low at 1 uA and energy (stretch) | `idd_ua`, `idd_low_ua`, `energy_pj` |
 | `vdd.sp` | stretch vdd_shift, at the ten 3.0 V corners | `shift_pct`, f at 3.0 and 3.6 V (I_in = 5 uA) |
 | `temp.sp`, `temp_post.py` | stretch temp_drift, at the ten cold corners | `drift_pct`, f at the 16 sweep points at -40 and 125 C |
+| `noise.sp`, `noise_post.py` | the project's own noise_hand, at the tt corners, on `neuron_stage` | current noise density into a held slow node at 0.5, 5 and 20 uA, its white band, its ratio to the hand formula |
+| `jitter.sp`, `jitter_post.py` | stretch jitter, at the tt corners, in `signoff/jitter.toml` only | `rms_pct` (the largest of 0.5, 5 and 20 uA), `floor_pct` |
 | `enable.sp` | the project's own enable rows | `out_low_max_pct`, `idle_na`, `start_periods`, `restart_pct`, `state_dev_pct`, `code_first_pct` |
 | `stage.sp`, `stage_post.py` | none: one stage's H, whose fifth power `python -m jujgen.analysis.stagecheck` compares with the loop figure | `gain5_180` |
 | `op.sp` | none: the bias point for `python -m jujgen.analysis.sizing` | small-signal values of stage 1 |

@@ -867,3 +867,133 @@ We kept the committed layout, and took over only the router's via check (the com
 Not run: ff_3v0_cold, fs_3v0_cold, the 5.0 V corners other than tt_5v0_cold, and a stage bench with more stages after its load.
 All runs of this section were made on the layout before the shaper's starve units, the holds and the slow-node resets were placed.
 The present layout, with its wider columns, has no capacitor between neighbouring slow nodes (see "The layout"), and `stagecheck --extracted` has not been run on it.
+
+## Period jitter
+
+Jitter comes from the channel noise of the starve device that charges each slow node.
+During a ramp the stage's input sits at a rail, so one starve device carries I_s (about I_in / 4) into a{k}, and its white current noise of one-sided density S_i moves the charge that reaches the trip point.
+Over a ramp of t_r = C V_trip / I_s the charge gathers a variance of (S_i / 2) t_r, and each crossing moves by its square root over I_s.
+With S_i = 2 q I_s F and 2N ramps a period, all of length t_r, this gives
+
+    sigma_T / T = sqrt(q F / (2 N C V_trip))
+
+F is 1 in weak inversion and (8/3) V_T / V_ov in strong inversion.
+ngspice simulates no device noise in a transient, so the jitter bench puts one `trnoise` current source on each slow node, sized from a `.noise` analysis of a static case.
+`jujgen/analysis/noise.py` holds the sizing and the hand formulas.
+
+### The static case
+
+`benches/noise.sp` holds a1 of `neuron_stage` at the stage's DC point V* with a source, with the stage's input IN low, so that the pfet starve device MPS1 charges a1 through MP1.
+The input is high in the other half of the period, but then MN1, a fully-on nfet_g5v0d10v5, lies between the nfet starve device and a1, and the kit gives such a switch negative thermal noise.
+The nfet branch's density therefore comes from the hand formula, with V_ov taken from the input diode's conductance as 2 I_in / g_in.
+The bench reads the density into the source twice: with the bias lines IIN and PBIAS live, as in the ring, and with both held AC-quiet by 1 F, which leaves the charging path alone.
+`noise_post.py` prints both at the predicted ring frequency f_ring (kv = 0.8 MHz V/uA, as in fi.sp), and the band around f_ring within which each stays within 25 % of that value.
+
+On the extracted netlists (`signoff sim signoff/neuron.toml noise -j 3 --out build/noise_ext`, 2026-12-26):
+
+| corner | I_in (uA) | f_ring (kHz) | I_s (uA) | S_i live (pA^2/Hz) | white from, to (kHz) | S_i own (pA^2/Hz) | white from, to (kHz) | own / 2 q I_s F_p |
+|---|---|---|---|---|---|---|---|---|
+| tt_3v0_cold | 0.5 | 133 | 0.129 | 0.0929 | 25, 2512 | 0.0157 | 6.3, 39811 | 0.755 |
+| tt_3v0_cold | 5 | 1333 | 1.262 | 0.479 | 251, 10000 | 0.0812 | 50, 199526 | 0.886 |
+| tt_3v0_cold | 20 | 5333 | 4.97 | 0.848 | 1000, 19953 | 0.144 | 251, 251189 | 0.825 |
+| tt_3v0_hot | 5 | 1333 | 1.274 | 0.563 | 126, 7943 | 0.113 | 32, 79433 | 0.945 |
+| tt_5v0_cold | 0.5 | 80 | 0.134 | 0.102 | 25, 1995 | 0.0165 | 6.3, 63096 | 0.773 |
+| tt_5v0_cold | 5 | 800 | 1.306 | 0.525 | 200, 7943 | 0.0840 | 50, 158489 | 0.905 |
+| tt_5v0_cold | 20 | 3200 | 5.16 | 0.971 | 794, 15849 | 0.151 | 251, 199526 | 0.855 |
+| tt_5v0_hot | 5 | 800 | 1.311 | 0.598 | 126, 7943 | 0.116 | 32, 125893 | 0.955 |
+
+The charging path's own density is white from a few kHz up to tens of MHz.
+The live density is five to six and a half times larger, and it stays within 25 % of its value at f_ring only from about a quarter of f_ring to 5 to 25 times f_ring.
+Below that the flicker noise of the bias branch rises, and above it the bias node's pole cuts the bias branch's share.
+A noise breakdown of the same case on the schematic (plain ngspice, tt_5v0_cold, 5 uA, 0.8 MHz, 2026-12-26) shows where it comes from:
+
+| device | share of 0.526 pA^2/Hz | of which flicker |
+|---|---|---|
+| MNM, the nfet that mirrors IIN into the pfet bias branch | 0.287 | 0.048 |
+| MPS1, the starve device | 0.084 | 0.002 |
+| MPD, the pfet diode | 0.084 | 0.002 |
+| MIN, the input diode | 0.071 | 0.010 |
+
+Every MPS mirrors MPD one to one, so the noise of MPD and MNM reaches each slow node in full.
+The input diode's noise reaches a starve unit at (1/4)^2 of its density, and the diode carries four units' density, so a quarter of a unit's own.
+
+**Hand check.** The operating point of the same case gives MPS1 a V_SG of 1.3417 V against V_th of 1.1195 V, so V_ov = 0.222 V and F = (8/3) 20.09 mV / 0.222 V = 0.241 at -40 C.
+Then 2 q I_s F = 2 q (1.3065 uA) 0.241 = 0.101 pA^2/Hz, against 0.0840 simulated for the own path, a ratio of 0.83, within the 30 % that we ask.
+A one-sided against two-sided slip would read 0.42 or 1.66.
+The project row `noise_hand` makes the same check at the four tt corners on every run, with V_ov = 2 I_s / g_pd from the pfet diode's conductance, and reads 0.886 to 0.955 at 5 uA (table above).
+At 0.5 uA the starve device is in moderate inversion, where neither limit of F holds, and the ratio is 0.76.
+
+The nfet does not follow the hand formula as well.
+MNM's thermal noise in the breakdown is 0.239 pA^2/Hz, while (8/3) k T gm with its gm of 12.7 uS gives 0.109, so the kit's nfet_g5v0d10v5 reads 2.2 times the formula (MPS1 reads 0.88 times it).
+The nfet branch's hand density (0.141 pA^2/Hz at tt_5v0_cold, 5 uA) is therefore about half of what the kit would give, but even the kit's figure (about 0.30 pA^2/Hz with the input diode's share) stays under the pfet branch's live 0.53, so the pfet branch sizes the sources at every corner and current run here.
+
+### Sizing the sources
+
+`trnoise(NA NT 0 0)` draws a new Gaussian sample every NT and interpolates linearly between samples, so its one-sided density is 2 NA^2 NT well below 1 / NT.
+The bench sets NT to its max step, period / 200, and NA = sqrt(S_i / (2 NT)), from the larger of the pfet branch's live density and the nfet branch's hand density.
+At tt_5v0_cold, 5 uA, NT = 7.31 ns and NA = 6.01 nA.
+`jitter_post.py` sizes each current again with `jujgen.analysis.noise` from the densities and the period that the deck printed, and fails the run when the deck's figures differ by more than 5e-5.
+
+The jitter bench measures its own S_i on the neuron, with a1 held at VDD / 2 and stage 1's input fb held low, each through 1 ohm.
+The stage cells of `noise.sp` can't sit in the jitter deck, because they made every Newton iteration of its transients 1.8 times as long (tt_5v0_cold, 2026-12-26).
+In the neuron PBIAS is loaded by five starve devices, not two, so its pole sits lower.
+At tt_5v0_cold the neuron read 0.528 pA^2/Hz at 5 uA and 0.106 at 0.5 uA, against 0.525 and 0.102 from `noise.sp` at V*.
+
+### The jitter bench
+
+`benches/jitter.sp` runs, at each of 0.5, 5 and 20 uA, a quiet transient of 14 predicted periods to find the period T, and then 210 T with the sources.
+The 200 periods from rising crossing 6 to 206 of OUT at VDD / 2 give the RMS period over the mean period.
+The same 210 T run once more at the current of the largest figure, with the sources at zero amplitude, gives the numerical floor, which must be under a third of the figure.
+The sources stay in that run, because each noise step is a breakpoint and the floor depends on where ngspice steps: with the sources at zero the floor read 0.023 % against 0.0078 % with no sources at all (reltol 1e-4, 5 uA, 24 and 41 periods).
+The floor falls with reltol, so the deck runs at 3e-5:
+
+| reltol | floor (%) | with the sources (%) |
+|---|---|---|
+| 1e-3 | 0.075 | 0.073 |
+| 1e-4 | 0.021 | 0.055 |
+| 3e-5 | 0.0059 | 0.033 |
+
+These were 30-period runs of an early copy of the deck at 0.5 uA (tt_5v0_cold, extracted neuron, plain ngspice, 2026-12-26).
+
+On the extracted netlists (`signoff sim signoff/jitter.toml jitter -j 4 --out build/jitter_ext`, 2026-12-26):
+
+| corner | 0.5 uA (%) | 5 uA (%) | 20 uA (%) | floor at 0.5 uA (%) | floor / figure |
+|---|---|---|---|---|---|
+| tt_3v0_cold | 0.0471 | 0.0354 | 0.0201 | 0.0062 | 0.131 |
+| tt_3v0_hot | 0.0492 | 0.0387 | 0.0216 | 0.0028 | 0.057 |
+| tt_5v0_cold | 0.0438 | 0.0296 | 0.0192 | 0.0043 | 0.099 |
+| tt_5v0_hot | 0.0397 | 0.0288 | 0.0184 | 0.0051 | 0.127 |
+
+The row's figure is 0.049 % at tt_3v0_hot, against the limit of 1 %.
+The deck sets `rndseed`, but two runs of it do not repeat: a second run at tt_5v0_cold (`--out build/jitter_rep`) read 0.0349, 0.0277 and 0.0179 %.
+The floor, a run without noise, repeated to all digits.
+At 5 and 20 uA the two runs differ by 7 %, about what 200 Gaussian periods give (5 %), but at 0.5 uA they differ by 25 %.
+
+### Hand figure against the bench
+
+At tt_5v0_cold, 5 uA, the neuron's S_i is 0.528 pA^2/Hz at I_s = 1.320 uA, so F = S_i / (2 q I_s) = 1.25.
+This F is above 1 because it carries the bias branch's noise.
+We take V_trip = VDD / 2 = 2.5 V, the mean span of a stage's two ramps, which together cover VDD.
+The formula assumes that the ramps fill the period.
+With C = I_s T / (2 N V_trip) = 77.3 fF, the charge each volt of a ramp takes if they do (T = 1.4628 us), it gives 0.0322 %.
+With C = 50 fF, the slow node's capacitance from the op bench, the ramps fill 0.947 us of the period, and over the whole period the formula gives 0.0259 %.
+The bench read 0.0296 and 0.0277 % in its two runs, so the first hand figure is 1.09 to 1.16 times the bench and the second 0.87 to 0.93 times.
+Both are within 30 %.
+
+### What the bench leaves out
+
+The sources are white, so the flicker noise of the bias branch is not in the figure.
+It is common to every stage, and a slow change of the starve current moves every ramp of a period the same way.
+By hand, at tt_5v0_cold and 5 uA, the flicker above the white level of the live density (about 3.1 pA^2/Hz at 10 kHz) integrates over f_ring / 200 to f_ring / 3 to an RMS current of 0.027 % of I_s, which would move the period by as much.
+That is about as large as the white figure, so the bench may read the RMS period low by about a factor of 1.4 at 5 uA.
+Not simulated: `trnoise` can add 1/f noise (its third and fourth parameters), but a source on each slow node would not hold the bias branch's flicker in common.
+The row's limit of 1 % is 20 times the figure.
+
+### Cost
+
+The noise bench takes about 3 CPU seconds a corner.
+The jitter bench takes 730 to 940 CPU seconds a corner in the runs above, against the 180 that were asked.
+Each noise step is a breakpoint, where ngspice cuts its step to a tenth of the gap, so a period costs about 1000 time points at four to five Newton iterations each.
+Fewer noise steps did not help, because the breakpoints are also what holds the floor down.
+At reltol 5e-5 and 5 uA (24 periods) the floor read 0.0070 % against 0.035 % with the sources at period / 200, 0.012 % against 0.026 % at period / 100, and 0.019 % against 0.022 % at period / 50.
+CI's `signoff run` on two cores would pass 60 minutes with the jitter bench, so the bench runs only in `signoff/jitter.toml`, outside CI.

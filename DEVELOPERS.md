@@ -13,6 +13,7 @@ through `signoff`; the project writes no runner of its own for them.
 | `make all` | venv, GDS and netlists of every cell |
 | `signoff sim signoff/neuron.toml BENCH --schematic --corner tt_5v0_cold` | one bench on the schematic at one corner |
 | `signoff sim signoff/neuron.toml BENCH -j 2 --out build/NAME` | one bench on the extracted netlists at every corner of its rows |
+| `signoff sim signoff/jitter.toml jitter -j 4 --out build/NAME` | the jitter row at its four tt corners, about 15 minutes of a core each, not in CI |
 | `signoff extract signoff/neuron.toml CELL` | the flat extracted netlist in `build/extracted/CELL.spice` |
 | `signoff run signoff/neuron.toml --only drc,lvs,pex` | the layout checks alone |
 | `make test` | the unit tests |

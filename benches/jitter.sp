@@ -9,17 +9,20 @@ jitter: RMS period jitter of the neuron at I_in = 0.5, 5 and 20 uA, trnoise on e
 * Static case.  S_i comes from a .noise analysis of the neuron itself with a1
 * held at VDD / 2 by VHOLD and stage 1's input fb forced low by VFB, so that
 * the pfet starve device MPS1 charges a1 through MP1, as in noise.sp on
-* neuron_stage.  It is read at the predicted ring frequency.  The holding
-* sources hang on resistors of 1 ohm, 1e16 ohm in the transients: the stage
-* cells of noise.sp can't sit in this deck, because with them every Newton
-* iteration of the transient took 1.8 times as long (tt_5v0_cold,
+* neuron_stage.  It is read at the predicted ring frequency f_ring, once with
+* the bias lines IIN and PBIAS live, which sizes the sources, and once with
+* both held AC-quiet by 1 F, which jitter_post.py checks against 2 q I_s F.
+* The holding sources hang on resistors of 1 ohm, 1e16 ohm in the transients:
+* the stage cells of noise.sp can't sit in this deck, because with them every
+* Newton iteration of the transient took 1.8 times as long (tt_5v0_cold,
 * 2026-12-26).  A resistor's own noise reaches VHOLD divided by the ratio of
 * its 1 S to a1's conductance, about 1e8.  ngspice's switch can't serve: with
-* it on, .noise read 1e-36 A^2/Hz where a plain source reads 5.3e-25.  The nfet branch would put
-* a fully-on nfet_g5v0d10v5 in the path, whose noise the kit makes negative,
-* so its density is the hand formula 2 q I F (1 + 1/4) with F from the input
-* diode's overdrive 2 I_in / g_in; the 1/4 is the input diode's own noise as
-* each starve unit mirrors it.  The larger branch sizes the sources.
+* it on, .noise read 1e-36 A^2/Hz where a plain source reads 5.3e-25.  The
+* nfet branch would put a fully-on nfet_g5v0d10v5 in the path, whose noise
+* the kit makes negative, so its density is the hand formula 2 q I F (1 + 1/4)
+* with F from the input diode's overdrive 2 I_in / g_in; the 1/4 is the input
+* diode's own noise as each starve unit mirrors it.  The larger branch sizes
+* the sources.
 *
 * Transients.  A quiet run of 14 predicted periods gives the period T, then
 * 210 T with the sources; periods from rising crossing 6 to 206 of OUT at
@@ -41,6 +44,7 @@ jitter: RMS period jitter of the neuron at I_in = 0.5, 5 and 20 uA, trnoise on e
 .param hold = 1
 .param na = 0
 .param nt = 1n
+.param quiet = 0
 
 xdut vdd 0 iin vdd out neuron
 vdd vdd 0 {vdd}
@@ -56,6 +60,10 @@ hsense sense 0 vhold 1
 rfb xdut.fb hfb {hold > 0.5 ? 1 : 1e16}
 vfb hfb 0 0
 iacn 0 iin dc 0 ac 0
+iacp 0 xdut.pbias dc 0 ac 0
+* bias lines held AC-quiet for the charging path's own density
+cqn iin 0 {quiet > 0.5 ? 1 : 1e-18}
+cqp xdut.pbias vdd {quiet > 0.5 ? 1 : 1e-18}
 * its temperature, for V_T
 rtemp tnode 0 1
 
@@ -85,19 +93,35 @@ foreach ii 0.5 5 20
   let iamp = $ii * 1e-6
   let tpred = vdd_v / (kv * $ii)
   let fring = 1 / tpred
-  let fring2 = 1.001 * fring
 
-  * static case
+  * static case, bias lines live and then quiet, f_ring / 1000 to 1000 f_ring
+  * at 10 points a decade, so that point 30 is f_ring
+  let flo = fring / 1000
+  let fhi = fring * 1000
   alterparam ia = $&iamp
   alterparam hold = 1
   alterparam na = 0
+  alterparam quiet = 0
   reset
   save all
-  noise v(sense) vhold lin 2 $&fring $&fring2
+  noise v(sense) vhold dec 10 $&flo $&fhi
   setplot previous
+  set plive = $curplot
+  alterparam quiet = 1
+  reset
+  save all
+  noise v(sense) vhold dec 10 $&flo $&fhi
+  setplot previous
+  let s_own = onoise_spectrum^2
+  let s_live = {$plive}.onoise_spectrum^2
+  wrdata jitter_noise_{$ii}ua.txt s_live s_own
   set p = $curplot
   setplot const
-  let s_p = {$p}.onoise_spectrum[0]^2
+  let s_p = {$p}.s_live[30]
+  let s_o = {$p}.s_own[30]
+  alterparam quiet = 0
+  reset
+  save all
   op
   set p = $curplot
   setplot const
@@ -109,6 +133,12 @@ foreach ii 0.5 5 20
   setplot const
   let g_in = 1 / mag({$p}.v(iin))
   alter @iacn[acmag] = 0
+  alter @iacp[acmag] = 1
+  ac lin 1 1e3 1e3
+  set p = $curplot
+  setplot const
+  let g_pd = 1 / mag({$p}.v(xdut.pbias))
+  alter @iacp[acmag] = 0
   let vt = kb * (tc + 273.15) / q
   let v_ov_n = 2 * iamp / g_in
   let f_n = 8 * vt / (3 * v_ov_n)
@@ -167,7 +197,7 @@ foreach ii 0.5 5 20
   setplot const
   let rms = {$p}.rms
   destroy $p
-  echo jitter_point $ii uA: s_p $&s_p s_n $&s_n branch $&branch is $&i_s gin $&g_in tc $&tc tper $&tper nt $&ntn na $&na_a rms $&rms
+  echo jitter_point $ii uA: s_p $&s_p s_own $&s_o s_n $&s_n branch $&branch is $&i_s gin $&g_in gpd $&g_pd tc $&tc fring $&fring tper $&tper nt $&ntn na $&na_a rms $&rms
   if rms > worst
     let worst = rms
     let worst_ii = $ii

@@ -2,8 +2,9 @@
 
 jitter.sp writes jitter_{I}ua.txt (time, v(out)) for each current with the trnoise
 sources, jitter_floor.txt for the same run without them at the current of the largest
-figure, and one 'jitter_point' line a current and one 'jitter_floor at X uA' line in
-its log.  This script
+figure, jitter_noise_{I}ua.txt (frequency, density with the bias lines live and quiet)
+of its static case, and one 'jitter_point' line a current and one 'jitter_floor at X
+uA' line in its log.  This script
 - takes the 200 periods from rising crossing 6 to 206 of OUT at VDD / 2 in each file,
   and prints rms_pct_X, 100 times their standard deviation over their mean;
 - prints rms_pct, the largest of them (row jitter), and floor_pct of the floor's run;
@@ -11,7 +12,13 @@ its log.  This script
   when the deck ran the floor at another current than that of the largest figure;
 - sizes each current's sources again with jujgen.analysis.noise from the densities and
   the period that the deck printed, and fails the run when the deck's nfet density,
-  noise step or amplitude differ from them by more than SIZING_TOL.
+  noise step or amplitude differ from them by more than SIZING_TOL;
+- prints hand_own_X, the quiet density over 2 q I_s F_p with F_p from the pfet diode's
+  overdrive 2 I_s / g_pd, and fails the run when it lies outside HAND_RANGE;
+- prints hand_ratio_X, the figure over the hand figure 100 sqrt(S_i / (2 I_s^2 T)),
+  and flo_khz_X, fhi_khz_X, where the live density leaves its value at f_ring by more
+  than 25 % (noise_post.white_band), and fails the run when the densities that the
+  deck printed are not those of its sweeps at f_ring.
 X is the current as in 0p5, 5, 20.
 """
 import os
@@ -23,6 +30,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from fi_post import BenchError, crossings, run_env  # noqa: E402
+from noise_post import at, read_spectrum, white_band  # noqa: E402
 from jujgen.analysis import noise  # noqa: E402
 
 # uA, as in jitter.sp
@@ -32,7 +40,9 @@ PERIODS = 200
 FLOOR_RATIO_MAX = 1 / 3
 # the deck prints six digits
 SIZING_TOL = 5e-5
-KEYS = ("s_p", "s_n", "branch", "is", "gin", "tc", "tper", "nt", "na", "rms")
+# the charging path's density over 2 q I_s F, as the noise bench's noise_hand row
+HAND_RANGE = (0.7, 1.3)
+KEYS = ("s_p", "s_own", "s_n", "branch", "is", "gin", "gpd", "tc", "fring", "tper", "nt", "na", "rms")
 FLOOR_RE = re.compile(r"^jitter_floor at (\S+) uA\s*$")
 
 
@@ -42,6 +52,10 @@ def tag(i_ua):
 
 def point_file(i_ua):
     return f"jitter_{i_ua:g}ua.txt"
+
+
+def noise_file(i_ua):
+    return f"jitter_noise_{i_ua:g}ua.txt"
 
 
 def read_wave(path):
@@ -146,17 +160,43 @@ def check_sizing(i_ua, v):
     return branch, s_i
 
 
-def figures(points, floor_ua, waves, floor_wave, vdd):
-    """points: {I_in: deck values}; waves: {I_in: (t, v)}.  Returns the figures in
-    print order; BenchError for a floor at the wrong current or not under a third."""
+def hand_own(i_ua, v):
+    """The quiet density over 2 q I_s F_p; BenchError outside HAND_RANGE."""
+    try:
+        ratio = v["s_own"] / noise.branch_density(v["is"], noise.overdrive_from_gm(v["is"], v["gpd"]), v["tc"])
+    except ValueError as e:
+        raise BenchError(f"{i_ua:g} uA: {e}")
+    lo, hi = HAND_RANGE
+    if not lo <= ratio <= hi:
+        raise BenchError(f"{i_ua:g} uA: the charging path's density is {ratio:.4g} times 2 q I_s F, "
+                         f"outside {lo:g} to {hi:g}")
+    return ratio
+
+
+def figures(points, floor_ua, waves, floor_wave, vdd, spectra):
+    """points: {I_in: deck values}; waves: {I_in: (t, v)}; spectra: {I_in: (f, live,
+    own)}.  Returns the figures in print order; BenchError for a floor at the wrong
+    current or not under a third, or a hand check that fails."""
     out = {}
     rms = {}
     for i_ua in POINTS_UA:
-        branch, s_i = check_sizing(i_ua, points[i_ua])
-        t, v = waves[i_ua]
-        rms[i_ua] = rms_pct(t, v, vdd, point_file(i_ua))
-        out[f"si_pa2_{tag(i_ua)}"] = s_i * 1e24
-        out[f"na_na_{tag(i_ua)}"] = points[i_ua]["na"] * 1e9
+        v = points[i_ua]
+        branch, s_i = check_sizing(i_ua, v)
+        t, w = waves[i_ua]
+        rms[i_ua] = rms_pct(t, w, vdd, point_file(i_ua))
+        f, live, own = spectra[i_ua]
+        for name, s_file in (("s_p", live), ("s_own", own)):
+            if not _close(at(f, s_file, v["fring"]), v[name]):
+                raise BenchError(f"{i_ua:g} uA: the deck's {name} {v[name]:g} A^2/Hz is not its sweep's "
+                                 f"{at(f, s_file, v['fring']):g} at f_ring")
+        flo, fhi = white_band(f, live, v["fring"])
+        x = tag(i_ua)
+        out[f"si_pa2_{x}"] = s_i * 1e24
+        out[f"na_na_{x}"] = v["na"] * 1e9
+        out[f"hand_own_{x}"] = hand_own(i_ua, v)
+        out[f"hand_ratio_{x}"] = rms[i_ua] / noise.hand_jitter_period_pct(s_i, v["is"], v["tper"])
+        out[f"flo_khz_{x}"] = flo / 1e3
+        out[f"fhi_khz_{x}"] = fhi / 1e3
     worst = max(POINTS_UA, key=lambda i: rms[i])
     if floor_ua != worst:
         raise BenchError(f"the floor ran at {floor_ua:g} uA, the largest figure is at {worst:g} uA "
@@ -179,7 +219,8 @@ def main():
         points, floor_ua = read_log(os.path.join(d, "run.log"))
         waves = {i: read_wave(os.path.join(d, point_file(i))) for i in POINTS_UA}
         floor_wave = read_wave(os.path.join(d, "jitter_floor.txt"))
-        out = figures(points, floor_ua, waves, floor_wave, vdd)
+        spectra = {i: read_spectrum(os.path.join(d, noise_file(i))) for i in POINTS_UA}
+        out = figures(points, floor_ua, waves, floor_wave, vdd, spectra)
     except BenchError as e:
         print(f"jitter_post: {e}", file=sys.stderr)
         return 1

@@ -39,23 +39,44 @@ def rms_of(a):
     return 100 * a * math.sqrt(200 / 199)
 
 
-def point_line(i_ua, tper, s_p=5e-25, gin=5e-5, i_s=None, tc=-40, **over):
+VOV_P = 0.24
+HAND_OWN = 0.9
+
+
+def own_density(i_s, tc=-40, ratio=HAND_OWN):
+    """The quiet density at ratio times 2 q I_s F_p, V_ov,p = VOV_P."""
+    return ratio * noise.branch_density(i_s, VOV_P, tc)
+
+
+def point_line(i_ua, tper, s_p=5e-25, gin=5e-5, i_s=None, tc=-40, s_own=None, **over):
     """A jitter_point line as the deck would print it, sized by jujgen.analysis.noise."""
     i_s = i_ua * 0.26e-6 if i_s is None else i_s
+    s_own = own_density(i_s, tc) if s_own is None else s_own
     s_n = noise.nfet_density(i_s, noise.overdrive_from_gm(i_ua * 1e-6, gin), tc)
     branch, s_i = noise.sizing(s_p, s_n)
     nt = noise.noise_step(tper)
-    v = dict(s_p=s_p, s_n=s_n, branch=1 if branch == "pfet" else 0, **{"is": i_s}, gin=gin,
-             tc=tc, tper=tper, nt=nt, na=noise.amplitude(s_i, nt), rms=0.03)
+    v = dict(s_p=s_p, s_own=s_own, s_n=s_n, branch=1 if branch == "pfet" else 0, **{"is": i_s},
+             gin=gin, gpd=2 * i_s / VOV_P, tc=tc, fring=1 / tper, tper=tper, nt=nt,
+             na=noise.amplitude(s_i, nt), rms=0.03)
     v.update(over)
     return f"jitter_point {i_ua:g} uA: " + " ".join(f"{k} {x:.6g}" for k, x in v.items())
+
+
+def write_spectrum(path, fring, live, own):
+    f = fring * 10 ** (np.arange(61) / 10 - 3)
+    with open(path, "w") as fh:
+        fh.write(" frequency       s_live          s_own          \n")
+        np.savetxt(fh, np.column_stack([f, live * np.ones_like(f), own * np.ones_like(f)]))
 
 
 TPER = {0.5: 13.6e-6, 5.0: 1.46e-6, 20.0: 0.36e-6}
 
 
-def write_run(folder, a_by_current, a_floor, floor_ua, lines=None, skip=()):
+def write_run(folder, a_by_current, a_floor, floor_ua, lines=None, skip=(), live=5e-25):
     folder = Path(folder)
+    for i_ua in a_by_current:
+        write_spectrum(folder / jitter_post.noise_file(i_ua), 1 / TPER[i_ua], live,
+                       own_density(float("%.6g" % (i_ua * 0.26e-6))))
     for i_ua, a in a_by_current.items():
         if i_ua in skip:
             continue
@@ -201,3 +222,54 @@ def test_sizing_check_catches_the_wrong_branch():
     v["branch"] = 0
     with pytest.raises(jitter_post.BenchError, match="other branch"):
         jitter_post.check_sizing(5.0, v)
+
+
+def test_hand_figures(tmp_path):
+    write_run(tmp_path, {0.5: 4e-4, 5.0: 3e-4, 20.0: 2e-4}, 1e-4, 0.5)
+    r = run_post(BENCHES / "jitter_post.py", tmp_path, "5")
+    assert r.returncode == 0, r.stderr
+    f = figures_of(r.stdout)
+    assert f["hand_own_5"] == pytest.approx(HAND_OWN, rel=1e-4)
+    # 100 sqrt(S_i / (2 I_s^2 T)) with S_i 5e-25, I_s 1.3 uA, T 1.46 us: 0.031831 %
+    assert f["hand_ratio_5"] == pytest.approx(rms_of(3e-4) / 0.031831, rel=1e-4)
+    assert f["flo_khz_5"] == pytest.approx(1e-3 / 1.46e-6 / 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("ratio, ok", [(0.699, False), (0.701, True), (1.299, True), (1.301, False)])
+def test_hand_own_just_past_each_bound(ratio, ok):
+    v = good_values()
+    v["s_own"] = own_density(v["is"], ratio=ratio)
+    if ok:
+        assert jitter_post.hand_own(5.0, v) == pytest.approx(ratio, rel=1e-5)
+    else:
+        with pytest.raises(jitter_post.BenchError, match="outside 0.7 to 1.3"):
+            jitter_post.hand_own(5.0, v)
+
+
+def test_a_density_slip_in_the_deck_fails(tmp_path):
+    # the deck prints twice the live density that its own sweep holds
+    lines = [point_line(i, TPER[i], s_p=1e-24 if i == 5.0 else 5e-25) for i in jitter_post.POINTS_UA]
+    write_run(tmp_path, {0.5: 4e-4, 5.0: 3e-4, 20.0: 2e-4}, 1e-4, 0.5,
+              lines=lines + ["jitter_floor at 0.5 uA"])
+    r = run_post(BENCHES / "jitter_post.py", tmp_path, "5")
+    assert r.returncode == 1 and "is not its sweep's" in r.stderr
+
+
+def test_missing_noise_sweep_fails(tmp_path):
+    write_run(tmp_path, {0.5: 4e-4, 5.0: 3e-4, 20.0: 2e-4}, 1e-4, 0.5)
+    (tmp_path / jitter_post.noise_file(20.0)).unlink()
+    r = run_post(BENCHES / "jitter_post.py", tmp_path, "5")
+    assert r.returncode == 1 and "missing" in r.stderr
+
+
+@pytest.mark.parametrize("rows, says", [
+    ("0 0\n2e-6 5\n1e-6 0\n", "time goes backwards"),
+    ("0 0\n1e-6 inf\n", "not finite"),
+    ("0 0\n", "1 data rows"),
+    ("0 0 1\n1e-6 5 1\n", "3 columns"),
+])
+def test_read_wave_garbled(tmp_path, rows, says):
+    p = tmp_path / "w.txt"
+    p.write_text(rows)
+    with pytest.raises(jitter_post.BenchError, match=says):
+        jitter_post.read_wave(p)

@@ -134,3 +134,17 @@ def test_parse_points():
 def test_parse_points_garbled(line):
     with pytest.raises(ValueError):
         noise.parse_points(line, "noise_point")
+
+
+def test_hand_jitter_of_no_stages_fails():
+    with pytest.raises(ValueError):
+        noise.hand_jitter_pct(5e-25, 1e-6, 0, 50e-15, 1.5)
+
+
+def test_hand_jitter_with_the_ramps_filling_the_period():
+    s_i, i_s, t = 5.28e-25, 1.32e-6, 1.4628e-6
+    by_c = noise.hand_jitter_pct(s_i, i_s, 5, i_s * t / (2 * 5 * 2.5), 2.5)
+    assert noise.hand_jitter_period_pct(s_i, i_s, t) == pytest.approx(by_c)
+    assert noise.hand_jitter_period_pct(s_i, i_s, t) == pytest.approx(0.0322, rel=2e-3)
+    with pytest.raises(ValueError):
+        noise.hand_jitter_period_pct(s_i, i_s, 0)

@@ -157,3 +157,38 @@ def test_hand_formula_in_the_module():
     # the figures above rest on these
     assert noise.excess_factor(0.236364, -40) == pytest.approx(0.22667, rel=1e-4)
     assert noise.excess_factor(0.2, -40) == pytest.approx(0.26787, rel=1e-4)
+
+
+@pytest.mark.parametrize("rows, says", [
+    ("1 1e-25 1e-26\n10 1e-25 1e-26\n5 1e-25 1e-26\n", "does not rise"),
+    ("1 1e-25 1e-26\n10 1e-25 1e-26\n", "2 data rows"),
+    ("1 1e-25 1e-26\n10 nan 1e-26\n100 1e-25 1e-26\n", "finite"),
+])
+def test_read_spectrum_garbled(tmp_path, rows, says):
+    p = tmp_path / "s.txt"
+    p.write_text(rows)
+    with pytest.raises(noise_post.BenchError, match=says):
+        noise_post.read_spectrum(p)
+
+
+def test_temperature_not_a_number_fails(tmp_path):
+    write_run(tmp_path)
+    for bad in ("nan", "cold"):
+        r = run(tmp_path, temp=bad)
+        assert r.returncode == 1 and "SIGNOFF_TEMP" in r.stderr
+
+
+def test_duplicate_point_line_fails(tmp_path):
+    lines = [point_line(i, i * 0.26e-6, i * 1e-5, i * 2.2e-6, i * 1.6e5) for i in noise_post.POINTS_UA]
+    write_run(tmp_path, lines=lines + lines[:1])
+    r = run(tmp_path)
+    assert r.returncode == 1 and "two noise_point lines" in r.stderr
+
+
+@pytest.mark.parametrize("iq_factor, ok", [(1.0009, True), (1.0011, False), (0.9989, False)])
+def test_stage_currents_just_past_their_tolerance(tmp_path, iq_factor, ok):
+    lines = [point_line(i, i * 0.26e-6, i * 1e-5, i * 2.2e-6, i * 1.6e5, iq=i * 0.26e-6 * iq_factor)
+             for i in noise_post.POINTS_UA]
+    write_run(tmp_path, lines=lines)
+    r = run(tmp_path)
+    assert (r.returncode == 0) == ok, r.stderr

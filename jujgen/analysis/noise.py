@@ -103,6 +103,15 @@ def hand_jitter_pct(s_i, i_s, n, c, v_trip, period=None):
     return 100 * sigma_t / t
 
 
+def hand_jitter_period_pct(s_i, i_s, period):
+    """100 sigma_T / T by hand with the ramps filling the period: the formula of
+    hand_jitter_pct with C v_trip = i_s period / (2 n), which is
+    100 sqrt(s_i / (2 i_s^2 period)) whatever n."""
+    s_i = _positive("S_i", s_i)
+    i_s = _positive("I_s", i_s)
+    return 100 * math.sqrt(s_i / (2 * i_s ** 2 * _positive("period", period)))
+
+
 def parse_points(text, tag):
     """The deck's echo lines 'TAG X uA: key value key value ...' as
     [(X, {key: value})] in their order; ValueError for a line that starts with tag

@@ -7,7 +7,9 @@ The plan of the tile went through four reviews: the design review of the plan
 starved stage then had two reviews of its own, one of the plan's lead with
 both sides of each shaper inverter starved (Q1 to Q6) and one of the stage that
 was adopted, starved on the nfet side only (V1 to V3). Both reviewers simulated
-the schematic with scratch decks that are not in this repository. The table
+the schematic with scratch decks that are not in this repository. A fifth
+reviewer took the period-jitter benches as first written (W1 to W7), with
+scratch decks on the schematic and on copies of extracted run folders. The table
 gives each finding with the case that fails without its fix, its severity, the
 fix, and the test or run in this repository that covers it today. Where that
 part is not built yet, the last column says so and names the part that will
@@ -390,9 +392,12 @@ twice.
      - ``.noise`` with one branch conducting, S_i checked against 2 q I_s F
        within 30 %, and the jitter against sqrt(q F / (2 N C V_trip)) within
        30 %.
-     - Not built yet. The noise and jitter benches at the tt corners
-       (``todo:bench:noise``, ``todo:bench:jitter``) will cover it, with tests
-       of the trnoise sizing that hold a case just past each bound.
+     - The noise bench's row ``noise_hand`` at the tt corners in every
+       ``signoff run``, 0.886 to 0.955 at 5 uA on the extracted netlists
+       (2026-12-26), and the jitter bench's own check of the same ratio and
+       its row ``jitter_hand`` in ``signoff/jitter.toml``, outside CI (W1,
+       W2). ``tests/test_noise.py`` and ``tests/test_jitter_post.py`` hold a
+       case just past each bound of the sizing.
 
    * - P5
      - The tile's area target cannot be met with its floorplan.
@@ -567,6 +572,94 @@ twice.
      - Only the low stage outputs have a hold device (MHN{k}).
      - ``tests/test_neuron.py`` (``test_en_holds_every_low_stage_output``) and
        the enable rows at 20 corners.
+
+   * - W1
+     - The density that sizes the trnoise sources is checked by nothing.
+     - The 30 % hand check looked only at the noise bench's own path, while the
+       jitter deck sizes from its own live density, about 6 times larger. With
+       ``s_p`` doubled and ``na`` raised by sqrt(2) in the log of the
+       tt_3v0_hot jitter run, as a slip in the deck would print them,
+       ``jitter_post.py`` passed with every figure and ``noise_hand`` was
+       unchanged.
+     - high
+     - The jitter deck reads the charging path's quiet density as well, and
+       ``jitter_post.py`` fails the run when it lies outside 0.7 to 1.3 times
+       2 q I_s F, or when a printed density is not that of the deck's own
+       sweep at f_ring. The row ``jitter_hand`` compares the figure with the
+       hand figure at 5 uA. A slip in the live reading alone, the same in the
+       sweep and in the printed figure, still passes.
+     - ``tests/test_jitter_post.py`` (the density slip, the hand ratio just
+       past each bound) and ``signoff run signoff/jitter.toml``, outside CI.
+
+   * - W2
+     - The hand figure of the jitter is not written, and as the plan gives it
+       it fails its 30 %.
+     - At tt_5v0_cold, 5 uA (bench 0.0296 %, F = 1.248) the plan's example of
+       C = 50 fF and V_trip = 1.5 V gives 0.0516 %, 1.74 times the bench. The
+       falling ramp swings only about 1.5 V against 4.16 V rising, so one
+       C V_trip a ramp does not hold at 5.0 V.
+     - medium
+     - The theory notes (Period jitter) take 2 N C V_trip = I_s T, the charge
+       moved in a period, which gives 0.0322 %, 1.09 times the bench.
+     - The row ``jitter_hand`` in ``signoff/jitter.toml``, outside CI, and
+       ``tests/test_noise.py``.
+
+   * - W3
+     - The open items do not say that the jitter bench misses its CPU budget.
+     - The jitter runs took 728 to 938 s a corner against 180, and
+       ``signoff/pending`` still listed both benches as not written.
+     - low
+     - ``miss:jitter_ci`` gives the cost and why CI does not run the bench,
+       and the theory notes give the noise bench's cost.
+     - ``signoff/pending``.
+
+   * - W4
+     - The noise bench reads the white band on the wrong cell, and the jitter
+       bench leaves out flicker.
+     - With five stages on PBIAS in the neuron the top of the band is half as
+       high as in ``neuron_stage`` (1.0, 4.0 and 7.9 MHz against 2.0, 7.9
+       and 15.8 MHz at 0.5, 5 and 20 uA, tt_5v0_cold), 3.1 times f_ring at
+       20 uA. A numpy model of the neuron's spectrum puts the 200-period RMS
+       at 1.26, 1.19 and 1.14 times the white bench's.
+     - low
+     - ``jitter_post.py`` prints the neuron's own band. Flicker stays out of
+       the bench, and the notes give its estimate.
+     - The jitter runs in ``signoff/jitter.toml``, outside CI.
+
+   * - W5
+     - The nfet branch's hand density is 2.5 times below the kit's.
+     - At tt_5v0_cold, 5 uA the kit gives MNM 2.87e-25 (its thermal noise 2.19
+       times (8/3) k T gm) and MIN 7.1e-26 A^2/Hz, 3.58e-25 in all, against
+       the deck's 1.405e-25. The deck also takes I_s for the nfet unit's
+       current, 5 to 10 % high.
+     - low
+     - None today: the pfet branch's 5.28e-25 still sizes the sources, with
+       a margin of 1.47 times. Sizing both ramps from the pfet branch
+       overstates the jitter by 4 to 5 %.
+     - The theory notes (Period jitter) and the sizing check of
+       ``jitter_post.py``.
+
+   * - W6
+     - Several guards of the post scripts had no test.
+     - The stage-current tolerance made 35 times looser, and the checks of a
+       frequency that does not rise, of too few rows, of a temperature that
+       is not a number, of a doubled point line, of time going backwards and
+       of N = 0 all removed, left the tests passing.
+     - low
+     - A test for each.
+     - ``tests/test_noise_post.py``, ``tests/test_jitter_post.py`` and
+       ``tests/test_noise.py``.
+
+   * - W7
+     - The jitter deck's ``rndseed`` does nothing.
+     - trnoise did not repeat with ``rndseed`` set in the deck or in
+       ``.spiceinit``. Four runs at tt_5v0_cold read 0.0349 to 0.0438 % at
+       0.5 uA, while ``trrandom(2 ...)`` repeated to the bit (0.04639 %
+       twice) at the same low-frequency density.
+     - low
+     - The bench keeps trnoise, which its specification names, and the notes
+       give the spread of the four runs.
+     - The theory notes (Period jitter).
 
 Runs inside the ranges
 ----------------------

@@ -15,11 +15,12 @@ COLUMNS = ("id", "finding", "failing case", "severity", "fix or reason for none"
 SEVERITIES = ("high", "medium", "low")
 IDS = ([f"R{k}" for k in range(1, 11)] + [f"S{k}" for k in range(1, 4)]
        + [f"N{k}" for k in range(1, 5)] + [f"P{k}" for k in range(1, 7)]
-       + [f"Q{k}" for k in range(1, 7)] + [f"V{k}" for k in range(1, 4)])
+       + [f"Q{k}" for k in range(1, 7)] + [f"V{k}" for k in range(1, 4)]
+       + [f"W{k}" for k in range(1, 8)])
 
 # severities as the design review gives them
-HIGH = ("R1", "R2", "R3", "R4", "R5", "S1", "N1", "N2", "N3", "P6", "Q1", "Q2")
-LOW = ("P5", "Q6", "V2", "V3")
+HIGH = ("R1", "R2", "R3", "R4", "R5", "S1", "N1", "N2", "N3", "P6", "Q1", "Q2", "W1")
+LOW = ("P5", "Q6", "V2", "V3", "W3", "W4", "W5", "W6", "W7")
 SEVERITY_OF = {finding: "high" if finding in HIGH else "low" if finding in LOW else "medium"
                for finding in IDS}
 

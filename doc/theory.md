@@ -925,7 +925,10 @@ At 0.5 uA the starve device is in moderate inversion, where neither limit of F h
 
 The nfet does not follow the hand formula as well.
 MNM's thermal noise in the breakdown is 0.239 pA^2/Hz, while (8/3) k T gm with its gm of 12.7 uS gives 0.109, so the kit's nfet_g5v0d10v5 reads 2.2 times the formula (MPS1 reads 0.88 times it).
-The nfet branch's hand density (0.141 pA^2/Hz at tt_5v0_cold, 5 uA) is therefore about half of what the kit would give, but even the kit's figure (about 0.30 pA^2/Hz with the input diode's share) stays under the pfet branch's live 0.53, so the pfet branch sizes the sources at every corner and current run here.
+The nfet branch's hand density (0.141 pA^2/Hz at tt_5v0_cold, 5 uA) is therefore 2.5 times below the kit's, which is MNM's 0.287 and MIN's 0.071, or 0.358 pA^2/Hz.
+The hand figure also takes I_s, the pfet unit's current, for the nfet unit's, which puts it 5 to 10 % high.
+Even the kit's figure stays under the pfet branch's live 0.528, by a factor of 1.47, so the pfet branch sizes the sources at every corner and current run here.
+One source a node sized from the larger branch overstates the jitter by 4 to 5 % against one sized from each branch in turn (the reviewer's estimate, W5 in the review table).
 
 ### Sizing the sources
 
@@ -933,11 +936,14 @@ The nfet branch's hand density (0.141 pA^2/Hz at tt_5v0_cold, 5 uA) is therefore
 The bench sets NT to its max step, period / 200, and NA = sqrt(S_i / (2 NT)), from the larger of the pfet branch's live density and the nfet branch's hand density.
 At tt_5v0_cold, 5 uA, NT = 7.31 ns and NA = 6.01 nA.
 `jitter_post.py` sizes each current again with `jujgen.analysis.noise` from the densities and the period that the deck printed, and fails the run when the deck's figures differ by more than 5e-5.
+The deck also reads the charging path's density with the bias lines held quiet, and the post script fails the run when it lies outside 0.7 to 1.3 times 2 q I_s F, or when either printed density is not that of the deck's own sweep at f_ring.
+A slip in the live reading alone, made alike in the sweep and in the printed figure, is not caught by these checks.
 
 The jitter bench measures its own S_i on the neuron, with a1 held at VDD / 2 and stage 1's input fb held low, each through 1 ohm.
 The stage cells of `noise.sp` can't sit in the jitter deck, because they made every Newton iteration of its transients 1.8 times as long (tt_5v0_cold, 2026-12-26).
 In the neuron PBIAS is loaded by five starve devices, not two, so its pole sits lower.
 At tt_5v0_cold the neuron read 0.528 pA^2/Hz at 5 uA and 0.106 at 0.5 uA, against 0.525 and 0.102 from `noise.sp` at V*.
+The neuron's live density leaves its white band at about half the frequency of the stage's, 1.0, 4.0 and 7.9 MHz against 2.0, 7.9 and 15.8 MHz at 0.5, 5 and 20 uA (tt_5v0_cold, the reviewer's runs, W4), which at 20 uA is only 3.1 times f_ring.
 
 ### The jitter bench
 
@@ -965,20 +971,38 @@ On the extracted netlists (`signoff sim signoff/jitter.toml jitter -j 4 --out bu
 | tt_5v0_hot | 0.0397 | 0.0288 | 0.0184 | 0.0051 | 0.127 |
 
 The row's figure is 0.049 % at tt_3v0_hot, against the limit of 1 %.
-The deck sets `rndseed`, but two runs of it do not repeat: a second run at tt_5v0_cold (`--out build/jitter_rep`) read 0.0349, 0.0277 and 0.0179 %.
+The deck sets `rndseed`, but runs of it do not repeat, and neither did they with `rndseed` in `.spiceinit`.
+Three more runs at tt_5v0_cold (`signoff sim signoff/jitter.toml jitter --corner tt_5v0_cold`, 2026-12-26) read:
+
+| run | 0.5 uA (%) | 5 uA (%) | 20 uA (%) |
+|---|---|---|---|
+| `build/jitter_ext` | 0.0438 | 0.0296 | 0.0192 |
+| `build/jitter_rep` | 0.0349 | 0.0277 | 0.0179 |
+| `build/jitter_rep3` | 0.0424 | 0.0265 | 0.0174 |
+| `build/jitter_rep4` | 0.0408 | 0.0301 | 0.0180 |
+
 The floor, a run without noise, repeated to all digits.
-At 5 and 20 uA the two runs differ by 7 %, about what 200 Gaussian periods give (5 %), but at 0.5 uA they differ by 25 %.
+The four runs scatter by 4 to 6 % at 5 and 20 uA, about what 200 Gaussian periods give (5 %), and by 10 % at 0.5 uA.
+`trrandom(2 ...)`, which holds each Gaussian sample for its step, repeated to the bit in the reviewer's runs (0.04639 % twice, 60 periods) at the same low-frequency density, but the bench keeps `trnoise` as its specification names it.
 
 ### Hand figure against the bench
 
 At tt_5v0_cold, 5 uA, the neuron's S_i is 0.528 pA^2/Hz at I_s = 1.320 uA, so F = S_i / (2 q I_s) = 1.25.
 This F is above 1 because it carries the bias branch's noise.
-We take V_trip = VDD / 2 = 2.5 V, the mean span of a stage's two ramps, which together cover VDD.
-The formula assumes that the ramps fill the period.
-With C = I_s T / (2 N V_trip) = 77.3 fF, the charge each volt of a ramp takes if they do (T = 1.4628 us), it gives 0.0322 %.
-With C = 50 fF, the slow node's capacitance from the op bench, the ramps fill 0.947 us of the period, and over the whole period the formula gives 0.0259 %.
-The bench read 0.0296 and 0.0277 % in its two runs, so the first hand figure is 1.09 to 1.16 times the bench and the second 0.87 to 0.93 times.
-Both are within 30 %.
+The formula assumes that the ramps fill the period, and we take them to do so: 2 N C V_trip = I_s T, the charge moved in a period (T = 1.4628 us), so that sigma_T / T = sqrt(S_i / (2 I_s^2 T)).
+With V_trip = VDD / 2 this is C = 77.3 fF, and the hand figure is 0.0322 %.
+The four runs above read 0.0265 to 0.0301 % at 5 uA, so the hand figure is 1.07 to 1.22 times the bench, within 30 %.
+The row `jitter_hand` of `signoff/jitter.toml` makes this comparison at 5 uA at every tt corner.
+
+Other choices of C and V_trip do worse, because the two ramps of a stage differ at 5.0 V.
+The rising ramp runs from 0 V to the trip point near 4.16 V, while the falling ramp swings only about 1.5 V before the shaper trips (the reviewer's reading of the extracted waveforms, W2):
+
+| C and V_trip taken as | hand figure (%) | hand / bench (0.0296 %) |
+|---|---|---|
+| 50 fF and 1.5 V, the example in the plan | 0.0516 | 1.74 |
+| 76.6 fF and the rising ramp's 4.16 V | 0.0250 | 0.845 |
+| 2 N C V_trip = I_s T | 0.0322 | 1.09 |
+| 50 fF and 2.5 V over the ramps' own time, T from the bench | 0.0259 | 0.87 |
 
 ### What the bench leaves out
 
@@ -986,6 +1010,7 @@ The sources are white, so the flicker noise of the bias branch is not in the fig
 It is common to every stage, and a slow change of the starve current moves every ramp of a period the same way.
 By hand, at tt_5v0_cold and 5 uA, the flicker above the white level of the live density (about 3.1 pA^2/Hz at 10 kHz) integrates over f_ring / 200 to f_ring / 3 to an RMS current of 0.027 % of I_s, which would move the period by as much.
 That is about as large as the white figure, so the bench may read the RMS period low by about a factor of 1.4 at 5 uA.
+The reviewer's numpy model of the neuron's own live spectrum, with its flicker and its bias pole, puts the 200-period RMS at 1.26, 1.19 and 1.14 times the white bench's at 0.5, 5 and 20 uA (tt_5v0_cold, W4), a smaller factor than our estimate, which leaves out the pole.
 Not simulated: `trnoise` can add 1/f noise (its third and fourth parameters), but a source on each slow node would not hold the bias branch's flicker in common.
 The row's limit of 1 % is 20 times the figure.
 

@@ -961,28 +961,32 @@ The floor falls with reltol, so the deck runs at 3e-5:
 
 These were 30-period runs of an early copy of the deck at 0.5 uA (tt_5v0_cold, extracted neuron, plain ngspice, 2026-12-26).
 
-On the extracted netlists (`signoff sim signoff/jitter.toml jitter -j 4 --out build/jitter_ext`, 2026-12-26):
+On the extracted netlists (`signoff run signoff/jitter.toml`, 2026-12-26, verdict OPEN with only the guard rings' LVS open):
 
-| corner | 0.5 uA (%) | 5 uA (%) | 20 uA (%) | floor at 0.5 uA (%) | floor / figure |
-|---|---|---|---|---|---|
-| tt_3v0_cold | 0.0471 | 0.0354 | 0.0201 | 0.0062 | 0.131 |
-| tt_3v0_hot | 0.0492 | 0.0387 | 0.0216 | 0.0028 | 0.057 |
-| tt_5v0_cold | 0.0438 | 0.0296 | 0.0192 | 0.0043 | 0.099 |
-| tt_5v0_hot | 0.0397 | 0.0288 | 0.0184 | 0.0051 | 0.127 |
+| corner | 0.5 uA (%) | 5 uA (%) | 20 uA (%) | floor at 0.5 uA (%) | floor / figure | own / 2 q I_s F_p at 5 uA | bench / hand at 5 uA |
+|---|---|---|---|---|---|---|---|
+| tt_3v0_cold | 0.0493 | 0.0344 | 0.0187 | 0.0056 | 0.114 | 0.886 | 0.863 |
+| tt_3v0_hot | 0.0474 | 0.0354 | 0.0200 | 0.0036 | 0.075 | 0.945 | 0.863 |
+| tt_5v0_cold | 0.0399 | 0.0304 | 0.0169 | 0.0036 | 0.091 | 0.911 | 0.946 |
+| tt_5v0_hot | 0.0432 | 0.0300 | 0.0179 | 0.0052 | 0.120 | 0.964 | 0.907 |
 
-The row's figure is 0.049 % at tt_3v0_hot, against the limit of 1 %.
+The row's figure is 0.049 % at tt_3v0_cold, against the limit of 1 %, and the largest figure is at 0.5 uA at every corner.
+The run took 728 to 976 s a corner.
+A first run of the same configuration failed: at tt_5v0_hot the transient with the sources at 20 uA had not finished after signoff's 40 minutes, where that transient takes about 190 s.
+Five more runs of that one transient (a copy of the run's deck, plain ngspice, 2026-12-26) each took 191 to 195 s, and ngspice wrote no warning in the run that stalled, so we do not know the cause.
 The deck sets `rndseed`, but runs of it do not repeat, and neither did they with `rndseed` in `.spiceinit`.
-Three more runs at tt_5v0_cold (`signoff sim signoff/jitter.toml jitter --corner tt_5v0_cold`, 2026-12-26) read:
+Four earlier runs at tt_5v0_cold (`signoff sim signoff/jitter.toml jitter`, 2026-12-26, with the deck before it read the quiet density) and the run above read:
 
 | run | 0.5 uA (%) | 5 uA (%) | 20 uA (%) |
 |---|---|---|---|
-| `build/jitter_ext` | 0.0438 | 0.0296 | 0.0192 |
-| `build/jitter_rep` | 0.0349 | 0.0277 | 0.0179 |
-| `build/jitter_rep3` | 0.0424 | 0.0265 | 0.0174 |
-| `build/jitter_rep4` | 0.0408 | 0.0301 | 0.0180 |
+| `--out build/jitter_ext` | 0.0438 | 0.0296 | 0.0192 |
+| `--out build/jitter_rep` | 0.0349 | 0.0277 | 0.0179 |
+| `--out build/jitter_rep3` | 0.0424 | 0.0265 | 0.0174 |
+| `--out build/jitter_rep4` | 0.0408 | 0.0301 | 0.0180 |
+| `signoff run` above | 0.0399 | 0.0304 | 0.0169 |
 
 The floor, a run without noise, repeated to all digits.
-The four runs scatter by 4 to 6 % at 5 and 20 uA, about what 200 Gaussian periods give (5 %), and by 10 % at 0.5 uA.
+The runs scatter by 5 to 6 % at 5 and 20 uA, about what 200 Gaussian periods give (5 %), and by 8 % at 0.5 uA.
 `trrandom(2 ...)`, which holds each Gaussian sample for its step, repeated to the bit in the reviewer's runs (0.04639 % twice, 60 periods) at the same low-frequency density, but the bench keeps `trnoise` as its specification names it.
 
 ### Hand figure against the bench
@@ -991,7 +995,7 @@ At tt_5v0_cold, 5 uA, the neuron's S_i is 0.528 pA^2/Hz at I_s = 1.320 uA, so F 
 This F is above 1 because it carries the bias branch's noise.
 The formula assumes that the ramps fill the period, and we take them to do so: 2 N C V_trip = I_s T, the charge moved in a period (T = 1.4628 us), so that sigma_T / T = sqrt(S_i / (2 I_s^2 T)).
 With V_trip = VDD / 2 this is C = 77.3 fF, and the hand figure is 0.0322 %.
-The four runs above read 0.0265 to 0.0301 % at 5 uA, so the hand figure is 1.07 to 1.22 times the bench, within 30 %.
+The five runs above read 0.0265 to 0.0304 % at 5 uA, so the hand figure is 1.06 to 1.22 times the bench, within 30 %.
 The row `jitter_hand` of `signoff/jitter.toml` makes this comparison at 5 uA at every tt corner.
 
 Other choices of C and V_trip do worse, because the two ramps of a stage differ at 5.0 V.
@@ -1017,7 +1021,7 @@ The row's limit of 1 % is 20 times the figure.
 ### Cost
 
 The noise bench takes about 3 CPU seconds a corner.
-The jitter bench takes 730 to 940 CPU seconds a corner in the runs above, against the 180 that were asked.
+The jitter bench takes 730 to 980 CPU seconds a corner in the runs above, against the 180 that were asked.
 Each noise step is a breakpoint, where ngspice cuts its step to a tenth of the gap, so a period costs about 1000 time points at four to five Newton iterations each.
 Fewer noise steps did not help, because the breakpoints are also what holds the floor down.
 At reltol 5e-5 and 5 uA (24 periods) the floor read 0.0070 % against 0.035 % with the sources at period / 200, 0.012 % against 0.026 % at period / 100, and 0.019 % against 0.022 % at period / 50.

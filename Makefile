@@ -2,7 +2,7 @@
 # `make all` only builds; `make signoff` runs `signoff run` once.
 PYTHON3 ?= python3
 PY = $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
-CELLS := ptap_ring nwell_ring mos_nfet mos_pfet mirror array neuron neuron_open neuron_stage synapse
+CELLS := ptap_ring nwell_ring mos_nfet mos_pfet mirror array neuron neuron_open neuron_stage synapse code_enable
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: default all venv gds netlists signoff test check-rings check-coupling mc clean

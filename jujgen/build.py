@@ -13,6 +13,7 @@ from pathlib import Path
 
 from jujgen import netlist, pattern
 from jujgen.cells.array import array
+from jujgen.cells.logic import code_enable
 from jujgen.cells.mirror import mirror
 from jujgen.cells.neuron import neuron, neuron_open, neuron_stage
 from jujgen.cells.single import single
@@ -34,6 +35,7 @@ CELLS = {
     "neuron_open": lambda: neuron_open(),
     "neuron_stage": lambda: neuron_stage(),
     "synapse": lambda: synapse(),
+    "code_enable": lambda: code_enable(),
 }
 
 

@@ -49,6 +49,7 @@ read from its geometry, so LVS compares two independent things.
 | `neuron_open` | the neuron with its feedback net `fb` cut at stage 5's output, for the loop bench; same placement and routes (133.6 x 29.7 um) | VDD VSS IIN EN PBIAS FBI OUT FBO |
 | `neuron_stage` | one neuron stage with the bias branch, loaded by a copy of the next stage, for the stage and seed benches; drawn by the neuron's layout function (83.6 x 27.7 um) | VDD VSS IIN EN PBIAS IN OUT |
 | `synapse` | 4-bit binary-weighted pfet mirror: 16 units W 2 um L 8 um in a 4 x 10 common-centroid matrix drawn by `array`, a self-cascode and a switch per bit, an inverter per bit, rings (110.0 x 65.5 um) | VDD VSS IREF B0 B1 B2 B3 IOUT |
+| `code_enable` | the tile's EN = B0 + B1 + B2 + B3: a NOR4 (four parallel nfets W 1 um, four series pfets W 4 um) onto `enb` and an inverter, L 0.5 um, nfets in the p+ ring above the pfets in their n-well ring (15.0 x 15.7 um) | VDD VSS B0 B1 B2 B3 EN |
 
 ## Benches
 
@@ -71,6 +72,7 @@ specification on the netlists that Magic extracts from the layouts.
 | `mc.sp` (an op with EN low) | 5 ratio, 5 ratio_sigma (40 samples at the tt corners); the project's own code1_err and code15_err at all 20 corners | `unit_err_sq`, `unit_err_pct`, `code15_err_pct` |
 | `mc_tran.sp` | none: the same figures from the running ring, to check `mc.sp` | `unit_err_pct`, `code15_err_pct` |
 | `headroom.sp` | none: the synapse's IOUT against its voltage at codes 1 and 15 | knee voltages |
+| `logic.sp` | none: the code enable's truth table, an op at each of the 16 codes | `en_v_cN`, `idd_na_cN`, `en_low_max_v`, `en_high_min_v`, `idd_max_na` |
 
 `python -m jujgen.analysis.sizing --corner tt_5v0_cold` prints the ring-oscillator
 theory's prediction of f against the `fi` bench (Theory of the neuron, `doc/theory.md`).

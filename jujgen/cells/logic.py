@@ -42,8 +42,8 @@ CLEAR = 1.3        # ring inner edge to a device
 WELL_GAP = 2.5     # nfet row to the n-well ring's tap
 PITCH = 0.46       # routing grid: one pad and the met1/met2 spacing
 
-# columns left to right: nfet, pfet, whether the nfet is mirrored; mirrored
-# neighbours turn their enb drains to each other
+# (nfet, pfet, nfet mirrored) of each column, left to right.  MN1 and MN3 are
+# mirrored so that each pair of NOR nfets turns its enb drains to each other.
 COLUMNS = (("MN0", "MP0", False), ("MN1", "MP1", True), ("MN2", "MP2", False),
            ("MN3", "MP3", True), ("MNE", "MPE", False))
 

@@ -104,27 +104,36 @@ def figures(points, vdd, currents_ua=POINTS_UA):
     return out, notes
 
 
-def read_point(path, i_ua):
-    """(t, v) of one point file; BenchError if it is missing, garbled or another point's."""
+def read_rows(path, names, least, header=None):
+    """The numbers of a wrdata file as an array, one column a name of names; BenchError
+    if it is missing, garbled, not finite or shorter than least rows.  A first line whose
+    first word is header is its vector names."""
     if not os.path.isfile(path):
         raise BenchError(f"{path}: missing (the deck did not reach this point)")
     rows = []
     with open(path) as fh:
         for n, line in enumerate(fh, 1):
-            if not line.strip():
+            words = line.split()
+            if not words or (n == 1 and header is not None and words[0] == header):
                 continue
             try:
-                vals = [float(x) for x in line.split()]
+                vals = [float(x) for x in words]
             except ValueError:
                 raise BenchError(f"{path}:{n}: not numbers: {line.strip()[:60]!r}")
-            if len(vals) != 3:
-                raise BenchError(f"{path}:{n}: {len(vals)} columns, expected 3 (time, v(out), i(vsrc))")
+            if len(vals) != len(names):
+                raise BenchError(f"{path}:{n}: {len(vals)} columns, expected {len(names)} ({', '.join(names)})")
             rows.append(vals)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: {len(rows)} data rows, expected a waveform")
+    if len(rows) < least:
+        raise BenchError(f"{path}: {len(rows)} data rows, expected at least {least}")
     a = np.array(rows)
     if not np.all(np.isfinite(a)):
         raise BenchError(f"{path}: values not finite")
+    return a
+
+
+def read_point(path, i_ua):
+    """(t, v) of one point file; BenchError if it is missing, garbled or another point's."""
+    a = read_rows(path, ("time", "v(out)", "i(vsrc)"), 2)
     if np.any(np.diff(a[:, 0]) < 0):
         raise BenchError(f"{path}: time goes backwards")
 

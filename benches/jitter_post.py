@@ -29,7 +29,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from fi_post import BenchError, crossings, run_env  # noqa: E402
+from fi_post import BenchError, crossings, read_rows, run_env  # noqa: E402
 from noise_post import at, read_spectrum, white_band  # noqa: E402
 from jujgen.analysis import noise  # noqa: E402
 
@@ -60,26 +60,7 @@ def noise_file(i_ua):
 
 def read_wave(path):
     """(t, v) of one waveform file; BenchError if missing or garbled."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: missing (the deck did not reach this run)")
-    rows = []
-    with open(path) as fh:
-        for n, line in enumerate(fh, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                vals = [float(x) for x in words]
-            except ValueError:
-                raise BenchError(f"{path}:{n}: not numbers: {line.strip()[:60]!r}")
-            if len(vals) != 2:
-                raise BenchError(f"{path}:{n}: {len(vals)} columns, expected 2 (time, v(out))")
-            rows.append(vals)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: {len(rows)} data rows, expected a waveform")
-    a = np.array(rows)
-    if not np.all(np.isfinite(a)):
-        raise BenchError(f"{path}: values not finite")
+    a = read_rows(path, ("time", "v(out)"), 2)
     if np.any(np.diff(a[:, 0]) < 0):
         raise BenchError(f"{path}: time goes backwards")
     return a[:, 0], a[:, 1]
@@ -104,20 +85,9 @@ def read_log(log_path):
     with open(log_path, errors="replace") as fh:
         text = fh.read()
     try:
-        points = noise.parse_points(text, "jitter_point")
+        out = noise.points_by_current(text, "jitter_point", KEYS, POINTS_UA)
     except ValueError as e:
         raise BenchError(f"{log_path}: {e}")
-    out = {}
-    for i_ua, v in points:
-        if i_ua in out:
-            raise BenchError(f"{log_path}: two jitter_point lines at {i_ua:g} uA")
-        missing = [k for k in KEYS if k not in v]
-        if missing:
-            raise BenchError(f"{log_path}: the jitter_point line at {i_ua:g} uA has no {', '.join(missing)}")
-        out[i_ua] = v
-    for i_ua in POINTS_UA:
-        if i_ua not in out:
-            raise BenchError(f"{log_path}: no jitter_point line at {i_ua:g} uA")
     floors = []
     for line in text.splitlines():
         if line.startswith("jitter_floor"):
@@ -150,7 +120,7 @@ def check_sizing(i_ua, v):
     except ValueError as e:
         raise BenchError(f"{i_ua:g} uA: {e}")
     if not _close(s_n, v["s_n"]):
-        raise BenchError(f"{i_ua:g} uA: the deck's nfet density {v['s_n']:g} A^2/Hz, by hand {s_n:g}")
+        raise BenchError(f"{i_ua:g} uA: the deck's nfet density {v['s_n']:g} A^2/Hz, the hand formula's {s_n:g}")
     if v["branch"] != (1 if branch == "pfet" else 0):
         raise BenchError(f"{i_ua:g} uA: the deck sized from the other branch, the larger is the {branch}")
     if not _close(nt, v["nt"]):

@@ -24,7 +24,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from fi_post import BenchError, run_env  # noqa: E402
+from fi_post import BenchError, read_rows, run_env  # noqa: E402
 from jujgen.analysis import noise  # noqa: E402
 
 # uA, as in noise.sp
@@ -45,26 +45,9 @@ def point_file(i_ua):
 
 def read_spectrum(path):
     """(f, s_live, s_own) of one sweep file; BenchError if missing or garbled."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: missing (the deck did not reach this point)")
-    rows = []
-    with open(path) as fh:
-        for n, line in enumerate(fh, 1):
-            words = line.split()
-            if not words or (n == 1 and words[0] == "frequency"):
-                continue
-            try:
-                vals = [float(x) for x in words]
-            except ValueError:
-                raise BenchError(f"{path}:{n}: not numbers: {line.strip()[:60]!r}")
-            if len(vals) != 3:
-                raise BenchError(f"{path}:{n}: {len(vals)} columns, expected 3 (frequency, live, own)")
-            rows.append(vals)
-    if len(rows) < 3:
-        raise BenchError(f"{path}: {len(rows)} data rows, expected a sweep")
-    a = np.array(rows)
-    if not np.all(np.isfinite(a)) or np.any(a <= 0):
-        raise BenchError(f"{path}: a frequency or density is not a finite number above 0")
+    a = read_rows(path, ("frequency", "live", "own"), 3, header="frequency")
+    if np.any(a <= 0):
+        raise BenchError(f"{path}: a frequency or density is not above 0")
     if np.any(np.diff(a[:, 0]) <= 0):
         raise BenchError(f"{path}: frequency does not rise")
     return a[:, 0], a[:, 1], a[:, 2]
@@ -97,21 +80,9 @@ def read_points(log_path):
     with open(log_path, errors="replace") as fh:
         text = fh.read()
     try:
-        points = noise.parse_points(text, "noise_point")
+        return noise.points_by_current(text, "noise_point", KEYS, POINTS_UA)
     except ValueError as e:
         raise BenchError(f"{log_path}: {e}")
-    out = {}
-    for i_ua, v in points:
-        if i_ua in out:
-            raise BenchError(f"{log_path}: two noise_point lines at {i_ua:g} uA")
-        missing = [k for k in KEYS if k not in v]
-        if missing:
-            raise BenchError(f"{log_path}: the noise_point line at {i_ua:g} uA has no {', '.join(missing)}")
-        out[i_ua] = v
-    for i_ua in POINTS_UA:
-        if i_ua not in out:
-            raise BenchError(f"{log_path}: no noise_point line at {i_ua:g} uA")
-    return out
 
 
 def point_figures(i_ua, v, spectrum, temp_c):

@@ -60,7 +60,7 @@ def branch_density(i, v_ov, temp_c):
 
 
 def nfet_density(i_n, v_ov, temp_c, diode_share=DIODE_SHARE):
-    """The nfet branch: its starve unit and the input diode's share, by hand."""
+    """The nfet branch's hand formula: its starve unit and the input diode's share."""
     if not (math.isfinite(diode_share) and diode_share >= 0):
         raise ValueError(f"diode share {diode_share!r} is not a number at or above 0")
     return branch_density(i_n, v_ov, temp_c) * (1 + diode_share)
@@ -86,7 +86,7 @@ def sizing(s_p, s_n):
 
 
 def hand_jitter_pct(s_i, i_s, n, c, v_trip, period=None):
-    """100 sigma_T / T by hand.  Each of the 2 n ramps a period moves C v_trip at i_s
+    """100 sigma_T / T from the hand formula.  Each of the 2 n ramps a period moves C v_trip at i_s
     and gathers charge noise of variance (s_i / 2) t_ramp, so
     sigma_T = sqrt(n s_i c v_trip / i_s^3) and, over the ramps' own time
     2 n c v_trip / i_s, sigma_T / T = sqrt(q F / (2 n c v_trip)) with
@@ -104,7 +104,7 @@ def hand_jitter_pct(s_i, i_s, n, c, v_trip, period=None):
 
 
 def hand_jitter_period_pct(s_i, i_s, period):
-    """100 sigma_T / T by hand with the ramps filling the period: the formula of
+    """100 sigma_T / T from the hand formula with the ramps filling the period: the formula of
     hand_jitter_pct with C v_trip = i_s period / (2 n), which is
     100 sqrt(s_i / (2 i_s^2 period)) whatever n."""
     s_i = _positive("S_i", s_i)
@@ -132,4 +132,21 @@ def parse_points(text, tag):
         if len(values) != len(words) // 2:
             raise ValueError(f"line {n}: a key twice in {line.strip()[:80]!r}")
         out.append((i_ua, values))
+    return out
+
+
+def points_by_current(text, tag, keys, currents):
+    """{I_in in uA: values} of the TAG lines; ValueError unless each of currents is there
+    exactly once with every one of keys."""
+    out = {}
+    for i_ua, v in parse_points(text, tag):
+        if i_ua in out:
+            raise ValueError(f"two {tag} lines at {i_ua:g} uA")
+        missing = [k for k in keys if k not in v]
+        if missing:
+            raise ValueError(f"the {tag} line at {i_ua:g} uA has no {', '.join(missing)}")
+        out[i_ua] = v
+    for i_ua in currents:
+        if i_ua not in out:
+            raise ValueError(f"no {tag} line at {i_ua:g} uA")
     return out

@@ -1012,7 +1012,7 @@ The rising ramp runs from 0 V to the trip point near 4.16 V, while the falling r
 
 The sources are white, so the flicker noise of the bias branch is not in the figure.
 It is common to every stage, and a slow change of the starve current moves every ramp of a period the same way.
-By hand, at tt_5v0_cold and 5 uA, the flicker above the white level of the live density (about 3.1 pA^2/Hz at 10 kHz) integrates over f_ring / 200 to f_ring / 3 to an RMS current of 0.027 % of I_s, which would move the period by as much.
+Our estimate at tt_5v0_cold and 5 uA, from the live density's sweep: the flicker above the white level of the live density (about 3.1 pA^2/Hz at 10 kHz) integrates over f_ring / 200 to f_ring / 3 to an RMS current of 0.027 % of I_s, which would move the period by as much.
 That is about as large as the white figure, so the bench may read the RMS period low by about a factor of 1.4 at 5 uA.
 The reviewer's numpy model of the neuron's own live spectrum, with its flicker and its bias pole, puts the 200-period RMS at 1.26, 1.19 and 1.14 times the white bench's at 0.5, 5 and 20 uA (tt_5v0_cold, W4), a smaller factor than our estimate, which leaves out the pole.
 Not simulated: `trnoise` can add 1/f noise (its third and fourth parameters), but a source on each slow node would not hold the bias branch's flicker in common.
